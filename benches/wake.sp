@@ -1,0 +1,29 @@
+rf16x16 wake-up from the settled sleep point, SLEEP released just after an edge
+.include netlist/wire_loads.spice
+.include netlist/rf_sequencer.spice
+.include netlist/rf_column.spice
+.include netlist/rf16x16.spice
+.include benches/rf_fixture.spice
+.include build/vectors/checkerboard_cells.spice
+
+.model rf_stimulus d_source(input_file="$ROOT/build/vectors/wake.vec")
+.model rf_sleep_sequencer_cosim d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/rf_sleep_sequencer_cosim.vvp"]
+
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+
+.options klu method=gear xtrtol=7
+.tran 250p 85n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(sleep) i(vmacro) v(xdut.vssp) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
++ v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
+run
+wrdata wake_waves.txt v(clk) v(sleep) i(vmacro) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
++ v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
+meas tran sleep_vssp_v find v(xdut.vssp) at=0
+meas tran wake_vssp_v find v(xdut.vssp) at=55n
+.endc
+.end

@@ -1,0 +1,103 @@
+# rf16x16
+
+rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch registers of a small processor core. It has one write port and one read port at 100 MHz. The array of 8T cells stays on VDD and VSS at all times, while the periphery returns to a virtual ground, VSS_P, that an nfet_01v8 footer connects to VSS. In sleep the wordlines are clamped and the footer opens, so the periphery stops leaking and the cells keep their data. On wake a weak footer finger discharges VSS_P before the main switch closes, and the first access is accepted two cycles after SLEEP is sampled low.
+
+```
+   WE WADDR WDATA  RE RADDR        CLK            SLEEP RST_N
+        |             |             |                |
+   hold buffers and input latches   clock gate     sleep sequencer
+   (open while CLK is low,          and delay      (d_cosim, always on)
+    WE and RE gated by READY)       chain            |  |   |   |   |
+        |             |             |  |             |  |   |   |   READY
+   write predecode  read predecode  |  SAE, PCH_B    |  |   |   RDATA_EN
+        |             |           WL_EN              |  |   ACTIVE
+   16 nand3 -> WL_B  16 nand3 -> WL_B                |  |
+   32 always-on NOR2 (WL_B, CLAMP) -> WWL, RWL <-----+  |
+        |                                               |
+   16 columns: 16 8T cells, RBL precharge,              |
+   StrongARM latch against VREF, SR latch               |
+   16 write drivers on WBL and WBLB                     |
+        |                                               |
+   RDATA isolation (always on) -> RDATA[15:0]           |
+   periphery on VSS_P -- footer: weak finger, main switch -- VSS
+```
+
+## Results
+
+Every figure below comes from the schematic (own cells at transistor level with junction areas, kit standard cells at transistor level, estimated wire loads) in ngspice. None comes from an extracted layout or from the model yet. Each was made by the CI run of `signoff run signoff/regfile.toml` recorded in the last column.
+
+| Row | Corner | Limit | Figure | Status | Run |
+|---|---|---|---|---|---|
+| function_typical (bits lost) | tt | 0 | | | |
+| function_corners (bits lost) | all five | 0 | | | |
+| read_access (ns) | ss_cold | 4.0 | | | |
+| read_margin (mV, mean less 3 sigma of 30 samples) | ff_hot | 100 | | | |
+| wake_time (ns) | ss_cold | 40 | | | |
+| sleep_current (nA) | tt | 100 | | | |
+| active_power (mW) | tt | 1.2 | | | |
+| wake_peak_current (mA, stretch) | ff_hot at -40 C | 5 | | | |
+| sleep_current_hot (nA, stretch) | ff_hot | 2000 | | | |
+| rdata_hold (bits, own row) | all five | 0 | | | |
+| model_agreement | all five | 10 % | not built | open | |
+| sequencer rows | | | not built | open | |
+
+Open rows and parts not built yet are listed in signoff/pending, which CI prints.
+
+## Set-up
+
+The machine needs the tools of the chip kind (ngspice 45 with d_cosim, Icarus Verilog, Yosys, the sky130A PDK under `PDK_ROOT`) and the project's sign-off tool, `signoff`. Then:
+
+```
+python3 -m pip install pytest
+make check
+```
+
+`signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=ss_cold` | Writes both patterns, sleeps, wakes and reads the whole macro at one corner (tt, ss_cold, ff_hot, sf_cold or fs_hot; default tt) and prints bits_lost, entry_bits_lost and hold_bits_lost |
+| `make check` | Builds the sequencer image and its cell list, checks the generated netlists against their generator, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make char`, `make layout`, `make lvs`, `make model`, `make sequencer` | Not built yet; each stops with an error and the item is listed in signoff/pending |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| CLK | input | always on | Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low only after that rise. |
+| WE, WADDR[3:0], WDATA[15:0] | input | gated | Write port, sampled at the CLK rise |
+| RE, RADDR[3:0] | input | gated | Read port, sampled at the CLK rise |
+| RDATA[15:0] | output | always on | Valid t_access after the CLK rise of an accepted read and held until the next read. Low while the macro sleeps. Undefined after a wake until the first read. |
+| SLEEP | input | always on | Sleep request, synchronous to CLK, stable 1 ns before the rise that samples it |
+| RST_N | input | always on | Sequencer reset, asserted asynchronously, for power-up or while asleep only; the reset state is asleep |
+| READY | output | always on | High at every CLK rise where an access is accepted |
+| VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
+| VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
+
+A read and a write of the same word in one cycle return undefined data.
+
+## Sleep sequence
+
+| Edge | Entry (SLEEP sampled high at s) | Wake (SLEEP sampled low at w) |
+|---|---|---|
+| s or w, rise | The access accepted at s runs | WEAK_ON rises |
+| s, fall | READY and ACTIVE fall | |
+| +1, rise | CLAMP rises | MAIN_ON rises |
+| +1, fall | RDATA_EN falls | CLAMP falls, ACTIVE, READY and RDATA_EN rise |
+| +2, rise | MAIN_ON and WEAK_ON fall | First access accepted |
+
+SLEEP is ignored while a sequence runs. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_write_driver, rf_sense, rf_footer, rf_wordline |
+| netlist/ | rf_column.spice and rf16x16.spice, typed out by gen_netlist.py; wire_loads.spice and rf_sequencer.spice, hand-written |
+| rtl/ | The sleep sequencer and its d_cosim wrapper |
+| benches/ | Plain decks (read, wake, sleep, power, margin), the macro command bench and their Python measurement code; rf_fixture.spice is typed out by stimulus.py |
+| signoff/ | regfile.limits.toml (a copy of the locked limits), regfile.toml and the pending list |
+| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | The design review and the design failures met so far |
