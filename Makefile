@@ -9,7 +9,7 @@ SYNTH := build/rtl/rf_sleep_sequencer_synth.json
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 GENERATED := netlist/rf_column.spice netlist/rf16x16.spice benches/rf_fixture.spice
 
-.PHONY: all sim check test generated pending char layout lvs model sequencer clean
+.PHONY: all sim corner check test generated pending char layout lvs model sequencer clean
 
 all: $(SEQUENCER) $(SYNTH) generated
 
@@ -32,10 +32,12 @@ generated:
 	cmp build/generated/rf16x16.spice netlist/rf16x16.spice
 	cmp build/generated/rf_fixture.spice benches/rf_fixture.spice
 
-sim: all
+sim: corner all
+	signoff sim signoff/regfile.toml macro --corner $(CORNER)
+
+corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 2;; esac
-	signoff sim signoff/regfile.toml macro --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Whole-macro function bench: checkerboard and inverse, sleep entry, wake from the sleep point.
 
-Phase one runs from reset through both patterns and the sleep entry, and ends
-with the clock stopped low after the rise at s+2. Phase two starts from an
-operating point with SLEEP high and RST_N low whose nodesets are the storage
-voltages at the end of phase one, wakes the macro and reads every word.
+The wake phase starts from an operating point taken with SLEEP high and RST_N
+low, from the storage voltages that the entry phase ended with, so a word lost
+on entry stays lost.
 """
 
 import pathlib

@@ -126,7 +126,7 @@ xload_sense14 sae rbl_sense14 vref dout_load14 vdd vssp 0 rf_sense
 .options klu method=gear
 
 * loop state lives in the const plot, because every tran makes a new current plot;
-* the decision is v(reset_b) - v(set_b) of the measured latch 60 ps after SAE crosses vdd/2,
+* the decision is v(reset_b) - v(set_b) of the measured latch 250 ps after SAE crosses vdd/2,
 * positive for a 1 (RBL above VREF); a regula falsi search with the Illinois step finds the
 * VREF where it crosses zero, starting from a bracket around RBL at the sense instant
 .control
@@ -139,6 +139,12 @@ let m_failed = 0
 let m_runs = 0
 let m_trip0 = 0
 let m_trip1 = 0
+let m_bounded = 0
+let m_floor_hit = 0
+* read-0 is searched between VDD/2 and the nominal VREF: far below VDD/2 the VREF side of the
+* pair barely conducts and the latch decides too slowly to read; a read-0 still right at VDD/2
+* is printed as read0_at_floor, its margin then being at least the nominal VREF less VDD/2
+let m_floor = 0.5 * m_supply
 let m_read = 0
 while m_read < 2
   if m_read = 0
@@ -150,6 +156,7 @@ while m_read < 2
   end
 
   * nominal VREF gives RBL at the sense instant
+  let m_bounded = 0
   let m_level = m_nominal
   let m_pass = 0
   let m_width = 0.12
@@ -161,7 +168,7 @@ while m_read < 2
     let m_decision = 99
     let m_bitline = 99
     meas tran m_sense when v(sae)=$&m_half rise=1
-    let m_instant = m_sense + 60p
+    let m_instant = m_sense + 250p
     let m_split = v(xcol.xsense.reset_b) - v(xcol.xsense.set_b)
     meas tran m_decision find m_split at=$&m_instant
     meas tran m_bitline find v(rbl) at=$&m_sense
@@ -179,6 +186,10 @@ while m_read < 2
       let m_center = $m_rbl
       let m_lower = m_center - m_width
       let m_upper = m_center + m_width
+      if m_read = 0
+        let m_lower = m_floor
+        let m_upper = m_nominal
+      end
       let m_level = m_lower
     end
     if m_pass = 1
@@ -189,6 +200,13 @@ while m_read < 2
       let m_at_upper = m_decision
       if m_at_lower * m_at_upper < 0
         break
+      end
+      * read-0 still correct at the floor: its margin is at least nominal less the floor
+      if m_read = 0
+        if m_at_lower < 0
+          let m_bounded = 1
+          break
+        end
       end
       * no change across the bracket: widen it once
       let m_width = 0.5
@@ -205,16 +223,21 @@ while m_read < 2
     end
     let m_pass = m_pass + 1
   end
-  if m_at_lower * m_at_upper > 0
-    echo margin: the decision does not change across the bracket
-    let m_failed = 1
+  if m_bounded = 0
+    if m_at_lower * m_at_upper > 0
+      echo margin: the decision does not change across the bracket
+      let m_failed = 1
+    end
   end
 
   * regula falsi, Illinois step
   let m_kept = 0
   let m_count = 0
-  let m_estimate = (m_lower * m_at_upper - m_upper * m_at_lower) / (m_at_upper - m_at_lower)
-  while m_count < 10
+  let m_estimate = m_lower
+  if m_bounded = 1
+    let m_count = 14
+  end
+  while m_count < 14
     let m_estimate = (m_lower * m_at_upper - m_upper * m_at_lower) / (m_at_upper - m_at_lower)
     if m_upper - m_lower < 1e-3
       break
@@ -225,7 +248,7 @@ while m_read < 2
     let m_sense = -1
     let m_decision = 99
     meas tran m_sense when v(sae)=$&m_half rise=1
-    let m_instant = m_sense + 60p
+    let m_instant = m_sense + 250p
     let m_split = v(xcol.xsense.reset_b) - v(xcol.xsense.set_b)
     meas tran m_decision find m_split at=$&m_instant
     set m_result = "$&m_decision"
@@ -259,6 +282,7 @@ while m_read < 2
   end
   if m_read = 0
     let m_trip0 = m_estimate
+    let m_floor_hit = m_bounded
   else
     let m_trip1 = m_estimate
   end
@@ -269,6 +293,7 @@ let m_read0 = (m_nominal - m_trip0) * 1000
 let m_read1 = (m_trip1 - m_nominal) * 1000
 if m_failed = 0
   echo "read0_margin_mv = $&m_read0"
+  echo "read0_at_floor = $&m_floor_hit"
   echo "read1_margin_mv = $&m_read1"
   echo "search_runs = $&m_runs"
   if m_read0 < m_read1

@@ -1,0 +1,72 @@
+import pytest
+
+import macro
+import simulate
+import stimulus
+from stimulus import PERIOD_NS, edge_ns
+
+
+def replay(program, memory):
+    """Runs a cycle program on a plain register file; returns the reads that disagree."""
+    wrong = []
+    rdata = None
+    ready = False
+    for index, cycle in enumerate(program):
+        if cycle.rst_n == 0:
+            ready = False
+        accepted = ready
+        if accepted and cycle.re:
+            assert not (cycle.we and cycle.waddr == cycle.raddr), f"cycle {index} reads and writes one word"
+            rdata = memory[cycle.raddr]
+        if cycle.expect is not None and (not accepted or rdata != cycle.expect):
+            wrong.append(index)
+        if cycle.hold is not None and rdata != cycle.hold:
+            wrong.append(index)
+        if accepted and cycle.we:
+            memory[cycle.waddr] = cycle.wdata
+        # READY comes up two cycles after SLEEP is sampled low
+        if cycle.rst_n and not cycle.sleep and index >= 1 and not program[index - 1].sleep:
+            ready = True
+        if cycle.sleep and index >= 1:
+            ready = ready and not program[index - 1].sleep
+    return wrong, memory
+
+
+def test_macro_phases_agree_with_a_plain_register_file():
+    first = macro.phase_one()
+    assert sum(cycle.expect is not None for cycle in first) == 32
+    wrong, memory = replay(first, [None] * 16)
+    assert wrong == []
+    assert memory == macro.entry_pattern()
+
+    second = macro.phase_two()
+    assert sum(cycle.expect is not None for cycle in second) == 16
+    wrong, memory = replay(second, list(memory))
+    assert wrong == []
+    assert memory == macro.entry_pattern()
+
+
+def test_entry_edge_reads_and_writes():
+    first = macro.phase_one()
+    entry = [index for index, cycle in enumerate(first) if cycle.label == "entry s"][0]
+    assert first[entry].re and first[entry].we and first[entry].raddr != first[entry].waddr
+    assert len(first) - 1 - entry == 2
+
+
+def test_vector_timing():
+    program = [stimulus.Cycle(rst_n=0, sleep=1), stimulus.Cycle(we=1, waddr=3, wdata=0x8001)]
+    lines = stimulus.vector_text(program).splitlines()
+    assert lines[0].startswith("*")
+    # set half a period before the edge that launches it
+    assert float(lines[2].split()[0]) == pytest.approx((edge_ns(0) - PERIOD_NS / 2) * 1e-9)
+    values = lines[2].split()[1:]
+    pins = dict(zip(stimulus.PINS, values))
+    assert pins["we"] == "1s" and pins["waddr0"] == "1s" and pins["waddr2"] == "0s"
+    assert pins["wdata0"] == "1s" and pins["wdata15"] == "1s" and pins["wdata1"] == "0s"
+
+
+def test_clock_stops_low_after_the_last_edge():
+    text = simulate.clock_pwl(2, 60.0)
+    points = [float(item.rstrip("n")) for item in text.split()[0::2]]
+    assert max(points) == edge_ns(2) + PERIOD_NS / 2 + 0.1
+    assert text.split()[-1] == "{0.0*vdd}"
