@@ -4,6 +4,14 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# A whole-macro ngspice run holds about 3.4 GB, because every kit device instance
+# carries its own copy of the model cards, so signoff gets no more cores than the
+# memory holds runs.
+RUN_GB := 3.5
+CPUS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; \
+  allowed = sorted(os.sched_getaffinity(0)); count = max(1, min(len(allowed), int((memory - 2) // $(RUN_GB)))); \
+  print(','.join(str(cpu) for cpu in allowed[:count]))")
+
 SEQUENCER := build/rtl/rf_sleep_sequencer_cosim.vvp
 SYNTH := build/rtl/rf_sleep_sequencer_synth.json
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -44,8 +52,8 @@ test:
 
 check: all test
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config on CPUs $(CPUS)"; \
+	  taskset -c $(CPUS) signoff run $$config || exit 1; \
 	done
 	@$(MAKE) --no-print-directory pending
 

@@ -2,8 +2,8 @@ rf16x16 read margin at the sense instant, one column with its control path
 .include netlist/wire_loads.spice
 .include netlist/rf_column.spice
 
-* word 0 stores 0 and is read for read-0, word 1 stores 1 and is read for read-1;
-* the other 14 words store 0, so their read stacks leak onto RBL in read-1
+* word 0 stores 0 for read-0 and word 1 stores 1 for read-1
+* the other 14 words store 0, which makes their read stacks leak onto RBL in read-1
 .param vref_level={0.8*vdd}
 .param select0=1
 .param select1=0
@@ -125,10 +125,10 @@ xload_sense14 sae rbl_sense14 vref dout_load14 vdd vssp 0 rf_sense
 
 .options klu method=gear
 
-* loop state lives in the const plot, because every tran makes a new current plot;
-* the decision is v(reset_b) - v(set_b) of the measured latch 250 ps after SAE crosses vdd/2,
-* positive for a 1 (RBL above VREF); a regula falsi search with the Illinois step finds the
-* VREF where it crosses zero, starting from a bracket around RBL at the sense instant
+* The decision is v(reset_b) - v(set_b) of the measured latch 250 ps after SAE crosses vdd/2.
+* It is positive for a 1 (RBL above VREF). A regula falsi search with the Illinois step finds
+* the VREF where it crosses zero. Loop state lives in the const plot, because every tran
+* makes a new current plot.
 .control
 set noaskquit
 save v(sae) v(rbl) v(xcol.xsense.set_b) v(xcol.xsense.reset_b)
@@ -141,9 +141,10 @@ let m_trip0 = 0
 let m_trip1 = 0
 let m_bounded = 0
 let m_floor_hit = 0
-* read-0 is searched between VDD/2 and the nominal VREF: far below VDD/2 the VREF side of the
-* pair barely conducts and the latch decides too slowly to read; a read-0 still right at VDD/2
-* is printed as read0_at_floor, its margin then being at least the nominal VREF less VDD/2
+* Read-0 is searched between VDD/2 and the nominal VREF, because far below VDD/2 the VREF
+* side of the pair barely conducts and the latch decides too slowly to read. A read-0 still
+* right at VDD/2 is printed as read0_at_floor, and its margin is then at least the nominal
+* VREF less VDD/2.
 let m_floor = 0.5 * m_supply
 let m_read = 0
 while m_read < 2

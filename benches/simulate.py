@@ -16,7 +16,7 @@ SEQUENCER_IMAGE = "build/rtl/rf_sleep_sequencer_cosim.vvp"
 SAMPLE_BEFORE_EDGE_NS = 0.3
 RDATA_NETS = [f"rdata{bit}" for bit in range(BITS)]
 
-# storage loops that the sleep point starts from; the sense and SR latches sit on VSS_P
+# storage loops that the sleep point starts from, the sense and SR latches on VSS_P
 CELL_SIDES = ["q", "qb"]
 SENSE_NODES = ["set_b", "reset_b", "q", "q_b"]
 

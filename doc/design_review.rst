@@ -65,7 +65,7 @@ Minor findings
    * - R10. Minimum cells leak about 1 uA at ff_hot against the 2 uA stretch row.
      - minor
      - Longer cell devices and a narrower footer are to be tried. The row is a stretch row and is printed as it stands.
-     - Row sleep_current_hot.
+     - Row sleep_current_hot, which is missed (about 2.2 uA, of which about 0.3 uA is the sequencer's Liberty leakage).
    * - R11. Active power was under-budgeted.
      - minor
      - Budget rewritten. Bench power alternates checkerboard and inverse so that every WBL and half the RBLs toggle.

@@ -27,3 +27,8 @@ A sleep deck that ran twice
 ---------------------------
 
 A plain deck with .meas lines and a .control block that also said run was simulated twice in one ngspice process. The second run could not restart the Icarus image behind d_cosim, so the sequencer's outputs were lost. Decks that only measure now have no .control block, and the decks that write waveforms keep their measures inside it.
+
+Whole-macro runs out of memory in CI
+------------------------------------
+
+The first whole CI run lost the macro bench at tt, ff_hot and fs_hot, whose ngspice processes the kernel killed for memory while other benches ran beside them. A whole-macro ngspice run holds about 3.4 GB, because every kit device instance carries its own copy of the kit's model cards, and signoff starts one run on every core. make check now gives signoff only as many cores as the memory holds whole-macro runs (six on a machine with 24 GB), through taskset.

@@ -45,7 +45,8 @@ def column():
 
 def decoder(side, enable, address, enable_nets, wordline):
     """Latched predecode and gated nand3 row stages of one port."""
-    lines = [f"* {side} predecode"]
+    port = {"w": "write", "r": "read"}[side]
+    lines = [f"* {port} predecode"]
     for bit in range(ADDRESS_BITS):
         lines.append(kit_split(f"{side}_ainv{bit}", "inv_1", [f"{address}_Q{bit}"], f"{address}_N{bit}"))
 
@@ -59,7 +60,7 @@ def decoder(side, enable, address, enable_nets, wordline):
         inputs = [select(3, high >> 1), select(2, high & 1)]
         lines.append(kit_split(f"{side}_pb{high}", "and2_2", inputs, f"{side.upper()}_PB{high}"))
 
-    lines += ["", f"* {side} rows, the NOR2 stage is always on"]
+    lines += ["", f"* {port} rows, the NOR2 stage is always on"]
     for row in range(WORDS):
         low, high = row % 4, row // 4
         inputs = [f"{side.upper()}_PA{low}", f"{side.upper()}_PB{high}", enable_nets[row // ROWS_PER_ENABLE]]
@@ -100,7 +101,7 @@ def top():
         "xfooter WEAK_ON MAIN_ON VSSP VSS rf_footer",
         "xwire_ground VSSP VSS rf_wire_ground",
         "",
-        "* clock gates, always on; the latches get their own gate to close them early",
+        "* always-on clock gates, the latches have their own to close early",
         kit_split("aon_gate", "and2_4", ["CLK_A", "ACTIVE"], "GCLK", "VSS"),
         kit_split("aon_gate_latch", "and2_4", ["CLK_A", "ACTIVE"], "LCLK", "VSS"),
         "",
@@ -115,8 +116,8 @@ def top():
     lines += [
         "",
         "* sense and write-pulse delay chain",
-        "* SAE waits for read-0 swing at ff hot; it is ANDed with GCLK and the latched RE,",
-        "* so the sense latches stay in reset in cycles without a read and never fire in the low phase",
+        "* SAE is ANDed with GCLK and the latched RE to keep the sense latches in reset",
+        "* in cycles without a read and in the low phase",
         kit_split("dly0", "dlygate4sd3_1", ["GCLK"], "DLY0"),
         kit_split("dly1", "clkdlybuf4s50_1", ["DLY0"], "SAE_DLY"),
         kit_split("sae", "and3_4", ["GCLK", "SAE_DLY", "RE_Q"], "SAE"),
@@ -130,7 +131,7 @@ def top():
 
     lines += [
         "",
-        "* input latches, transparent while the clock is low; enables only pass while READY",
+        "* input latches, transparent while the clock is low, with WE and RE gated by READY",
         kit_split("we_gate", "and2_1", ["WE", "READY_I"], "WE_G"),
         kit_split("re_gate", "and2_1", ["RE", "READY_I"], "RE_G"),
     ]
@@ -149,8 +150,7 @@ def top():
     lines += decoder("r", "RE_Q", "RA", [f"RWL_EN{index}" for index in range(enables)], "RWL")
 
     lines += [
-        "* sense reference, decoupled on the macro; 16 latches take some 40 fC from it at each SAE,",
-        "* so 1.8 pF keeps the step near 20 mV",
+        "* sense reference decoupling of 1.8 pF, which holds the kick of 16 latches near 20 mV",
         "xvref_cap VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
         "xwire_control PCH_B SAE VREF VSS rf_wire_control",
         "",

@@ -1,6 +1,6 @@
 * wire_loads: estimated wire capacitance of the long nets, before extraction
-* metal1 and metal2 at about 0.2 fF/um with fringe; the column is 16 rows
-* of 2.6 um under 8 um of periphery, a row is 16 columns of 4.4 um
+* metal1 and metal2 at about 0.2 fF/um with fringe
+* a column is 16 rows of 2.6 um over 8 um of periphery, a row is 16 columns of 4.4 um
 
 * column wires: RBL, WBL and WBLB, about 50 um each
 .subckt rf_wire_column RBL WBL WBLB VSS
