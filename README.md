@@ -24,24 +24,24 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-Every figure below comes from the schematic (own cells at transistor level with junction areas, kit standard cells at transistor level, estimated wire loads) in ngspice. None comes from an extracted layout or from the model yet. Each was made by the CI run of `signoff run signoff/regfile.toml` recorded in the last column.
+Every figure below comes from the schematic in ngspice: own cells at transistor level with junction areas, kit standard cells at transistor level, and estimated wire loads. None comes from an extracted layout or from the model yet. All were made by one CI run, `bash .ci/run` on a clean clone of commit 05d1df4 with an empty HOME, on 2026-12-25. That run took 1862 s of wall time and 170 CPU-minutes (168 min user, 2 min system), with signoff on six cores.
 
-| Row | Corner | Limit | Figure | Status | Run |
-|---|---|---|---|---|---|
-| function_typical (bits lost) | tt | 0 | | | |
-| function_corners (bits lost) | all five | 0 | | | |
-| read_access (ns) | ss_cold | 4.0 | | | |
-| read_margin (mV, mean less 3 sigma of 30 samples) | ff_hot | 100 | | | |
-| wake_time (ns) | ss_cold | 40 | | | |
-| sleep_current (nA) | tt | 100 | | | |
-| active_power (mW) | tt | 1.2 | | | |
-| wake_peak_current (mA, stretch) | ff_hot at -40 C | 5 | | | |
-| sleep_current_hot (nA, stretch) | ff_hot | 2000 | | | |
-| rdata_hold (bits, own row) | all five | 0 | | | |
-| model_agreement | all five | 10 % | not built | open | |
-| sequencer rows | | | not built | open | |
+| Row | Corner | Limit | Figure | Status |
+|---|---|---|---|---|
+| function_typical | tt | 0 bits lost | 0 | met |
+| function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner (also 0 lost at the end of the entry) | met |
+| read_access | ss_cold | at most 4.0 ns | 2.499 ns | met |
+| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 274.0 mV (read-1 sets it, 294.6 to 359.1 mV by sample; read-0 is still right with VREF at VDD/2, at least 594 mV) | met |
+| wake_time | ss_cold | at most 40 ns | 32.23 ns | met |
+| sleep_current | tt | at most 100 nA | 36.6 nA, with VSS_P at 1.41 V in sleep and 0.10 nA of sequencer leakage | met |
+| active_power | tt | at most 1.2 mW | 0.423 mW | met |
+| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.54 mA | met |
+| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 2171 nA, of which 278 nA is sequencer leakage | missed |
+| rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | met |
+| model_agreement | all five | at most 10 % | not built | open |
+| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup_slack, sequencer_hold_slack | | | not built | open |
 
-Open rows and parts not built yet are listed in signoff/pending, which CI prints.
+The verdict of that run was SIGNOFF OPEN. Open rows and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Set-up
 
