@@ -15,7 +15,6 @@ CPUS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 SEQUENCER := build/rtl/rf_sleep_sequencer_cosim.vvp
 SYNTH := build/rtl/rf_sleep_sequencer_synth.json
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-GENERATED := netlist/rf_column.spice netlist/rf16x16.spice benches/rf_fixture.spice
 
 .PHONY: all sim corner check test generated pending char layout lvs model sequencer clean
 
