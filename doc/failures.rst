@@ -32,3 +32,8 @@ Whole-macro runs out of memory in CI
 ------------------------------------
 
 The first whole CI run lost the macro bench at tt, ff_hot and fs_hot, whose ngspice processes the kernel killed for memory while other benches ran beside them. A whole-macro ngspice run holds about 3.4 GB, because every kit device instance carries its own copy of the kit's model cards, and signoff starts one run on every core. make check now gives signoff only as many cores as the memory holds whole-macro runs (six on a machine with 24 GB), through taskset.
+
+Read-0 margin search that found no decision
+-------------------------------------------
+
+The first 30-sample margin run gave no value in 22 samples. Read-0 discharges RBL fully by the sense instant, so a bracket around RBL put VREF near 0 V, where the VREF side of the pair barely conducts and the latch had not decided 60 ps after SAE. Read-0 is now searched between VDD/2 and the nominal VREF, and the decision is taken 250 ps after SAE, when the latch has resolved. A read-0 that is still right at VDD/2 is reported with read0_at_floor, and its margin then counts as the nominal VREF less VDD/2, which is never more than the true margin.
