@@ -1,5 +1,7 @@
 CORNER ?= tt
-CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+DEV ?= nfet_01v8_lvt
+VDD ?=
+TEMP ?=
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -13,43 +15,46 @@ CPUS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
   print(','.join(str(cpu) for cpu in allowed[:count]))")
 
 SEQUENCER := build/rtl/rf_sleep_sequencer_cosim.vvp
+SEQUENCER_CELLS := build/rtl/rf_sequencer_cells.spice
 SYNTH := build/rtl/rf_sleep_sequencer_synth.json
-LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all sim corner check test generated pending char layout lvs model sequencer clean
 
-all: $(SEQUENCER) $(SYNTH) generated
+all: $(SEQUENCER) $(SEQUENCER_CELLS) generated
 
 $(SEQUENCER): rtl/rf_sleep_sequencer.sv rtl/rf_sleep_sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s rf_sleep_sequencer_cosim -o $@ $^
 
-# cell list for the sequencer's leakage estimate in the sleep bench
-$(SYNTH): rtl/rf_sleep_sequencer.sv
-	mkdir -p $(dir $@)
-	yosys -q -p "read_slang $<; synth -top rf_sleep_sequencer; dfflibmap -liberty $(LIBERTY_TT); \
-	  abc -liberty $(LIBERTY_TT); opt_clean; write_json $@"
+# cell-level sequencer for the power and sleep benches, and its yosys netlist
+$(SEQUENCER_CELLS) $(SYNTH) &: rtl/rf_sleep_sequencer.sv netlist/gen_sequencer.py
+	$(PYTHON) netlist/gen_sequencer.py --json $(SYNTH) --out $(SEQUENCER_CELLS)
 
 # generated netlists and fixture must match their generators
 generated:
 	mkdir -p build/generated
 	$(PYTHON) netlist/gen_netlist.py --out build/generated
-	$(PYTHON) benches/stimulus.py build/vectors --fixture build/generated/rf_fixture.spice
+	$(PYTHON) benches/stimulus.py build/vectors --fixture build/generated
 	cmp build/generated/rf_column.spice netlist/rf_column.spice
 	cmp build/generated/rf16x16.spice netlist/rf16x16.spice
 	cmp build/generated/rf_fixture.spice benches/rf_fixture.spice
+	cmp build/generated/rf_fixture_lag.spice benches/rf_fixture_lag.spice
+	cmp build/generated/rf_column_loads.spice benches/rf_column_loads.spice
+
+# process names (ss) select the locked corner of that process (ss_cold); VDD= and TEMP= move it
+SIM_ARGS = $(shell $(PYTHON) benches/sim_args.py --corner "$(CORNER)" --vdd "$(VDD)" --temp "$(TEMP)")
 
 sim: corner all
-	signoff sim signoff/regfile.toml macro --corner $(CORNER)
+	signoff sim signoff/regfile.toml macro $(SIM_ARGS)
 
 corner:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 2;; esac
+	@$(PYTHON) benches/sim_args.py --corner "$(CORNER)" --vdd "$(VDD)" --temp "$(TEMP)"
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all layout test
+	$(MAKE) --no-print-directory char DEV=nfet_01v8 CORNER=ss TEMP=-40
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config on CPUs $(CPUS)"; \
 	  taskset -c $(CPUS) signoff run $$config || exit 1; \
@@ -60,7 +65,18 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-char layout lvs model sequencer:
+# TEMP is shared with sim, where it is empty by default, so the sweep's 27 C is given here
+char:
+	$(PYTHON) char/characterize.py --device $(DEV) --corner $(CORNER) --temp $(or $(TEMP),27) --run-root build/char
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_column.tcl </dev/null
+	klayout -zz -r layout/rf_column_png.py -rd png=build/layout/rf_column.png
+
+lvs: layout
+	signoff extract signoff/column.toml rf_column
+
+model sequencer:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 

@@ -23,7 +23,6 @@ from stimulus import (  # noqa: E402
     edge_ns,
     read_order,
     reset_then_wake,
-    write_words,
 )
 
 
@@ -41,38 +40,25 @@ def entry_pattern():
 
 def phase_one():
     program = reset_then_wake()
-    program += write_words(CHECKERBOARD)
 
-    # each checkerboard word is read, then overwritten with the inverse in a later cycle,
-    # while the next word is read
-    order = read_order(3)
-    first = order[0]
-    program.append(Cycle(re=1, raddr=first, expect=CHECKERBOARD[first], label=f"read {first}"))
+    # each checkerboard word is written while the word written before it is read
+    program.append(Cycle(we=1, waddr=0, wdata=CHECKERBOARD[0], label="write 0"))
+    for word in range(1, WORDS):
+        program.append(read_and_write(word - 1, CHECKERBOARD, word, CHECKERBOARD))
+    last = WORDS - 1
+    program.append(Cycle(re=1, raddr=last, expect=CHECKERBOARD[last], label=f"read {last}"))
+
     # RDATA must hold through an idle and a write-only cycle after a read
-    program.append(Cycle(hold=CHECKERBOARD[first], label="idle after read"))
+    program.append(Cycle(hold=CHECKERBOARD[last], label="idle after read"))
     program.append(
-        Cycle(we=1, waddr=first, wdata=INVERSE[first], hold=CHECKERBOARD[first], label="write after read")
+        Cycle(we=1, waddr=0, wdata=INVERSE[0], hold=CHECKERBOARD[last], label="write 0 after read")
     )
-    program.append(Cycle(re=1, raddr=order[1], expect=CHECKERBOARD[order[1]], label=f"read {order[1]}"))
-    for previous, word in zip(order[1:], order[2:]):
-        program.append(
-            Cycle(
-                re=1,
-                raddr=word,
-                expect=CHECKERBOARD[word],
-                we=1,
-                waddr=previous,
-                wdata=INVERSE[previous],
-                label=f"read {word}, write {previous}",
-            )
-        )
-    program.append(Cycle(we=1, waddr=order[-1], wdata=INVERSE[order[-1]], label=f"write {order[-1]}"))
+
+    # then the inverse in the same way
+    for word in range(1, WORDS):
+        program.append(read_and_write(word - 1, INVERSE, word, INVERSE))
 
     # the last inverse read is accepted at the entry edge s, with a write on another word
-    order = [word for word in read_order(5) if word != ENTRY_WRITE_WORD]
-    order.insert(len(order) - 1, ENTRY_WRITE_WORD)
-    program += [Cycle(re=1, raddr=word, expect=INVERSE[word], label=f"read {word}") for word in order[:-1]]
-    last = order[-1]
     program.append(
         Cycle(
             sleep=1,
@@ -88,6 +74,18 @@ def phase_one():
     program.append(Cycle(sleep=1, label="entry s+1"))
     program.append(Cycle(sleep=1, label="entry s+2"))
     return program
+
+
+def read_and_write(read_word, read_pattern, write_word, write_pattern):
+    return Cycle(
+        re=1,
+        raddr=read_word,
+        expect=read_pattern[read_word],
+        we=1,
+        waddr=write_word,
+        wdata=write_pattern[write_word],
+        label=f"read {read_word}, write {write_word}",
+    )
 
 
 def phase_two():
@@ -129,6 +127,8 @@ def main():
         stop_ns=edge_ns(len(second) - 1) + PERIOD_NS / 2,
         nodesets=storage.voltages,
         sleep_point=True,
+        # VSS_P settles through leakage alone, which the default gmin of 1e-12 would swamp
+        options="method=gear xtrtol=7 gmin=1e-15",
     )
     second_result = second_run.run()
 

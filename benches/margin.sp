@@ -1,6 +1,10 @@
 rf16x16 read margin at the sense instant, one column with its control path
 .include netlist/wire_loads.spice
 .include netlist/rf_column.spice
+.include cells/rf_bitcell.spice
+.include cells/rf_precharge.spice
+.include cells/rf_sense.spice
+.include benches/rf_column_loads.spice
 
 * word 0 stores 0 for read-0 and word 1 stores 1 for read-1
 * the other 14 words store 0, which makes their read stacks leak onto RBL in read-1
@@ -43,7 +47,6 @@ xwire_wl1 rwl1 0 rf_wire_row
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 rwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wbl wblb pch_b sae vref rbl dout vdd vssp 0 rf_column
-xwire_col rbl wbl wblb 0 rf_wire_column
 vwbl wbl 0 {vdd}
 vwblb wblb 0 {vdd}
 xload dout 0 0 0 vdd vdd rdata sky130_fd_sc_hd__and2_1
@@ -51,77 +54,17 @@ xwire_control pch_b sae vref 0 rf_wire_control
 xvref_cap vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * the other 15 columns as loads on the selected wordlines, SAE, PCH_B and VREF
-xload_cell0_0 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_1 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_2 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_3 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_4 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_5 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_6 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_7 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_8 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_9 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_10 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_11 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_12 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_13 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell0_14 0 vdd vdd rwl0 rbl_load vdd 0 rf_bitcell
-xload_cell1_0 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_1 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_2 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_3 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_4 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_5 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_6 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_7 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_8 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_9 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_10 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_11 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_12 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_13 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-xload_cell1_14 0 vdd vdd rwl1 rbl_load vdd 0 rf_bitcell
-vrbl_load rbl_load 0 {vdd}
-xload_pch0 pch_b rbl_sense0 vdd rf_precharge
-xload_pch1 pch_b rbl_sense1 vdd rf_precharge
-xload_pch2 pch_b rbl_sense2 vdd rf_precharge
-xload_pch3 pch_b rbl_sense3 vdd rf_precharge
-xload_pch4 pch_b rbl_sense4 vdd rf_precharge
-xload_pch5 pch_b rbl_sense5 vdd rf_precharge
-xload_pch6 pch_b rbl_sense6 vdd rf_precharge
-xload_pch7 pch_b rbl_sense7 vdd rf_precharge
-xload_pch8 pch_b rbl_sense8 vdd rf_precharge
-xload_pch9 pch_b rbl_sense9 vdd rf_precharge
-xload_pch10 pch_b rbl_sense10 vdd rf_precharge
-xload_pch11 pch_b rbl_sense11 vdd rf_precharge
-xload_pch12 pch_b rbl_sense12 vdd rf_precharge
-xload_pch13 pch_b rbl_sense13 vdd rf_precharge
-xload_pch14 pch_b rbl_sense14 vdd rf_precharge
-xload_sense0 sae rbl_sense0 vref dout_load0 vdd vssp 0 rf_sense
-xload_sense1 sae rbl_sense1 vref dout_load1 vdd vssp 0 rf_sense
-xload_sense2 sae rbl_sense2 vref dout_load2 vdd vssp 0 rf_sense
-xload_sense3 sae rbl_sense3 vref dout_load3 vdd vssp 0 rf_sense
-xload_sense4 sae rbl_sense4 vref dout_load4 vdd vssp 0 rf_sense
-xload_sense5 sae rbl_sense5 vref dout_load5 vdd vssp 0 rf_sense
-xload_sense6 sae rbl_sense6 vref dout_load6 vdd vssp 0 rf_sense
-xload_sense7 sae rbl_sense7 vref dout_load7 vdd vssp 0 rf_sense
-xload_sense8 sae rbl_sense8 vref dout_load8 vdd vssp 0 rf_sense
-xload_sense9 sae rbl_sense9 vref dout_load9 vdd vssp 0 rf_sense
-xload_sense10 sae rbl_sense10 vref dout_load10 vdd vssp 0 rf_sense
-xload_sense11 sae rbl_sense11 vref dout_load11 vdd vssp 0 rf_sense
-xload_sense12 sae rbl_sense12 vref dout_load12 vdd vssp 0 rf_sense
-xload_sense13 sae rbl_sense13 vref dout_load13 vdd vssp 0 rf_sense
-xload_sense14 sae rbl_sense14 vref dout_load14 vdd vssp 0 rf_sense
+xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 
-.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
-.ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0
-.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
-.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd} v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
-.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd} v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
-.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd} v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
-.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd} v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
-.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+.ic v(xcol.xcell0_q)=0 v(xcol.xcell0_qb)={vdd}
+.ic v(xcol.xcell1_q)={vdd} v(xcol.xcell1_qb)=0
+.ic v(xcol.xcell2_q)=0 v(xcol.xcell2_qb)={vdd} v(xcol.xcell3_q)=0 v(xcol.xcell3_qb)={vdd}
+.ic v(xcol.xcell4_q)=0 v(xcol.xcell4_qb)={vdd} v(xcol.xcell5_q)=0 v(xcol.xcell5_qb)={vdd}
+.ic v(xcol.xcell6_q)=0 v(xcol.xcell6_qb)={vdd} v(xcol.xcell7_q)=0 v(xcol.xcell7_qb)={vdd}
+.ic v(xcol.xcell8_q)=0 v(xcol.xcell8_qb)={vdd} v(xcol.xcell9_q)=0 v(xcol.xcell9_qb)={vdd}
+.ic v(xcol.xcell10_q)=0 v(xcol.xcell10_qb)={vdd} v(xcol.xcell11_q)=0 v(xcol.xcell11_qb)={vdd}
+.ic v(xcol.xcell12_q)=0 v(xcol.xcell12_qb)={vdd} v(xcol.xcell13_q)=0 v(xcol.xcell13_qb)={vdd}
+.ic v(xcol.xcell14_q)=0 v(xcol.xcell14_qb)={vdd} v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={vdd}
 
 .options klu method=gear
 
@@ -131,7 +74,7 @@ xload_sense14 sae rbl_sense14 vref dout_load14 vdd vssp 0 rf_sense
 * makes a new current plot.
 .control
 set noaskquit
-save v(sae) v(rbl) v(xcol.xsense.set_b) v(xcol.xsense.reset_b)
+save v(sae) v(rbl) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
 let m_supply = @vdd[dc]
 let m_nominal = @vref[dc]
 let m_half = m_supply / 2
@@ -139,8 +82,11 @@ let m_failed = 0
 let m_runs = 0
 let m_trip0 = 0
 let m_trip1 = 0
-let m_bounded = 0
 let m_floor_hit = 0
+* The first run looks for SAE over the whole high phase from the clock edge at 1.5 ns. Later
+* runs stop 400 ps after the SAE instant that it found, which the slow corners push out.
+let m_stop = 6.5e-9
+let m_found = 0
 * Read-0 is searched between VDD/2 and the nominal VREF, because far below VDD/2 the VREF
 * side of the pair barely conducts and the latch decides too slowly to read. A read-0 still
 * right at VDD/2 is printed as read0_at_floor, and its margin is then at least the nominal
@@ -156,130 +102,151 @@ while m_read < 2
     alterparam select1=1
   end
 
-  * nominal VREF gives RBL at the sense instant
+  * each pass is one transient at m_level: the nominal VREF, then the bracket's far end,
+  * widened once for read-1, then the Illinois steps
   let m_bounded = 0
-  let m_level = m_nominal
   let m_pass = 0
-  let m_width = 0.12
-  while m_pass < 5
+  let m_kept = 0
+  let m_level = m_nominal
+  let m_estimate = m_nominal
+  while m_pass < 16
     alterparam vref_level = $&m_level
     reset
-    tran 10p 3n
+    tran 10p $&m_stop
     let m_sense = -1
     let m_decision = 99
     let m_bitline = 99
     meas tran m_sense when v(sae)=$&m_half rise=1
-    let m_instant = m_sense + 250p
-    let m_split = v(xcol.xsense.reset_b) - v(xcol.xsense.set_b)
-    meas tran m_decision find m_split at=$&m_instant
-    meas tran m_bitline find v(rbl) at=$&m_sense
-    set m_result = "$&m_decision"
-    set m_rbl = "$&m_bitline"
+    if m_sense < 0
+      set m_result = "99"
+      set m_rbl = "99"
+      set m_instant = "-1"
+    else
+      let m_instant = m_sense + 250p
+      let m_split = v(xcol.xsense_reset_b) - v(xcol.xsense_set_b)
+      meas tran m_decision find m_split at=$&m_instant
+      meas tran m_bitline find v(rbl) at=$&m_sense
+      set m_result = "$&m_decision"
+      set m_rbl = "$&m_bitline"
+      set m_instant = "$&m_sense"
+    end
     setplot const
     destroy all
-    let m_decision = $m_result
     let m_runs = m_runs + 1
-    if m_decision = 99
+    let m_sense = $m_instant
+    if m_sense < 0
+      echo margin: SAE never rose within $&m_stop s of the run
       let m_failed = 1
       break
     end
+    if m_found = 0
+      let m_stop = m_sense + 400p
+      let m_found = 1
+    end
+    let m_decision = $m_result
+    if m_decision = 99
+      echo margin: no latch decision 250 ps after SAE
+      let m_failed = 1
+      break
+    end
+
     if m_pass = 0
       let m_center = $m_rbl
-      let m_lower = m_center - m_width
-      let m_upper = m_center + m_width
+      let m_at_nominal = m_decision
       if m_read = 0
-        let m_lower = m_floor
-        let m_upper = m_nominal
-      end
-      let m_level = m_lower
-    end
-    if m_pass = 1
-      let m_at_lower = m_decision
-      let m_level = m_upper
-    end
-    if m_pass = 2
-      let m_at_upper = m_decision
-      if m_at_lower * m_at_upper < 0
-        break
-      end
-      * read-0 still correct at the floor: its margin is at least nominal less the floor
-      if m_read = 0
-        if m_at_lower < 0
-          let m_bounded = 1
+        if m_decision > 0
+          echo margin: read-0 is wrong at the nominal VREF
+          let m_failed = 1
           break
         end
+        let m_upper = m_nominal
+        let m_at_upper = m_decision
+        let m_level = m_floor
+      else
+        if m_decision < 0
+          echo margin: read-1 is wrong at the nominal VREF
+          let m_failed = 1
+          break
+        end
+        let m_lower = m_nominal
+        let m_at_lower = m_decision
+        let m_level = m_center + 0.12
       end
-      * no change across the bracket: widen it once
-      let m_width = 0.5
-      let m_lower = m_center - m_width
-      let m_upper = m_center + m_width
-      let m_level = m_lower
+    else
+      if m_pass = 1
+        if m_read = 0
+          let m_lower = m_floor
+          let m_at_lower = m_decision
+          * still a 0 at the floor: the margin is at least nominal less the floor
+          if m_decision < 0
+            let m_bounded = 1
+            let m_estimate = m_floor
+            break
+          end
+        else
+          let m_upper = m_level
+          let m_at_upper = m_decision
+          if m_decision > 0
+            let m_level = m_center + 0.5
+          end
+        end
+      else
+        if m_pass = 2
+          if m_at_upper > 0
+            if m_read = 1
+              let m_upper = m_level
+              let m_at_upper = m_decision
+            end
+          end
+        end
+        if m_pass > 2
+          if m_decision * m_at_lower > 0
+            let m_lower = m_estimate
+            let m_at_lower = m_decision
+            if m_kept = 1
+              let m_at_upper = m_at_upper / 2
+            end
+            let m_kept = 1
+          else
+            let m_upper = m_estimate
+            let m_at_upper = m_decision
+            if m_kept = -1
+              let m_at_lower = m_at_lower / 2
+            end
+            let m_kept = -1
+          end
+        end
+      end
     end
-    if m_pass = 3
-      let m_at_lower = m_decision
-      let m_level = m_upper
-    end
-    if m_pass = 4
-      let m_at_upper = m_decision
+
+    * next Illinois step once the bracket holds a sign change
+    if m_pass > 0
+      if m_at_lower * m_at_upper > 0
+        if m_pass > 1
+          echo margin: the decision does not change across the bracket
+          let m_failed = 1
+          break
+        end
+      else
+        if m_pass > 2
+          if abs(m_decision) < 2e-3
+            break
+          end
+        end
+        if m_upper - m_lower < 2e-3
+          break
+        end
+        let m_estimate = (m_lower * m_at_upper - m_upper * m_at_lower) / (m_at_upper - m_at_lower)
+        let m_level = m_estimate
+        if m_pass = 1
+          let m_pass = 2
+        end
+      end
     end
     let m_pass = m_pass + 1
   end
-  if m_bounded = 0
-    if m_at_lower * m_at_upper > 0
-      echo margin: the decision does not change across the bracket
-      let m_failed = 1
-    end
-  end
-
-  * regula falsi, Illinois step
-  let m_kept = 0
-  let m_count = 0
-  let m_estimate = m_lower
-  if m_bounded = 1
-    let m_count = 14
-  end
-  while m_count < 14
-    let m_estimate = (m_lower * m_at_upper - m_upper * m_at_lower) / (m_at_upper - m_at_lower)
-    if m_upper - m_lower < 1e-3
-      break
-    end
-    alterparam vref_level = $&m_estimate
-    reset
-    tran 10p 3n
-    let m_sense = -1
-    let m_decision = 99
-    meas tran m_sense when v(sae)=$&m_half rise=1
-    let m_instant = m_sense + 250p
-    let m_split = v(xcol.xsense.reset_b) - v(xcol.xsense.set_b)
-    meas tran m_decision find m_split at=$&m_instant
-    set m_result = "$&m_decision"
-    setplot const
-    destroy all
-    let m_decision = $m_result
-    let m_runs = m_runs + 1
-    if m_decision = 99
-      let m_failed = 1
-      break
-    end
-    if abs(m_decision) < 2e-3
-      break
-    end
-    if m_decision * m_at_lower > 0
-      let m_lower = m_estimate
-      let m_at_lower = m_decision
-      if m_kept = 1
-        let m_at_upper = m_at_upper / 2
-      end
-      let m_kept = 1
-    else
-      let m_upper = m_estimate
-      let m_at_upper = m_decision
-      if m_kept = -1
-        let m_at_lower = m_at_lower / 2
-      end
-      let m_kept = -1
-    end
-    let m_count = m_count + 1
+  if m_failed = 1
+    break
   end
   if m_read = 0
     let m_trip0 = m_estimate

@@ -3,15 +3,18 @@
 
 import argparse
 import os
+import re
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from simulate import RDATA_NETS, SimulationError, parse_wrdata, sample  # noqa: E402
-from stimulus import BITS, CHECKERBOARD, READ_EDGES, WAKE_EDGE, edge_ns  # noqa: E402
+from simulate import RDATA_NETS, SimulationError, count_word_lost, parse_wrdata, sample  # noqa: E402
+from stimulus import BITS, READ_EDGES, edge_ns, hold_program, power_program, releases, wake_program  # noqa: E402
 
 SAMPLE_BEFORE_EDGE_NS = 0.3
+LEAST_LAG_NS = 0.5
+LAG = re.compile(r"^lag_ns\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
 def crossings(times, values, threshold):
@@ -64,38 +67,94 @@ def read_access(columns, vdd):
     return worst
 
 
-def wake(columns, vdd):
+def release_times(times, sleep_pin, vdd, program):
+    """SLEEP's falling crossing at the macro after each release edge of the program."""
+    falls = [at for at, direction in crossings(times, sleep_pin, vdd / 2) if direction < 0]
+    expected = releases(program)
+    if len(falls) != len(expected):
+        raise SimulationError(f"SLEEP fell {len(falls)} times, {len(expected)} expected")
+    for at, (edge, _) in zip(falls, expected):
+        if not edge_ns(edge) < at < edge_ns(edge + 1):
+            raise SimulationError(f"SLEEP fell at {at:.2f} ns, not just after edge {edge}")
+    return falls
+
+
+def wake(columns, vdd, program):
+    """Release to valid RDATA for each release of the program, and the peak supply and footer
+    currents between the first release and the first access after it."""
     times = [time * 1e9 for time in columns[0]]
-    clock, sleep_pin, current, outputs = columns[1], columns[2], columns[3], columns[4:]
-    releases = [at for at, direction in crossings(times, sleep_pin, vdd / 2) if direction < 0]
-    if len(releases) != 1:
-        raise SimulationError(f"SLEEP fell {len(releases)} times, once expected")
-    release = releases[0]
-    first = clock_edge(times, clock, vdd, WAKE_EDGE + 2)
-    end = edge_ns(WAKE_EDGE + 3) - SAMPLE_BEFORE_EDGE_NS
-    valid = max(settled_at(times, outputs[bit], (CHECKERBOARD[0] >> bit) & 1, vdd, first, end) for bit in range(BITS))
-    window = [-value for time, value in zip(times, current) if release <= time <= first]
+    clock, sleep_pin, supply, footer, outputs = columns[1], columns[2], columns[3], columns[4], columns[5:]
+    delays = []
+    for release, (_, edge) in zip(release_times(times, sleep_pin, vdd, program), releases(program)):
+        first = clock_edge(times, clock, vdd, edge)
+        end = edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS
+        word = program[edge].expect
+        valid = max(settled_at(times, outputs[bit], (word >> bit) & 1, vdd, first, end) for bit in range(BITS))
+        delays.append(valid - release)
+        if len(delays) == 1:
+            window = [index for index, time in enumerate(times) if release <= time <= first]
     if not window:
         raise SimulationError("no current samples in the wake window")
-    return valid - release, max(window) * 1e3
+    peak_ma = max(-supply[index] for index in window) * 1e3
+    footer_ma = max(abs(footer[index]) for index in window) * 1e3
+    return delays, peak_ma, footer_ma
+
+
+def summarize_wake(delays):
+    """The wake from the sleep point, and the worst of the withdrawn entries after it."""
+    return delays[0], max(delays[1:])
+
+
+def program_lost(columns, program, vdd):
+    """Bits of every expected read that RDATA did not show just before the next edge."""
+    times = [time * 1e9 for time in columns[0]]
+    lost = 0
+    for edge, cycle in enumerate(program):
+        if cycle.expect is None:
+            continue
+        at = edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS
+        voltages = [sample(times, column, at) for column in columns[-BITS:]]
+        if any(value is None for value in voltages):
+            raise SimulationError(f"the run ended before the read at edge {edge} was sampled")
+        lost += count_word_lost(voltages, cycle.expect, vdd)
+    return lost
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "wake"])
+    parser.add_argument("bench", choices=["read", "hold", "wake", "power"])
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     if args.bench == "read":
         columns = parse_wrdata((folder / "read_waves.txt").read_text(), ["clk"] + RDATA_NETS)
         print(f"access_ns = {read_access(columns, vdd):.4f}")
+    elif args.bench == "hold":
+        match = LAG.search((folder / "run.log").read_text(errors="replace"))
+        if not match:
+            raise SimulationError("the deck's log has no lag_ns")
+        lag = float(match.group(1))
+        if lag < LEAST_LAG_NS:
+            raise SimulationError(f"the macro clock lags by {lag:.3f} ns, under the {LEAST_LAG_NS} ns that the bench must apply")
+        columns = parse_wrdata((folder / "hold_waves.txt").read_text(), ["clk"] + RDATA_NETS)
+        print(f"bits_lost = {program_lost(columns, hold_program(), vdd)}")
+    elif args.bench == "power":
+        columns = parse_wrdata((folder / "power_waves.txt").read_text(), ["clk"] + RDATA_NETS)
+        lost = program_lost(columns, power_program(), vdd)
+        print(f"bits_lost = {lost}")
+        if lost:
+            raise SimulationError(f"the power program read back {lost} wrong bits, so its current is not an access's")
     else:
-        names = ["clk", "sleep", "i(vmacro)"] + RDATA_NETS
-        columns = parse_wrdata((folder / "wake_waves.txt").read_text(), names)
-        wake_ns, peak_ma = wake(columns, vdd)
+        names = ["clk", "sleep", "i(vmacro)", "footer_a"] + RDATA_NETS
+        columns = parse_wrdata((folder / "wake_waves.txt").read_text(), names, vectors=["footer_a"])
+        delays, peak_ma, footer_ma = wake(columns, vdd, wake_program())
+        wake_ns, abort_ns = summarize_wake(delays)
         print(f"wake_ns = {wake_ns:.3f}")
+        print(f"abort_ns = {abort_ns:.3f}")
+        for index, delay in enumerate(delays[1:], start=1):
+            print(f"abort{index}_ns = {delay:.3f}")
         print(f"peak_ma = {peak_ma:.3f}")
-
+        print(f"footer_peak_ma = {footer_ma:.3f}")
 
 if __name__ == "__main__":
     try:

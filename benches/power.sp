@@ -1,21 +1,29 @@
 rf16x16 active power, one read and one write per cycle at 100 MHz
 .include netlist/wire_loads.spice
-.include netlist/rf_sequencer.spice
+.include build/rtl/rf_sequencer_cells.spice
 .include netlist/rf_column.spice
 .include netlist/rf16x16.spice
 .include benches/rf_fixture.spice
 
+* the sequencer is its synthesized netlist at transistor level, because d_cosim draws no current
 .model rf_stimulus d_source(input_file="$ROOT/build/vectors/power.vec")
-.model rf_sleep_sequencer_cosim d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/rf_sleep_sequencer_cosim.vvp"]
 
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 .options klu method=gear xtrtol=7
-.tran 250p 170n
+.tran 250p 178n
 
-* eight cycles of read and write, from edge 7 to edge 15
-.meas tran macro_a avg i(vmacro) from=85n to=165n
-.meas tran active_mw param='-macro_a*vdd*1000'
-.save i(vmacro)
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmacro) v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
++ v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
+run
+wrdata power_waves.txt v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
++ v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
+* eight cycles of read and write, from edge 8 to edge 16
+meas tran macro_a avg i(vmacro) from=95n to=175n
+let active_mw = -macro_a * @vmacro[dc] * 1000
+print active_mw
+.endc
 .end

@@ -10,7 +10,8 @@ import subprocess
 from stimulus import BITS, PERIOD_NS, WORDS, edge_ns, vector_text
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-NETLISTS = ["netlist/wire_loads.spice", "netlist/rf_sequencer.spice", "netlist/rf_column.spice", "netlist/rf16x16.spice"]
+# rf_column comes from $SIGNOFF_NETLIST, extracted from its layout
+NETLISTS = ["netlist/wire_loads.spice", "netlist/rf_sequencer.spice", "netlist/rf16x16.spice"]
 FIXTURE = "benches/rf_fixture.spice"
 SEQUENCER_IMAGE = "build/rtl/rf_sleep_sequencer_cosim.vvp"
 SAMPLE_BEFORE_EDGE_NS = 0.3
@@ -35,8 +36,13 @@ class SimulationError(RuntimeError):
     pass
 
 
+def column_net(column, instance, net):
+    """A net inside a column: the extracted column is flat and joins its names with '_'."""
+    return f"xdut.xcol{column}.{instance}_{net}"
+
+
 def cell_node(column, word, side):
-    return f"xdut.xcol{column}.xcell{word}.{side}"
+    return column_net(column, f"xcell{word}", side)
 
 
 def cell_nodes():
@@ -44,7 +50,7 @@ def cell_nodes():
 
 
 def storage_nodes():
-    return cell_nodes() + [f"xdut.xcol{column}.xsense.{name}" for column in range(BITS) for name in SENSE_NODES]
+    return cell_nodes() + [column_net(column, "xsense", name) for column in range(BITS) for name in SENSE_NODES]
 
 
 @dataclasses.dataclass
@@ -107,16 +113,17 @@ def count_word_lost(voltages, expected, vdd):
     return sum(1 for bit in range(BITS) if level(voltages[bit], vdd) != (expected >> bit) & 1)
 
 
-def parse_wrdata(text, names):
+def parse_wrdata(text, names, vectors=()):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    A plain name is a node voltage; a name with parentheses is taken as it is.
+    A plain name is a node voltage; a name with parentheses, or one of `vectors`, is taken
+    as it is.
     """
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise SimulationError("empty waveform file")
     heading = [name.lower() for name in lines[0]]
-    wanted = ["time"] + [(name if "(" in name else f"v({name})").lower() for name in names]
+    wanted = ["time"] + [(name if "(" in name or name in vectors else f"v({name})").lower() for name in names]
     if heading != wanted:
         raise SimulationError(f"waveform columns {heading[:4]}... are not {wanted[:4]}...")
     columns = [[] for _ in wanted]

@@ -22,6 +22,9 @@ PINS = (
     + [f"wdata{bit}" for bit in range(BITS)]
 )
 
+POWER_WORD = 0xAAAA
+POWER_STEPS = 11
+
 CHECKERBOARD = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
 INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
 
@@ -108,44 +111,111 @@ def read_program():
     return program
 
 
-def power_program():
-    """One read and one write per cycle on different words, checkerboard and inverse in turn."""
+def hold_program():
+    """Every cycle's address, data and enables differ from the next cycle's, so a latch that
+    takes the next value loses a word; an entry at s carries a read and a write and turns back."""
     program = reset_then_wake()
-    program += [Cycle(we=1, waddr=word, wdata=CHECKERBOARD[word], label="fill") for word in range(2)]
-    for step in range(8):
-        pattern = CHECKERBOARD if step % 2 == 0 else INVERSE
-        write_word = step % 2
-        read_word = 1 - write_word
-        program.append(
-            Cycle(we=1, waddr=write_word, wdata=pattern[write_word], re=1, raddr=read_word, label="power")
-        )
+    program += [
+        Cycle(we=1, waddr=5, wdata=0x0000, label="write 5"),
+        Cycle(we=1, waddr=10, wdata=0xFFFF, label="write 10"),
+        Cycle(we=1, waddr=3, wdata=0x5555, re=1, raddr=5, expect=0x0000, label="read 5, write 3"),
+        Cycle(we=1, waddr=12, wdata=0xAAAA, re=1, raddr=10, expect=0xFFFF, label="read 10, write 12"),
+        Cycle(sleep=1, we=1, waddr=7, wdata=0x33CC, re=1, raddr=3, expect=0x5555, label="entry s"),
+        Cycle(label="turned back"),
+        Cycle(re=1, raddr=12, expect=0xAAAA, label="read 12"),
+        Cycle(re=1, raddr=7, expect=0x33CC, label="read 7"),
+        Cycle(label="idle"),
+    ]
+    return program
+
+
+def power_program():
+    """One read and one write per cycle on three words in turn, each read taking the word
+    written in the cycle before; the data alternate between a word and its complement, so
+    every write flips its whole word and every RDATA bit toggles."""
+    program = reset_then_wake()
+    previous = None
+    for step in range(POWER_STEPS):
+        value = POWER_WORD if step % 2 == 0 else POWER_WORD ^ 0xFFFF
+        cycle = Cycle(we=1, waddr=step % 3, wdata=value, label="power")
+        if previous is not None:
+            cycle.re, cycle.raddr, cycle.expect = 1, (step - 1) % 3, previous
+        program.append(cycle)
+        previous = value
     program.append(Cycle(label="idle"))
     return program
+
+
+def toggles(program):
+    """Per cycle, the bits that its accepted write flips in the array and the RDATA bits that
+    its read toggles, from a plain register-file replay with every word first unknown."""
+    memory = [None] * WORDS
+    rdata = None
+    counts = []
+    for cycle in program:
+        written = read = 0
+        if cycle.re:
+            value = memory[cycle.raddr]
+            if value is not None and rdata is not None:
+                read = bin(value ^ rdata).count("1")
+            rdata = value
+        if cycle.we:
+            before = memory[cycle.waddr]
+            if before is not None:
+                written = bin(before ^ cycle.wdata).count("1")
+            memory[cycle.waddr] = cycle.wdata
+        counts.append((written, read))
+    return counts
 
 
 def wake_program():
-    """Reset asleep, SLEEP released just after edge 2, so w is edge 3; reads from w+2 on."""
+    """Reset asleep, SLEEP released just after edge 2, so w is edge 3, and reads from w+2 on.
+    Then two entries that turn back, SLEEP high for one sampled edge and for two, each
+    released just after its last high edge and followed by a read of a word held since reset."""
     program = [Cycle(rst_n=0, sleep=1, label="sleep point"), Cycle(sleep=1, label="asleep"), Cycle(sleep=1)]
     program.append(Cycle(label="wake w"))
     program.append(Cycle(label="wake w+1"))
-    program += [Cycle(re=1, raddr=word, expect=CHECKERBOARD[word], label=f"read {word}") for word in (0, 1)]
+    program += [wake_read(word) for word in (0, 1)]
+    for high_edges, word in ((1, 3), (2, 6)):
+        program.append(Cycle(sleep=1, re=1, raddr=word - 1, expect=CHECKERBOARD[word - 1], label="entry s"))
+        program += [Cycle(sleep=1, label="entry held") for _ in range(high_edges - 1)]
+        program.append(Cycle(label="turned back"))
+        program.append(wake_read(word))
     program.append(Cycle(label="idle"))
     return program
+
+
+def wake_read(word):
+    return Cycle(re=1, raddr=word, expect=CHECKERBOARD[word], label=f"read {word}")
+
+
+def releases(program):
+    """(edge after which SLEEP falls at the macro, edge of the first access after it) for each
+    release; the flip-flop launches a cycle's value at the edge before it."""
+    found = []
+    for index in range(1, len(program)):
+        if program[index - 1].sleep and not program[index].sleep:
+            first = next(later for later in range(index, len(program)) if program[later].expect is not None)
+            found.append((index - 1, first))
+    return found
 
 
 def sleep_program():
     return [Cycle(rst_n=0, sleep=1, label="sleep point"), Cycle(sleep=1, label="asleep")]
 
 
-PROGRAMS = {"read": read_program, "power": power_program, "wake": wake_program, "sleep": sleep_program}
+PROGRAMS = {"read": read_program, "hold": hold_program, "power": power_program, "wake": wake_program, "sleep": sleep_program}
 
 # edges that the plain benches measure, by the programs above
 READ_EDGES = (8, 9)
+# the power window leaves out the first write of each word, the first read and the idle cycle
+POWER_EDGES = (8, 16)
 WAKE_EDGE = 3
 
 
 def cells_text(pattern):
-    """Sleep-point cell voltages that store a pattern, for benches that start asleep.
+    """Sleep-point cell voltages that store a pattern, for benches that start asleep, under
+    the extracted column's net names.
 
     The cells are held with .ic during the operating point, because ngspice's gmin
     stepping drops nodesets and leaves some cells at their metastable point.
@@ -156,14 +226,16 @@ def cells_text(pattern):
             value = (pattern[word] >> bit) & 1
             q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
             node = f"xdut.xcol{bit}.xcell{word}"
-            lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
+            lines.append(f".ic v({node}_q)={q} v({node}_qb)={qb}")
     return "\n".join(lines) + "\n"
 
 
-def fixture_text():
-    """The bench around the macro, shared by every deck."""
+def fixture_text(lag=False):
+    """The bench around the macro, shared by every deck; with lag, the macro's clock comes
+    from the bench clock through kit delay cells, behind the input flip-flops."""
+    macro_clock = "clk_macro" if lag else "clk"
     ports = (
-        ["clk", "we"] + [f"waddr{bit}" for bit in range(4)] + [f"wdata{bit}" for bit in range(BITS)]
+        [macro_clock, "we"] + [f"waddr{bit}" for bit in range(4)] + [f"wdata{bit}" for bit in range(BITS)]
         + ["re"] + [f"raddr{bit}" for bit in range(4)] + ["sleep", "rst_n", "vref"]
         + [f"rdata{bit}" for bit in range(BITS)] + ["ready", "vdd_macro", "0"]
     )
@@ -180,6 +252,15 @@ def fixture_text():
         "",
         "* clock through a kit driver",
         "xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16",
+    ]
+    if lag:
+        lines += [
+            "",
+            "* macro clock about 0.6 ns behind the flip-flops' at ff, 100 C",
+            "xlag0 clk 0 0 vdd vdd clk_lag sky130_fd_sc_hd__clkdlybuf4s50_1",
+            "xlag1 clk_lag 0 0 vdd vdd clk_macro sky130_fd_sc_hd__clkdlybuf4s50_1",
+        ]
+    lines += [
         "",
         "* vectors to the flip-flop inputs",
         f"astim [{sources}] rf_stimulus",
@@ -205,13 +286,39 @@ def fixture_text():
     return "\n".join(lines) + "\n"
 
 
+def column_loads_text(columns=BITS - 1):
+    """The other columns of the array as loads on two rows and on PCH_B, SAE and VREF, for the
+    benches that simulate one column."""
+    lines = [
+        "* generated by benches/stimulus.py, do not edit",
+        "* rf_column_loads: the other 15 columns on two wordline pairs and on PCH_B, SAE and VREF",
+        ".subckt rf_column_loads WWL0 RWL0 WWL1 RWL1 PCH_B SAE VREF VDD VSSP VSS",
+        "",
+        "* cells of the two rows, their bitlines precharged",
+    ]
+    for row in range(2):
+        lines += [f"xcell{row}_{column} WWL{row} VDD VDD RWL{row} VDD VDD VSS rf_bitcell" for column in range(columns)]
+    lines += ["", "* precharge and sense of each column"]
+    for column in range(columns):
+        lines.append(f"xpch{column} PCH_B RBL{column} VDD rf_precharge")
+        lines.append(f"xsense{column} SAE RBL{column} VREF DOUT{column} VDD VSSP VSS rf_sense")
+    lines += ["", "* their share of the row and control wires"]
+    for net in ("WWL0", "RWL0", "WWL1", "RWL1", "PCH_B", "SAE", "VREF"):
+        lines.append(f"xwire_{net.lower()} {net} VSS rf_wire_columns")
+    lines += [".ends rf_column_loads", ""]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="writes the d_source vector files of the plain benches")
     parser.add_argument("out", help="folder for NAME.vec")
-    parser.add_argument("--fixture", help="also write the bench fixture here")
+    parser.add_argument("--fixture", help="also write the bench fixtures into this folder")
     args = parser.parse_args()
     if args.fixture:
-        pathlib.Path(args.fixture).write_text(fixture_text())
+        folder = pathlib.Path(args.fixture)
+        (folder / "rf_fixture.spice").write_text(fixture_text())
+        (folder / "rf_fixture_lag.spice").write_text(fixture_text(lag=True))
+        (folder / "rf_column_loads.spice").write_text(column_loads_text())
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, program in PROGRAMS.items():

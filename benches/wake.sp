@@ -12,16 +12,20 @@ rf16x16 wake-up from the settled sleep point, SLEEP released just after an edge
 
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
-.options klu method=gear xtrtol=7
-.tran 250p 85n
+* the sleep point settles VSS_P through leakage alone, so gmin is cut from 1e-12 to 1e-15
+.options klu method=gear xtrtol=7 gmin=1e-15
+.tran 250p 158n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(sleep) i(vmacro) v(xdut.vssp) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
++ @m.xdut.xfooter.xweak.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfooter.xmain.msky130_fd_pr__nfet_01v8[id]
 run
-wrdata wake_waves.txt v(clk) v(sleep) i(vmacro) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
+* the footer's own current, most of which circulates inside the macro and never reaches a supply pin
+let footer_a = @m.xdut.xfooter.xweak.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xfooter.xmain.msky130_fd_pr__nfet_01v8[id]
+wrdata wake_waves.txt v(clk) v(sleep) i(vmacro) footer_a v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 meas tran sleep_vssp_v find v(xdut.vssp) at=0
 meas tran wake_vssp_v find v(xdut.vssp) at=55n

@@ -17,7 +17,7 @@ Serious findings
    * - R1. A gated wordline driver's nfet, gate high and source on VSS_P, meets a clamp holding its drain at VSS, so the clamps tie VSS_P to VSS in sleep.
      - serious
      - The last wordline stage is the always-on NOR2 of WL_B and CLAMP (rf_wordline). Its CLAMP nfet is the clamp and the gated logic only drives gates.
-     - Bench sleep prints VSS_P at the settled sleep point (sleep_vssp_v), which must sit well above VSS. The sleep case with CLK running is not built yet and is listed.
+     - Bench sleep prints VSS_P at the settled sleep point (sleep_vssp_v), which must sit well above VSS. Bench sleep_clocked runs the sleep case with CLK running.
    * - R2. SLEEP released just after edge w-1 waits 9.3 ns for w, and a first read at w+3 needs 42 ns.
      - serious
      - MAIN_ON at w+1, clamps released with ACTIVE and READY at the falling edge after w+1, first access at w+2.
@@ -60,8 +60,8 @@ Minor findings
      - Bench wake, whose sequencer clock stays live while VSS_P sits at its settled level.
    * - R9. ngspice's gmin adds about 7 nA of false leakage, and d_cosim draws no current for the sequencer.
      - minor
-     - Bench sleep sets gmin to 1e-15 and adds the sequencer's leakage from the kit's Liberty for the synthesized cells.
-     - Row sleep_current (sequencer_na is printed beside sleep_na).
+     - Bench sleep sets gmin to 1e-15 and simulates the synthesized sequencer at transistor level.
+     - Row sleep_current.
    * - R10. Minimum cells leak about 1 uA at ff_hot against the 2 uA stretch row.
      - minor
      - Longer cell devices and a narrower footer are to be tried. The row is a stretch row and is printed as it stands.
@@ -102,3 +102,69 @@ Second review
      - serious
      - CLK must keep running through the rise at s+2 and may stop low only after it. The README's port table says so.
      - Bench macro stops CLK low right after the rise at s+2 and takes the sleep point from there.
+
+Review of the first landing
+---------------------------
+
+The netlists, benches and waveforms of the first landing were read again, and the changed plan (entry turn-back, the sequencer's clock gate, the hold allowance, the power program and the CPU budget) was reviewed from the requirements and the plan alone. Each case below was worked from the kit's Liberty, the CI logs or an Icarus run of the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. SLEEP high for one sampled edge s and then low still runs the whole entry, so the first access is accepted at s+5, about 52 ns after the release at ss_cold.
+     - serious
+     - An entry turns back when SLEEP is sampled low before it completes. At s+1 CLAMP and RDATA_EN never move, and at s+2 the footer stays closed while CLAMP falls and RDATA_EN rises with READY.
+     - tests/test_sequencer.py runs an Icarus table of every output at every edge for entries of one, two, three and six edges, and fails on the old sequencer. Bench wake withdraws two entries after one and two edges at ss_cold (row wake_abort).
+   * - T2. The next value reaches an input latch about 0.46 ns after CLK at ff 100 C and the latch closes about 0.20 ns after it, so 0.26 ns of macro clock lag takes the next cycle's inputs.
+     - serious
+     - Every synchronous input, SLEEP included, passes a clkdlybuf4s50_1 and a dlygate4sd3_1 (about 0.75 ns at ff 100 C) ahead of its latch. The latch and periphery clocks branch off ahead of the sequencer's clock gate.
+     - Bench hold_skew drives the macro clock through two kit delay cells behind the bench flip-flops, checks that the lag is at least 0.5 ns and counts the bits lost at ff_hot and fs_hot (row hold_skew). Row read_access at ss_cold.
+   * - T3. The power program wrote 0xAAAA in every cycle and read a word that no longer changed, so neither WBL nor RDATA toggled in the window, and d_cosim drew no current for the sequencer.
+     - serious
+     - Three words are written round-robin with a word and its complement in turn, and every cycle reads the word written before it. The power and sleep benches simulate the synthesized sequencer at transistor level.
+     - tests/test_programs.py counts the toggles of the window and fails on the first landing's program. Bench power checks every read of its program (row active_power).
+   * - T4. The macro bench's sleep point at gmin 1e-12 left VSS_P at 1.14 V at tt against 1.41 V at 1e-15, so wakes started from less charge than the settled state holds, and the wake peak was read on one supply alone.
+     - serious
+     - Every sleep point (the macro's wake phase, wake, sleep and sleep_clocked) is taken with gmin 1e-15. VSS_P is printed at the start of every wake, and the footer's own peak current from its device currents beside the supply peak.
+     - Benches macro (sleep_vssp_v), wake (sleep_vssp_v, footer_peak_ma) and sleep. The run at 1e-16 is recorded in the crossing runs.
+   * - T5. With CLK running in sleep the sequencer's flip-flops draw about 32 uA, which d_cosim hides.
+     - serious
+     - The sleep current limit is stated with CLK stopped. An always-on dlclkp_1 enabled by NAND2(ASLEEP, SLEEP) stops the sequencer's clock while it sleeps with SLEEP high.
+     - Bench sleep_clocked at tt (stretch row sleep_clocked).
+   * - T6. At ff, 100 C and 1.62 V SAE rises at 3.07 ns, after the margin deck's 3 ns window, so every sample fails in ngspice.
+     - minor
+     - The first transient of a sample runs over the whole high phase and later ones stop 400 ps after the SAE instant that it found. The search stops with its own message when SAE never rises.
+     - The crossing run of bench margin at ff_hot and 1.62 V.
+   * - T7. ``make sim CORNER=ss`` stopped with "unknown corner 'ss'".
+     - minor
+     - Process names select the locked corner of that process, and VDD= and TEMP= pass through signoff sim --at with their ranges checked.
+     - tests/test_sim_args.py runs ``make corner`` for every process and corner name, a wrong name and out-of-range supplies and temperatures.
+   * - U1. SLEEP had no hold allowance, so a late SLEEP could pass a runt pulse through the new clock gate, and a sequencer that sees SLEEP an edge early refuses the access offered with it.
+     - serious
+     - SLEEP passes the same two delay cells as the other inputs before the sequencer and the gate's enable.
+     - Bench hold_skew offers a read and a write with SLEEP at s and reads both back (row hold_skew).
+   * - U2. A clock gate ahead of the latch clock would add about 0.10 ns to every hold path.
+     - serious
+     - The dlclkp_1 sits on the sequencer's clock alone.
+     - Row hold_skew.
+   * - U3. The plan's own figures put CI over its budget.
+     - serious
+     - Phase one of the macro bench writes each word while it reads the word written before it (42 cycles instead of 58), the sleep transient is short, and the margin search takes its first bracket end from the nominal run.
+     - The CPU time of the CI run, recorded in the README.
+   * - U4. After a turn-back at s+2 RDATA_EN never rose again, so every later read returned 0x0000.
+     - serious
+     - A turn-back at s+2 raises RDATA_EN with READY.
+     - tests/test_sequencer.py (the two-edge entry). Bench wake reads a word after the turn-back at s+2 (row wake_abort).
+   * - U5. Two alternating words cannot make every write flip its word and every RDATA bit toggle.
+     - minor
+     - Three words are written round-robin.
+     - tests/test_programs.py.
+   * - U6. The extracted column would have kept its estimated wire loads as well.
+     - minor
+     - The column's RBL, WBL and WBLB and its 4.4 um of every wordline and of PCH_B, SAE and VREF left the estimates. Benches that simulate one column carry the other 15 columns' share in rf_column_loads.
+     - Every bench of the macro simulates the extracted column. Row column_function of the column's own configuration.

@@ -37,3 +37,28 @@ Read-0 margin search that found no decision
 -------------------------------------------
 
 The first 30-sample margin run gave no value in 22 samples. Read-0 discharges RBL fully by the sense instant, so a bracket around RBL put VREF near 0 V, where the VREF side of the pair barely conducts and the latch had not decided 60 ps after SAE. Read-0 is now searched between VDD/2 and the nominal VREF, and the decision is taken 250 ps after SAE, when the latch has resolved. A read-0 that is still right at VDD/2 is reported with read0_at_floor, and its margin then counts as the nominal VREF less VDD/2, which is never more than the true margin.
+
+Read address taken from the next cycle with the clock 0.57 ns late
+------------------------------------------------------------------
+
+The first run of bench hold_skew, with a clkdlybuf4s50_1 and a dlygate4sd3_1 ahead of every input latch, lost 32 bits at ff_hot and at fs_hot with the macro clock 0.57 and 0.63 ns behind the bench flip-flops. Each wrong read returned the word at the next cycle's read address, and only where an address bit rose, while the writes landed at the right words. A run with the clock 0.42 ns behind lost nothing, so the allowance lay between the two. Every input now passes three delay cells (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1, about 1.1 ns at ff 100 C), and WE and RE are gated by READY after their delays, because READY changes at the falling edge and must reach its latch within the low phase at ss_cold. The rerun lost no bit at either corner.
+
+Hold bench clock short of its lag
+---------------------------------
+
+The first lag chain of bench hold_skew (clkdlybuf4s50_1 and clkdlybuf4s25_1) put the macro clock only 0.42 ns behind the flip-flops at ff_hot. The bench measures its own lag and stops when it is under 0.5 ns, which it did. The chain is now two clkdlybuf4s50_1, 0.57 ns at ff_hot and 0.64 ns at fs_hot.
+
+Power program that never toggled
+--------------------------------
+
+The power program of the first landing wrote 0xAAAA in every cycle, because the checkerboard word it wrote on even steps equals the inverse word it wrote on odd steps, and from its third cycle it read a word that no longer changed. Neither WBL nor RDATA toggled in the measured window, so the 0.423 mW it gave was low. Three words are now written round-robin with a word and its complement in turn, each cycle reading the word written before it, and a test counts the toggles of the window. The figure rose to about 1.0 mW, which also carries the sequencer at transistor level and the longer hold delays.
+
+Margin window shorter than the sense instant
+--------------------------------------------
+
+At ff, 100 C and 1.62 V SAE rises about 3.07 ns after the clock edge, while the margin deck simulated only 3 ns, so every measure failed and ngspice stopped on an empty alterparam. The first run of each sample now covers the whole high phase, later runs stop 400 ps after the SAE instant that it found, and the deck stops with its own message when SAE never rises. The same crossing now gives a figure.
+
+Sleep transient at gmin 1e-15
+-----------------------------
+
+With gmin at 1e-15 the gated domain floats on leakage alone, and each time point of a transient took hundreds of Newton iterations (74 points in 30 ns took 345 s at tt). The sleep deck, with CLK stopped, now lets ngspice take steps of up to 20 ns. The deck with CLK running needs steps of a few picoseconds, so it keeps the default gmin, whose few nanoamperes are lost in the clock's microamperes.

@@ -22,6 +22,15 @@ def kit_split(instance, cell, inputs, output, ground="VSSP"):
     return f"x{instance} {' '.join(inputs)} {ground} VSS VDD VDD {output} {HD}{cell}"
 
 
+def hold_delay(instance, data, held, ground="VSSP"):
+    """Three kit delay cells ahead of an input latch, about 1.1 ns at ff, 100 C."""
+    return [
+        kit_split(f"{instance}_hold0", "clkdlybuf4s50_1", [data], f"{data}_D0", ground),
+        kit_split(f"{instance}_hold1", "dlygate4sd3_1", [f"{data}_D0"], f"{data}_D1", ground),
+        kit_split(f"{instance}_hold2", "clkdlybuf4s50_1", [f"{data}_D1"], held, ground),
+    ]
+
+
 def column():
     lines = [
         GENERATED,
@@ -83,12 +92,20 @@ def top():
         f".subckt rf16x16 {ports}",
         "",
         "* always-on inputs to the sequencer",
+        "* SLEEP takes the hold delay of the other synchronous inputs, because a late change",
+        "* inside the clock gate's latch window can pass a runt pulse",
         kit_split("aon_clk", "clkbuf_4", ["CLK"], "CLK_A", "VSS"),
-        kit_split("aon_sleep", "buf_1", ["SLEEP"], "SLEEP_A", "VSS"),
+        *hold_delay("aon_sleep", "SLEEP", "SLEEP_H", "VSS"),
+        kit_split("aon_sleep", "buf_1", ["SLEEP_H"], "SLEEP_A", "VSS"),
         kit_split("aon_rst", "buf_1", ["RST_N"], "RST_N_A", "VSS"),
         "",
+        "* sequencer clock gate, stopped while asleep with SLEEP high",
+        "* it sits on the sequencer's clock alone, so it adds nothing to input hold or read access",
+        kit_split("aon_seq_enable", "nand2_1", ["ASLEEP_S", "SLEEP_A"], "SEQ_ENABLE", "VSS"),
+        kit_split("aon_seq_gate", "dlclkp_1", ["CLK_A", "SEQ_ENABLE"], "SEQ_CLK", "VSS"),
+        "",
         "* sleep sequencer",
-        "xseq CLK_A SLEEP_A RST_N_A CLAMP_S MAIN_ON_S WEAK_ON_S ACTIVE_S READY_S RDATA_EN_S rf_sequencer",
+        "xseq SEQ_CLK SLEEP_A RST_N_A CLAMP_S MAIN_ON_S WEAK_ON_S ACTIVE_S READY_S RDATA_EN_S ASLEEP_S VDD VSS rf_sequencer",
         kit_split("aon_clamp", "buf_8", ["CLAMP_S"], "CLAMP", "VSS"),
         kit_split("aon_main", "buf_8", ["MAIN_ON_S"], "MAIN_ON", "VSS"),
         kit_split("aon_weak", "buf_1", ["WEAK_ON_S"], "WEAK_ON", "VSS"),
@@ -131,19 +148,24 @@ def top():
 
     lines += [
         "",
-        "* input latches, transparent while the clock is low, with WE and RE gated by READY",
-        kit_split("we_gate", "and2_1", ["WE", "READY_I"], "WE_G"),
-        kit_split("re_gate", "and2_1", ["RE", "READY_I"], "RE_G"),
+        "* input latches, transparent while the clock is low",
+        "* the hold delays keep a flip-flop's next value out of a latch that is still closing,",
+        "* with the macro clock up to 0.5 ns behind the core's",
+        "* WE and RE are gated by READY after their delays, because READY changes at the falling",
+        "* edge and must reach the latch within the low phase",
     ]
     latches = [("we_latch", "WE_G", "WE_Q"), ("re_latch", "RE_G", "RE_Q")]
-    latches += [(f"wa_latch{bit}", f"WADDR{bit}", f"WA_Q{bit}") for bit in range(ADDRESS_BITS)]
-    latches += [(f"ra_latch{bit}", f"RADDR{bit}", f"RA_Q{bit}") for bit in range(ADDRESS_BITS)]
-    latches += [(f"wd_latch{bit}", f"WDATA{bit}", f"WD_Q{bit}") for bit in range(BITS)]
-    lines.append("* the hold buffers keep a flip-flop's next value out of a latch that is still closing")
+    latches += [(f"wa_latch{bit}", f"WADDR{bit}_H", f"WA_Q{bit}") for bit in range(ADDRESS_BITS)]
+    latches += [(f"ra_latch{bit}", f"RADDR{bit}_H", f"RA_Q{bit}") for bit in range(ADDRESS_BITS)]
+    latches += [(f"wd_latch{bit}", f"WDATA{bit}_H", f"WD_Q{bit}") for bit in range(BITS)]
+    inputs = ["WE", "RE"] + [f"WADDR{bit}" for bit in range(ADDRESS_BITS)]
+    inputs += [f"RADDR{bit}" for bit in range(ADDRESS_BITS)] + [f"WDATA{bit}" for bit in range(BITS)]
+    for data in inputs:
+        lines += hold_delay(data.lower(), data, f"{data}_H")
+    lines.append(kit_split("we_gate", "and2_1", ["WE_H", "READY_I"], "WE_G"))
+    lines.append(kit_split("re_gate", "and2_1", ["RE_H", "READY_I"], "RE_G"))
     for instance, data, output in latches:
-        held = f"{data}_H"
-        lines.append(kit_split(f"{instance}_hold", "clkdlybuf4s50_1", [data], held))
-        lines.append(f"x{instance} {held} LCLK VSSP VSS VDD VDD {output} {HD}dlxtn_1")
+        lines.append(f"x{instance} {data} LCLK VSSP VSS VDD VDD {output} {HD}dlxtn_1")
     lines.append("")
 
     lines += decoder("w", "WE_Q", "WA", [f"WWL_EN{index}" for index in range(enables)], "WWL")
@@ -161,7 +183,6 @@ def top():
             f"xcol{bit} {bus('WWL', WORDS)} {bus('RWL', WORDS)} WBL{bit} WBLB{bit} PCH_B SAE VREF "
             f"RBL{bit} DOUT{bit} VDD VSSP VSS rf_column"
         )
-        lines.append(f"xwire_col{bit} RBL{bit} WBL{bit} WBLB{bit} VSS rf_wire_column")
         lines.append(f"xdrv{bit} WD_Q{bit} WBL{bit} WBLB{bit} VDD VSSP VSS rf_write_driver")
     lines += ["", "* RDATA isolation, always on"]
     for bit in range(BITS):

@@ -1,24 +1,18 @@
-* wire_loads: estimated wire capacitance of the long nets, before extraction
+* wire_loads: estimated wire capacitance of the long nets outside the drawn column
 * metal1 and metal2 at about 0.2 fF/um with fringe
-* a column is 16 rows of 2.6 um over 8 um of periphery, a row is 16 columns of 4.4 um
+* the drawn column carries its own RBL, WBL and WBLB and its 4.4 um of every wordline
+* and of PCH_B, SAE and VREF, so only the runs from the periphery to the array are here
 
-* column wires: RBL, WBL and WBLB, about 50 um each
-.subckt rf_wire_column RBL WBL WBLB VSS
-crbl  RBL  VSS 10f
-cwbl  WBL  VSS 10f
-cwblb WBLB VSS 10f
-.ends rf_wire_column
-
-* wordline across 16 columns, about 70 um
+* wordline from its driver to the array edge, about 5 um
 .subckt rf_wire_row WL VSS
-cwl WL VSS 14f
+cwl WL VSS 1f
 .ends rf_wire_row
 
-* control nets across the array, about 80 um each
+* control nets from the periphery to the array edge, about 10 um each
 .subckt rf_wire_control PCH_B SAE VREF VSS
-cpch PCH_B VSS 16f
-csae SAE   VSS 16f
-cvref VREF VSS 16f
+cpch PCH_B VSS 2f
+csae SAE   VSS 2f
+cvref VREF VSS 2f
 .ends rf_wire_control
 
 * WL_EN branch over eight rows, about 25 um
@@ -36,3 +30,8 @@ cl LCLK VSS 30f
 .subckt rf_wire_ground VSSP VSS
 cvssp VSSP VSS 80f
 .ends rf_wire_ground
+
+* the other 15 columns' share of a wordline or control net, 66 um, where one column is simulated
+.subckt rf_wire_columns NET VSS
+cnet NET VSS 13f
+.ends rf_wire_columns

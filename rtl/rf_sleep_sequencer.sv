@@ -11,7 +11,8 @@ module rf_sleep_sequencer #(
     output logic weak_on,
     output logic active,
     output logic ready,
-    output logic rdata_en
+    output logic rdata_en,
+    output logic asleep
 );
 
     localparam int COUNT_WIDTH = (N_WEAK > 1) ? $clog2(N_WEAK) : 1;
@@ -40,16 +41,19 @@ module rf_sleep_sequencer #(
             main_on    <= 1'b0;
             clamp_rise <= 1'b1;
             awake      <= 1'b0;
+            asleep     <= 1'b1;
         end else begin
             case (state)
                 ASLEEP: begin
                     if (!sleep) begin
                         weak_on    <= 1'b1;
                         weak_count <= '0;
+                        asleep     <= 1'b0;
                         state      <= WAKING;
                     end
                 end
 
+                // a wake runs to its end whatever SLEEP does
                 WAKING: begin
                     if (weak_count == COUNT_WIDTH'(N_WEAK - 1)) begin
                         main_on    <= 1'b1;
@@ -68,15 +72,29 @@ module rf_sleep_sequencer #(
                     end
                 end
 
+                // turn back before the clamp rises
                 STOPPED: begin
-                    clamp_rise <= 1'b1;
-                    state      <= CLAMPED;
+                    if (sleep) begin
+                        clamp_rise <= 1'b1;
+                        state      <= CLAMPED;
+                    end else begin
+                        awake <= 1'b1;
+                        state <= AWAKE;
+                    end
                 end
 
+                // turn back with the footer still closed
                 CLAMPED: begin
-                    main_on <= 1'b0;
-                    weak_on <= 1'b0;
-                    state   <= ASLEEP;
+                    if (sleep) begin
+                        main_on <= 1'b0;
+                        weak_on <= 1'b0;
+                        asleep  <= 1'b1;
+                        state   <= ASLEEP;
+                    end else begin
+                        clamp_rise <= 1'b0;
+                        awake      <= 1'b1;
+                        state      <= AWAKE;
+                    end
                 end
 
                 default: state <= ASLEEP;

@@ -2,7 +2,8 @@ import pytest
 
 import post
 from simulate import SimulationError
-from stimulus import BITS, CHECKERBOARD, READ_EDGES, WAKE_EDGE, edge_ns
+import stimulus
+from stimulus import BITS, READ_EDGES, edge_ns
 
 VDD = 1.8
 
@@ -56,29 +57,56 @@ def test_read_that_never_switches_fails():
         post.read_access(columns, VDD)
 
 
-def wake_columns(release, valid, peak_ma):
-    times = [step * 0.01 for step in range(int(edge_ns(WAKE_EDGE + 3) / 0.01) + 1)]
+def wake_columns(delays, peak_ma, footer_ma, program=None):
+    """Synthetic wake waveforms: SLEEP falls 0.3 ns after each release edge, and RDATA takes
+    each read's word `delays[i]` after the release before it (or 2.5 ns after its edge)."""
+    program = program or stimulus.wake_program()
+    times = [step * 0.01 for step in range(int(edge_ns(len(program)) / 0.01) + 1)]
     columns = [[time * 1e-9 for time in times], clock(times)]
-    columns.append(ramp([(0.0, VDD), (release - 0.05, VDD), (release + 0.05, 0.0), (1000.0, 0.0)], times))
-    middle = release + 12.0
-    current = ramp([(0.0, 0.0), (middle - 0.5, 0.0), (middle, -peak_ma * 1e-3), (middle + 0.5, 0.0), (1000.0, 0.0)], times)
-    columns.append(current)
+    released = stimulus.releases(program)
+    sleep_points = [(0.0, VDD)]
+    for edge, _ in released:
+        at = edge_ns(edge) + 0.3
+        sleep_points += [(at - 0.05, VDD), (at + 0.05, 0.0)]
+    sleep_points.append((1000.0, 0.0))
+    columns.append(ramp(sleep_points, times))
+    first = edge_ns(released[0][0]) + 0.3
+    columns.append(ramp([(0.0, 0.0), (first + 11.5, 0.0), (first + 12.0, -peak_ma * 1e-3), (first + 12.5, 0.0), (1000.0, 0.0)], times))
+    columns.append(ramp([(0.0, 0.0), (first + 2.5, 0.0), (first + 3.0, footer_ma * 1e-3), (first + 3.5, 0.0), (1000.0, 0.0)], times))
+    valid = {}
+    for (edge, access), delay in zip(released, delays):
+        valid[access] = edge_ns(edge) + 0.3 + delay
+    reads = [(valid.get(edge, edge_ns(edge) + 2.5), cycle.expect) for edge, cycle in enumerate(program) if cycle.expect is not None]
     for bit in range(BITS):
-        level = VDD if (CHECKERBOARD[0] >> bit) & 1 else 0.0
-        columns.append(ramp([(0.0, VDD - level), (valid - 0.05, VDD - level), (valid + 0.05, level), (1000.0, level)], times))
+        level = VDD if not (reads[0][1] >> bit) & 1 else 0.0
+        points = [(0.0, level)]
+        for at, word in reads:
+            new = VDD if (word >> bit) & 1 else 0.0
+            points += [(at - 0.05, level), (at + 0.05, new)]
+            level = new
+        points.append((1000.0, level))
+        columns.append(ramp(points, times))
     return columns
 
 
-def test_wake_time_and_peak():
-    release = edge_ns(WAKE_EDGE - 1) + 0.3
-    valid = edge_ns(WAKE_EDGE + 2) + 2.5
-    wake_ns, peak_ma = post.wake(wake_columns(release, valid, 3.0), VDD)
-    assert wake_ns == pytest.approx(valid - release, abs=0.02)
-    assert peak_ma == pytest.approx(3.0, rel=0.02)
+def test_wake_and_aborts_in_both_orders():
+    for delays in ([32.0, 22.0, 24.5], [31.0, 24.5, 22.0]):
+        found, peak_ma, footer_ma = post.wake(wake_columns(delays, 3.0, 7.0), VDD, stimulus.wake_program())
+        assert found == pytest.approx(delays, abs=0.03)
+        assert post.summarize_wake(found) == pytest.approx((delays[0], 24.5), abs=0.03)
+        assert peak_ma == pytest.approx(3.0, rel=0.02)
+        assert footer_ma == pytest.approx(7.0, rel=0.02)
+
+
+def test_wake_read_that_comes_back_wrong_fails():
+    columns = wake_columns([32.0, 22.0, 24.5], 3.0, 7.0)
+    columns[5 + 3] = [VDD - value for value in columns[5 + 3]]
+    with pytest.raises(SimulationError):
+        post.wake(columns, VDD, stimulus.wake_program())
 
 
 def test_wake_without_release_fails():
-    columns = wake_columns(edge_ns(WAKE_EDGE - 1) + 0.3, edge_ns(WAKE_EDGE + 2) + 2.5, 3.0)
+    columns = wake_columns([32.0, 22.0, 24.5], 3.0, 7.0)
     columns[2] = [VDD] * len(columns[0])
     with pytest.raises(SimulationError):
-        post.wake(columns, VDD)
+        post.wake(columns, VDD, stimulus.wake_program())

@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 import macro
@@ -70,3 +72,55 @@ def test_clock_stops_low_after_the_last_edge():
     points = [float(item.rstrip("n")) for item in text.split()[0::2]]
     assert max(points) == edge_ns(2) + PERIOD_NS / 2 + 0.1
     assert text.split()[-1] == "{0.0*vdd}"
+
+
+def first_landing_power_program():
+    """The power program of the first landing: all its writes turned out to be 0xAAAA."""
+    program = stimulus.reset_then_wake()
+    program += [stimulus.Cycle(we=1, waddr=word, wdata=stimulus.CHECKERBOARD[word]) for word in range(2)]
+    for step in range(8):
+        pattern = stimulus.CHECKERBOARD if step % 2 == 0 else stimulus.INVERSE
+        write_word = step % 2
+        program.append(stimulus.Cycle(we=1, waddr=write_word, wdata=pattern[write_word], re=1, raddr=1 - write_word))
+    program.append(stimulus.Cycle())
+    return program
+
+
+def window_toggles(program):
+    first, last = stimulus.POWER_EDGES
+    return stimulus.toggles(program)[first:last]
+
+
+def test_power_window_flips_every_written_bit_and_every_rdata_bit():
+    program = stimulus.power_program()
+    window = window_toggles(program)
+    assert len(window) == 8
+    assert window == [(16, 16)] * 8
+    # the first read and the idle cycle stay out of the window
+    reads = [index for index, cycle in enumerate(program) if cycle.re]
+    assert reads[0] < stimulus.POWER_EDGES[0]
+    assert all(not program[index].we and not program[index].re for index in range(stimulus.POWER_EDGES[1], len(program)))
+
+
+def test_power_window_check_fails_on_the_first_landing_program():
+    assert window_toggles(first_landing_power_program()) != [(16, 16)] * 8
+
+
+def test_power_deck_window_matches_the_program():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "benches/power.sp").read_text()
+    first, last = (edge_ns(edge) for edge in stimulus.POWER_EDGES)
+    assert f"from={first:g}n to={last:g}n" in text
+
+
+def test_power_program_reads_agree_with_a_plain_register_file():
+    wrong, _ = replay(stimulus.power_program(), [None] * 16)
+    assert wrong == []
+
+
+def test_hold_program_changes_every_input_from_one_cycle_to_the_next():
+    program = stimulus.hold_program()
+    start = next(index for index, cycle in enumerate(program) if cycle.we)
+    for before, after in zip(program[start:], program[start + 1 :]):
+        assert before.pins() != after.pins()
+    wrong, _ = replay(program, [None] * 16)
+    assert wrong == []
