@@ -68,7 +68,8 @@ xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 
 .options klu method=gear
 
-* The decision is v(reset_b) - v(set_b) of the measured latch 250 ps after SAE crosses vdd/2.
+* The decision is v(reset_b) - v(set_b) of the measured latch 1 ns after SAE crosses vdd/2, which
+* leaves the latch time to resolve at ss, -40 C with the passives low.
 * It is positive for a 1 (RBL above VREF). A regula falsi search with the Illinois step finds
 * the VREF where it crosses zero. Loop state lives in the const plot, because every tran
 * makes a new current plot.
@@ -84,7 +85,7 @@ let m_trip0 = 0
 let m_trip1 = 0
 let m_floor_hit = 0
 * The first run looks for SAE over the whole high phase from the clock edge at 1.5 ns. Later
-* runs stop 400 ps after the SAE instant that it found, which the slow corners push out.
+* runs stop 1.1 ns after the SAE instant that it found, which the slow corners push out.
 let m_stop = 6.5e-9
 let m_found = 0
 * Read-0 is searched between VDD/2 and the nominal VREF, because far below VDD/2 the VREF
@@ -122,7 +123,7 @@ while m_read < 2
       set m_rbl = "99"
       set m_instant = "-1"
     else
-      let m_instant = m_sense + 250p
+      let m_instant = m_sense + 1n
       let m_split = v(xcol.xsense_reset_b) - v(xcol.xsense_set_b)
       meas tran m_decision find m_split at=$&m_instant
       meas tran m_bitline find v(rbl) at=$&m_sense
@@ -140,12 +141,12 @@ while m_read < 2
       break
     end
     if m_found = 0
-      let m_stop = m_sense + 400p
+      let m_stop = m_sense + 1.1n
       let m_found = 1
     end
     let m_decision = $m_result
     if m_decision = 99
-      echo margin: no latch decision 250 ps after SAE
+      echo margin: no latch decision 1 ns after SAE
       let m_failed = 1
       break
     end

@@ -62,3 +62,8 @@ Sleep transient at gmin 1e-15
 -----------------------------
 
 With gmin at 1e-15 the gated domain floats on leakage alone, and each time point of a transient took hundreds of Newton iterations (74 points in 30 ns took 345 s at tt). The sleep deck, with CLK stopped, now lets ngspice take steps of up to 20 ns. The deck with CLK running needs steps of a few picoseconds, so it keeps the default gmin, whose few nanoamperes are lost in the clock's microamperes.
+
+Sense decision read before the latch resolved
+---------------------------------------------
+
+The margin bench at ss, -40 C and 1.62 V with the resistors and capacitors at their low corner stopped with "read-0 is wrong at the nominal VREF" in both samples, although RBL sat at 6 mV at the sense instant and the read bench read the same column correctly there. The latch was read 250 ps after SAE, when at that crossing it had split by only 15 mV. The decision is now read 1 ns after SAE, within the high phase at every corner.

@@ -5,16 +5,16 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 ```
    WE WADDR WDATA  RE RADDR        CLK            SLEEP RST_N
         |             |             |                |
-   hold buffers and input latches   clock gate     sleep sequencer
-   (open while CLK is low,          and delay      (d_cosim, always on)
-    WE and RE gated by READY)       chain            |  |   |   |   |
-        |             |             |  |             |  |   |   |   READY
-   write predecode  read predecode  |  SAE, PCH_B    |  |   |   RDATA_EN
-        |             |           WL_EN              |  |   ACTIVE
-   16 nand3 -> WL_B  16 nand3 -> WL_B                |  |
+   hold delays and input latches    clock gate     hold delay
+   (open while CLK is low,          and delay        |
+    WE and RE gated by READY)       chain          sleep sequencer
+        |             |             |  |           (own clock gate, always on)
+   write predecode  read predecode  |  SAE, PCH_B    |  |   |   |   |   READY
+        |             |           WL_EN              |  |   |   RDATA_EN
+   16 nand3 -> WL_B  16 nand3 -> WL_B                |  |   ACTIVE
    32 always-on NOR2 (WL_B, CLAMP) -> WWL, RWL <-----+  |
         |                                               |
-   16 columns: 16 8T cells, RBL precharge,              |
+   16 drawn columns: 16 8T cells, RBL precharge,        |
    StrongARM latch against VREF, SR latch               |
    16 write drivers on WBL and WBLB                     |
         |                                               |
@@ -45,10 +45,10 @@ The verdict of that run was SIGNOFF OPEN. Open rows and parts not built yet are 
 
 ## Set-up
 
-The machine needs the tools of the chip kind (ngspice 45 with d_cosim, Icarus Verilog, Yosys, the sky130A PDK under `PDK_ROOT`) and the project's sign-off tool, `signoff`. Then:
+The machine needs the tools of the chip kind (ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, KLayout, the sky130A PDK under `PDK_ROOT`), Python 3 with numpy and pytest, and the project's sign-off tool, `signoff`. Then:
 
 ```
-python3 -m pip install pytest
+python3 -m pip install pytest numpy
 make check
 ```
 
@@ -58,25 +58,28 @@ make check
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss_cold` | Writes both patterns, sleeps, wakes and reads the whole macro at one corner (tt, ss_cold, ff_hot, sf_cold or fs_hot; default tt) and prints bits_lost, entry_bits_lost and hold_bits_lost |
-| `make check` | Builds the sequencer image and its cell list, checks the generated netlists against their generator, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
-| `make char`, `make layout`, `make lvs`, `make model`, `make sequencer` | Not built yet; each stops with an error and the item is listed in signoff/pending |
+| `make sim CORNER=ss` | Writes both patterns, sleeps, wakes and reads the whole macro at one corner and prints bits_lost, entry_bits_lost and hold_bits_lost. CORNER takes a locked corner (tt, ss_cold, ff_hot, sf_cold, fs_hot) or a process name (tt, ss, ff, sf, fs) for the locked corner of that process, and VDD= and TEMP= move the supply (1.62 to 1.98 V) and temperature (-40 to 100 C). |
+| `make char DEV=nfet_01v8_lvt CORNER=ff TEMP=100` | Sweeps nfet_01v8, nfet_01v8_lvt or pfet_01v8 at L of 0.15, 0.3, 0.6 and 1.2 um and prints g_m, intrinsic gain, unity-gain frequency and drain current against V_GS, then the threshold and the region bounds (doc/sizing.rst) |
+| `make layout` | Draws the read column in Magic from layout/rf_column.tcl into build/layout/ |
+| `make lvs` | Extracts the drawn column and matches it against its schematic (`signoff extract signoff/column.toml rf_column`) |
+| `make check` | Builds the sequencer image and its cell netlist, checks the generated netlists against their generators, draws the column, runs pytest and one `make char`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make model`, `make sequencer` | Not built yet; each stops with an error and the item is listed in signoff/pending |
 
 ## Ports
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| CLK | input | always on | Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low only after that rise. |
+| CLK | input | always on | Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low only after that rise. The sleep current limit holds with CLK stopped. |
 | WE, WADDR[3:0], WDATA[15:0] | input | gated | Write port, sampled at the CLK rise |
 | RE, RADDR[3:0] | input | gated | Read port, sampled at the CLK rise |
 | RDATA[15:0] | output | always on | Valid t_access after the CLK rise of an accepted read and held until the next read. Low while the macro sleeps. Undefined after a wake until the first read. |
-| SLEEP | input | always on | Sleep request, synchronous to CLK, stable 1 ns before the rise that samples it |
+| SLEEP | input | always on | Sleep request, synchronous to CLK |
 | RST_N | input | always on | Sequencer reset, asserted asynchronously, for power-up or while asleep only; the reset state is asleep |
 | READY | output | always on | High at every CLK rise where an access is accepted |
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
-A read and a write of the same word in one cycle return undefined data.
+Every synchronous input, SLEEP included, passes three kit delay cells (about 1.1 ns at ff, 100 C and 2.9 ns at ss, -40 C) ahead of its latch, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. Setup and hold of each input have not been measured yet; by the kit's Liberty an input must be stable about 4.5 ns before the rise at ss, -40 C. A read and a write of the same word in one cycle return undefined data.
 
 ## Sleep sequence
 
@@ -88,16 +91,18 @@ A read and a write of the same word in one cycle return undefined data.
 | +1, fall | RDATA_EN falls | CLAMP falls, ACTIVE, READY and RDATA_EN rise |
 | +2, rise | MAIN_ON and WEAK_ON fall | First access accepted |
 
-SLEEP is ignored while a sequence runs. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1.
+An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. A wake, once started, runs to its end. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. While the sequencer sleeps with SLEEP high, an always-on clock gate stops its clock, so a CLK that keeps running in sleep toggles only the clock input buffer, the gate and the inputs of the periphery's clock ANDs.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_write_driver, rf_sense, rf_footer, rf_wordline |
-| netlist/ | rf_column.spice and rf16x16.spice, typed out by gen_netlist.py; wire_loads.spice and rf_sequencer.spice, hand-written |
+| netlist/ | rf_column.spice and rf16x16.spice, typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
+| layout/ | rf_column.tcl, the Magic script that draws the read column, and rf_column_png.py, which renders doc/rf_column.png |
 | rtl/ | The sleep sequencer and its d_cosim wrapper |
-| benches/ | Plain decks (read, wake, sleep, power, margin), the macro command bench and their Python measurement code; rf_fixture.spice is typed out by stimulus.py |
-| signoff/ | regfile.limits.toml (a copy of the locked limits), regfile.toml and the pending list |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | The design review and the design failures met so far |
+| char/ | The region characterization behind `make char`, and the read-stack and sense-pair studies of doc/sizing.rst |
+| benches/ | Plain decks, the macro command bench and their Python measurement code; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml and sleep_split.* serve the runs outside CI |
+| signoff/ | regfile and column configurations, copies of their locked limits, and the pending list |
+| tests/ | pytest tests and the sequencer's Icarus testbench, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | Design review, design failures, sizing, crossing runs and the column layout picture |
