@@ -70,9 +70,9 @@ xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 
 * The decision is v(reset_b) - v(set_b) of the measured latch 1 ns after SAE crosses vdd/2, which
 * leaves the latch time to resolve at ss, -40 C with the passives low.
-* It is positive for a 1 (RBL above VREF). A regula falsi search with the Illinois step finds
-* the VREF where it crosses zero. Loop state lives in the const plot, because every tran
-* makes a new current plot.
+* It is positive for a 1 (RBL above VREF), and away from the trip point it saturates at about
+* VDD, so a bisection finds the VREF where it crosses zero, to 4 mV. Loop state lives in the
+* const plot, because every tran makes a new current plot.
 .control
 set noaskquit
 save v(sae) v(rbl) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
@@ -104,10 +104,9 @@ while m_read < 2
   end
 
   * each pass is one transient at m_level: the nominal VREF, then the bracket's far end,
-  * widened once for read-1, then the Illinois steps
+  * widened once for read-1, then the halving steps
   let m_bounded = 0
   let m_pass = 0
-  let m_kept = 0
   let m_level = m_nominal
   let m_estimate = m_nominal
   while m_pass < 16
@@ -204,23 +203,15 @@ while m_read < 2
           if m_decision * m_at_lower > 0
             let m_lower = m_estimate
             let m_at_lower = m_decision
-            if m_kept = 1
-              let m_at_upper = m_at_upper / 2
-            end
-            let m_kept = 1
           else
             let m_upper = m_estimate
             let m_at_upper = m_decision
-            if m_kept = -1
-              let m_at_lower = m_at_lower / 2
-            end
-            let m_kept = -1
           end
         end
       end
     end
 
-    * next Illinois step once the bracket holds a sign change
+    * halve the bracket once it holds a sign change, down to 4 mV
     if m_pass > 0
       if m_at_lower * m_at_upper > 0
         if m_pass > 1
@@ -229,15 +220,10 @@ while m_read < 2
           break
         end
       else
-        if m_pass > 2
-          if abs(m_decision) < 2e-3
-            break
-          end
-        end
-        if m_upper - m_lower < 2e-3
+        let m_estimate = (m_lower + m_upper) / 2
+        if m_upper - m_lower < 4e-3
           break
         end
-        let m_estimate = (m_lower * m_at_upper - m_upper * m_at_lower) / (m_at_upper - m_at_lower)
         let m_level = m_estimate
         if m_pass = 1
           let m_pass = 2

@@ -1,0 +1,109 @@
+Crossing runs
+=============
+
+The locked corners hold the supply and temperature at the ends that go with each process. Each block's shortest bench was also run once, outside CI, where the ranges cross: slow and cold at the high supply, fast and hot at the low supply, and the resistors and capacitors of the kit taken against the transistors (high with ff, low with ss). The runs used the benches and netlists of commit 04a8f07, except the margin runs, which used the deck of commit 041258c (decision 1 ns after SAE). Every figure below is from the extracted read column with the rest of the macro on the schematic. The corners with the passives crossed are defined in benches/crossings_regfile.toml and benches/crossings_column.toml.
+
+Commands
+--------
+
+.. code-block:: sh
+
+   signoff sim signoff/regfile.toml read --corner ss_cold --at vdd=1.98
+   signoff sim signoff/regfile.toml read --corner ff_hot --at vdd=1.62
+   signoff sim benches/crossings_regfile.toml read --corner ff_hot_rc_high,ss_cold_rc_low
+   signoff sim signoff/regfile.toml margin --corner ss_cold --at vdd=1.98 --samples 2
+   signoff sim signoff/regfile.toml margin --corner ff_hot --at vdd=1.62 --samples 2
+   signoff sim benches/crossings_regfile.toml margin --corner ff_hot_rc_high,ss_cold_rc_low --samples 2
+   signoff sim signoff/column.toml column --corner ss_cold --at vdd=1.98
+   signoff sim signoff/column.toml column --corner ff_hot --at vdd=1.62
+   signoff sim benches/crossings_column.toml column --corner ff_hot_rc_high,ss_cold_rc_low --samples 0
+   signoff sim signoff/regfile.toml wake --corner ss_cold --at vdd=1.98
+   signoff sim signoff/regfile.toml wake --corner ff_hot --at vdd=1.62
+
+The wake runs also start a copy at -40 C for the peak row, which was stopped, because it repeats ss_cold and is not a crossing at ff.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 14 46
+
+   * - Block
+     - Crossing
+     - Row limit
+     - Figure
+   * - Read path (bench read)
+     - ss, -40 C, 1.98 V
+     - at most 4.0 ns
+     - read access 1.995 ns
+   * -
+     - ff, 100 C, 1.62 V
+     - at most 4.0 ns
+     - read access 2.465 ns
+   * -
+     - ff, 100 C, 1.98 V, res and cap high
+     - at most 4.0 ns
+     - read access 1.735 ns
+   * -
+     - ss, -40 C, 1.62 V, res and cap low
+     - at most 4.0 ns
+     - read access 3.457 ns (3.454 ns at ss_cold, res and cap high)
+   * - Sense latch (bench margin, 2 samples)
+     - ss, -40 C, 1.98 V
+     - at least 100 mV
+     - 323.1 and 342.3 mV by sample (read-1 sets them, read-0 still right at VREF = VDD/2)
+   * -
+     - ff, 100 C, 1.62 V
+     - at least 100 mV
+     - 250.1 and 277.1 mV by sample (read-1), read-0 still right at VDD/2. The first landing's deck gave no figure here.
+   * -
+     - ff, 100 C, 1.98 V, res and cap high
+     - at least 100 mV
+     - 294.1 and 327.7 mV by sample (read-1)
+   * -
+     - ss, -40 C, 1.62 V, res and cap low
+     - at least 100 mV
+     - 278.0 and 289.2 mV by sample (read-1). The deck that read the latch 250 ps after SAE gave no figure here.
+   * - Drawn column (bench column)
+     - ss, -40 C, 1.98 V
+     - 0 bits lost
+     - 0
+   * -
+     - ff, 100 C, 1.62 V
+     - 0 bits lost
+     - 0
+   * -
+     - ff, 100 C, 1.98 V, res and cap high
+     - 0 bits lost
+     - 0
+   * -
+     - ss, -40 C, 1.62 V, res and cap low
+     - 0 bits lost
+     - 0
+   * - Footer and sequencer (bench wake)
+     - ss, -40 C, 1.98 V
+     - at most 40 ns
+     - wake 31.77 ns, withdrawn entries 21.86 and 21.83 ns, VSS_P 1.161 V at the start of the wake, supply peak 2.02 mA, footer peak 2.16 mA
+   * -
+     - ff, 100 C, 1.62 V
+     - at most 40 ns
+     - WAKE_B
+
+No block stopped working at a crossing, and every figure meets its row. Two margin cases were mended in the bench, not in the circuit (doc/failures.rst).
+
+Mismatch of the drawn column
+----------------------------
+
+The column bench was run once at sf_cold, where write-ability is weakest, with every device of the column, its loads and its control path mismatched:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings_column.toml column --corner sf_cold --samples 30 -j 2
+
+Each of the 30 samples, and the run without mismatch, wrote both values through the write driver into word 0 and word 15 and read them back with 0 bits lost. The lowest read-1 level at DOUT was 1.62 V and the highest read-0 level 63 uV.
+
+Sleep point at gmin 1e-16
+-------------------------
+
+The sleep deck at tt (commit 04a8f07) was run once more with gmin at 1e-16 instead of 1e-15, by hand in its own run folder (``ngspice -b run16.sp``, the deck that signoff wrote with its gmin changed). GMIN16
