@@ -14,7 +14,7 @@ CPUS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
   allowed = sorted(os.sched_getaffinity(0)); count = max(1, min(len(allowed), int((memory - 2) // $(RUN_GB)))); \
   print(','.join(str(cpu) for cpu in allowed[:count]))")
 
-SEQUENCER := build/rtl/rf_sleep_sequencer_cosim.vvp
+SEQUENCER := build/rtl/rf_sleep_sequencer_cosim.so
 SEQUENCER_CELLS := build/rtl/rf_sequencer_cells.spice
 SYNTH := build/rtl/rf_sleep_sequencer_synth.json
 
@@ -22,9 +22,16 @@ SYNTH := build/rtl/rf_sleep_sequencer_synth.json
 
 all: $(SEQUENCER) $(SEQUENCER_CELLS) generated
 
-$(SEQUENCER): rtl/rf_sleep_sequencer.sv rtl/rf_sleep_sequencer_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -s rf_sleep_sequencer_cosim -o $@ $^
+# the sequencer runs in ngspice through d_cosim as a Verilator model, because ngspice
+# lowercases the image path of its Icarus model; vlnggen names the library after the first
+# source and takes only .v files, and --x-initial-edge applies a reset held from time zero
+$(SEQUENCER): rtl/rf_sleep_sequencer_cosim.sv rtl/rf_sleep_sequencer.sv
+	rm -rf build/rtl/verilator && mkdir -p build/rtl/verilator
+	cp rtl/rf_sleep_sequencer_cosim.sv build/rtl/verilator/rf_sleep_sequencer_cosim.v
+	cp rtl/rf_sleep_sequencer.sv build/rtl/verilator/rf_sleep_sequencer.v
+	cd build/rtl/verilator && ngspice -b vlnggen -- --x-initial-edge rf_sleep_sequencer_cosim.v rf_sleep_sequencer.v > vlnggen.log 2>&1
+	test -f build/rtl/verilator/rf_sleep_sequencer_cosim.so || { cat build/rtl/verilator/vlnggen.log >&2; exit 1; }
+	cp build/rtl/verilator/rf_sleep_sequencer_cosim.so $@
 
 # cell-level sequencer for the power and sleep benches, and its yosys netlist
 $(SEQUENCER_CELLS) $(SYNTH) &: rtl/rf_sleep_sequencer.sv netlist/gen_sequencer.py

@@ -6,8 +6,7 @@ rf16x16 input hold, the macro clock behind the core's flip-flops
 .include benches/rf_fixture_lag.spice
 
 .model rf_stimulus d_source(input_file="$ROOT/build/vectors/hold.vec")
-.model rf_sleep_sequencer_cosim d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/rf_sleep_sequencer_cosim.vvp"]
+.model rf_sleep_sequencer_cosim d_cosim simulation="$ROOT/build/rtl/rf_sleep_sequencer_cosim.so" delay=10p
 
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 

@@ -59,18 +59,9 @@ def phase_one():
         program.append(read_and_write(word - 1, INVERSE, word, INVERSE))
 
     # the last inverse read is accepted at the entry edge s, with a write on another word
-    program.append(
-        Cycle(
-            sleep=1,
-            re=1,
-            raddr=last,
-            expect=INVERSE[last],
-            we=1,
-            waddr=ENTRY_WRITE_WORD,
-            wdata=CHECKERBOARD[ENTRY_WRITE_WORD],
-            label="entry s",
-        )
-    )
+    entry = read_and_write(last, INVERSE, ENTRY_WRITE_WORD, CHECKERBOARD)
+    entry.sleep, entry.label = 1, "entry s"
+    program.append(entry)
     program.append(Cycle(sleep=1, label="entry s+1"))
     program.append(Cycle(sleep=1, label="entry s+2"))
     return program

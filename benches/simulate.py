@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # rf_column comes from $SIGNOFF_NETLIST, extracted from its layout
 NETLISTS = ["netlist/wire_loads.spice", "netlist/rf_sequencer.spice", "netlist/rf16x16.spice"]
 FIXTURE = "benches/rf_fixture.spice"
-SEQUENCER_IMAGE = "build/rtl/rf_sleep_sequencer_cosim.vvp"
+SEQUENCER_IMAGE = "build/rtl/rf_sleep_sequencer_cosim.so"
 SAMPLE_BEFORE_EDGE_NS = 0.3
 RDATA_NETS = [f"rdata{bit}" for bit in range(BITS)]
 
@@ -224,7 +224,7 @@ class MacroRun:
         lines += [f".include {ROOT / path}" for path in NETLISTS + [FIXTURE]]
         lines += [
             f'.model rf_stimulus d_source(input_file="{vectors}")',
-            f'.model rf_sleep_sequencer_cosim d_cosim simulation="ivlng" delay=10p sim_args=["{ROOT / SEQUENCER_IMAGE}"]',
+            f'.model rf_sleep_sequencer_cosim d_cosim simulation="{ROOT / SEQUENCER_IMAGE}" delay=10p',
             f"vclk clk_src 0 pwl({clock_pwl(last_edge, self.stop_ns)})",
             ".options klu " + (self.options or "method=gear xtrtol=7"),
         ]

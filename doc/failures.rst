@@ -67,3 +67,8 @@ Sense decision read before the latch resolved
 ---------------------------------------------
 
 The margin bench at ss, -40 C and 1.62 V with the resistors and capacitors at their low corner stopped with "read-0 is wrong at the nominal VREF" in both samples, although RBL sat at 6 mV at the sense instant and the read bench read the same column correctly there. The latch was read 250 ps after SAE, when at that crossing it had split by only 15 mV. The decision is now read 1 ns after SAE, within the high phase at every corner.
+
+Sequencer that never woke in a clone with capitals in its path
+---------------------------------------------------------------
+
+The first whole CI run of this landing, in a clone made by mktemp, read 0x0000 for every word at tt, ss_cold and fs_hot (384 bits lost each), and the runs at ff_hot and sf_cold stopped at their first time point and used no CPU for 20 minutes, both threads of ngspice waiting in the Icarus shim. Every log of the macro bench warned "mismatched XSPICE/co-simulator input counts: 3/0". ngspice lowercases the sim_args of the Icarus model, so the image under /tmp/tmp.LJNxmG7QrB was looked for under a lowercase path that did not exist, VVP loaded no module, and the sequencer's outputs never moved. The same image under /tmp/UPcaseX failed alone and ran once a lowercase copy of the folder was there. The plain decks were not hit, because signoff links their image into each run folder under a short name. The sequencer now runs in ngspice as a Verilator model built by ngspice's vlnggen and loaded by its full path, which ngspice keeps as written, and whose shim calls the model in ngspice's own thread, so the hang of two threads cannot recur either. Verilator is 2-state and sees no edge in a reset that is low from time zero, so the model is built with --x-initial-edge. A run of the sequencer alone through both shims gave the same seven outputs at all 599 points sampled every 0.5 ns over reset, wake and the three entry cases. The Icarus testbench of the sequencer is unchanged.

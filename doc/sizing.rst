@@ -208,7 +208,7 @@ The study ``python3 char/read_stack.py`` simulates every candidate at W = 0.64 u
 
 Leakage does not constrain the stack. Every candidate keeps I_on above 15 I_off by more than four orders of magnitude. The worst read-1 droop is 0.3 mV/ns, so even a read-1 RBL left floating for the whole 5 ns high phase loses under 2 mV. From 0.25 um up the idle current of nfet_01v8 hardly falls with length. The on-current decides, together with how the stack tracks the SAE delay chain, which speeds up more than the stack from ss_cold to ff_hot (Design review, R6). The stack speeds up 1.82 times at 0.15 um and only 1.41 times at 0.5 um, so a longer stack shortens the read-0 window at ff_hot that sets the SAE delay. nfet_01v8_lvt is about a quarter faster at 0.15 um but leaks ten times more, 97 nA over the array whenever RBL sits at VDD, against a ff_hot sleep current that already misses its 2000 nA stretch limit.
 
-The recommended read stack is nfet_01v8 at L = 0.15 um and W = 0.64 um, which is the cell as drawn. At ss_cold it gives 122.5 uA and a 0.55 V swing in 102 ps, well inside the 0.45 ns that the read-access budget gives RBL development (rf16x16 architecture, "Budgets"). At ff_hot read-0 reaches the same swing 56 ps after the wordline. A stack current of 0.15 mA at ss_cold needs W = 0.78 um, which is worth drawing only if the read-access row comes close to its limit, because every extra width adds drain junction to RBL in all sixteen cells. Both devices of the stack act as switches, with their gates at VDD, far above U_sv.
+The read stack is nfet_01v8 at L = 0.15 um and W = 0.64 um, which the cell and the drawn column keep. At ss_cold it gives 122.5 uA and a 0.55 V swing in 102 ps, well inside the 0.45 ns that the read-access budget gives RBL development (rf16x16 architecture, "Budgets"). At ff_hot read-0 reaches the same swing 56 ps after the wordline. A stack current of 0.15 mA at ss_cold needs W = 0.78 um, which is worth drawing only if the read-access row comes close to its limit, because every extra width adds drain junction to RBL in all sixteen cells. Both devices of the stack act as switches, with their gates at VDD, far above U_sv.
 
 StrongARM input pair
 --------------------
@@ -319,4 +319,4 @@ The offset is the pair's threshold mismatch after Anelli, "Analog Design in ULSI
 
 The overdrive is set by VREF at 0.8 x VDD, and with it the pair sits above U_sv at every length, in the region of mobility degradation and velocity saturation, at a g_m/I_D of 3 to 4.3 /V. Length does not move it out of that region. The intrinsic gain rises from 10.9 at 0.15 um to a plateau of 14 to 15 between 0.3 and 0.5 um and falls beyond, where V_dsat climbs toward the 0.5 V across the device. 0.25 um is the edge between two nshort_model bins, so its 16.6 is not taken as the plateau's value. f_u falls steeply with length, from 50 GHz at 0.15 um to 10 GHz at 0.5 um. W for 50 mV is the smallest width on a 0.01 um grid, from 0.42 um, that keeps the pair's 3 sigma offset under 50 mV.
 
-The recommended pair is L = 0.3 um at W = 1.5 um. It keeps the gain of the plateau (15.0), raises f_u from 16.7 to 20.5 GHz against the present 0.35 um, and has 12 % less gate capacitance at the bias point, which is the charge that kicks a floating RBL when SAE rises (Design failures, "Bitline kickback above its aim"). Its 3 sigma offset of 32.4 mV leaves 38 mV, added in quadrature, for the cross-coupled devices within 50 mV. The present 0.35/1.5 um also meets every bound, with 28.8 mV of offset, so the change is worth making together with a run of the read-margin row, which measures the kick and the offset of the whole latch. Lengths of 0.25 um and below are not recommended, because 0.15 um misses the offset at this width and 0.25 um sits on a model bin edge.
+The pair is L = 0.3 um at W = 1.5 um, in the cell and in the drawn column, where it replaced 0.35 um. It keeps the gain of the plateau (15.0), raises f_u from 16.7 to 20.5 GHz against 0.35 um, and has 12 % less gate capacitance at the bias point, which is the charge that kicks a floating RBL when SAE rises (Design failures, "Bitline kickback above its aim"). Its 3 sigma offset of 32.4 mV leaves 38 mV, added in quadrature, for the cross-coupled devices within 50 mV. The former 0.35/1.5 um also met every bound, with 28.8 mV of offset, so the change was made together with a run of the read-margin row, which measures the kick and the offset of the whole latch. Lengths of 0.25 um and below are not recommended, because 0.15 um misses the offset at this width and 0.25 um sits on a model bin edge.

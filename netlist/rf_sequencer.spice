@@ -1,5 +1,5 @@
 * the d_cosim model is defined by each deck, because the path of the compiled
-* icarus image depends on where the deck runs
+* verilator model depends on where the deck runs
 * vdd and vss are unused here and keep the port list of the cell-level netlist,
 * so either can be included under the same name
 

@@ -45,7 +45,7 @@ The verdict of that run was SIGNOFF OPEN. Open rows and parts not built yet are 
 
 ## Set-up
 
-The machine needs the tools of the chip kind (ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, KLayout, the sky130A PDK under `PDK_ROOT`), Python 3 with numpy and pytest, and the project's sign-off tool, `signoff`. Then:
+The machine needs the tools of the chip kind (ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, KLayout, the sky130A PDK under `PDK_ROOT`), Python 3 with numpy and pytest, and the project's sign-off tool, `signoff`. Then:
 
 ```
 python3 -m pip install pytest numpy
@@ -100,7 +100,7 @@ An entry turns back when SLEEP is sampled low before it completes. Sampled low a
 | cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_write_driver, rf_sense, rf_footer, rf_wordline |
 | netlist/ | rf_column.spice and rf16x16.spice, typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
 | layout/ | rf_column.tcl, the Magic script that draws the read column, and rf_column_png.py, which renders doc/rf_column.png |
-| rtl/ | The sleep sequencer and its d_cosim wrapper |
+| rtl/ | The sleep sequencer and its d_cosim wrapper, built into a Verilator model for ngspice |
 | char/ | The region characterization behind `make char`, and the read-stack and sense-pair studies of doc/sizing.rst |
 | benches/ | Plain decks, the macro command bench and their Python measurement code; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml and sleep_split.* serve the runs outside CI |
 | signoff/ | regfile and column configurations, copies of their locked limits, and the pending list |
