@@ -106,4 +106,4 @@ Each of the 30 samples, and the run without mismatch, wrote both values through 
 Sleep point at gmin 1e-16
 -------------------------
 
-The sleep deck at tt (commit 04a8f07) was run once more with gmin at 1e-16 instead of 1e-15, by hand in its own run folder (``ngspice -b run16.sp``, the deck that signoff wrote with its gmin changed). GMIN16
+The deck that signoff wrote for bench sleep at tt in the CI run of commit 81916b9 was run twice more by hand as an operating point alone, with its transient replaced by ``op`` (``ngspice -b op_1e-15.sp`` and ``ngspice -b op_1e-16.sp``). VSS_P came out at 1.492 V with gmin at 1e-15 and at 1.489 V with gmin at 1e-16, a change of 3 mV. Each took about 10 CPU-minutes. A plain ``op`` ignores the .ic lines that hold the cells, so these two points differ from the one that the transient starts from, where VSS_P sits at 1.412 V at 1e-15 (the CI run). That transient point was also attempted at 1e-16 with the full deck, and the run was stopped after 24 CPU-minutes, when ngspice had fallen back from dynamic to true gmin stepping, so the sleep current at 1e-16 is not known.

@@ -24,24 +24,43 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-Every figure below comes from the schematic in ngspice: own cells at transistor level with junction areas, kit standard cells at transistor level, and estimated wire loads. None comes from an extracted layout or from the model yet. All were made by one CI run, `bash .ci/run` on a clean clone of commit 05d1df4 with an empty HOME, on 2026-12-25. That run took 1862 s of wall time and 170 CPU-minutes (168 min user, 2 min system), with signoff on six cores.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 81916b9 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-25. That run took 2358 s of wall time and 202.3 CPU-minutes (200.3 min user, 2.0 min system), with signoff on six cores. Every figure comes from ngspice on transistors. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level. No figure comes from the model, which is not built yet.
 
-| Row | Corner | Limit | Figure | Status |
-|---|---|---|---|---|
-| function_typical | tt | 0 bits lost | 0 | met |
-| function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner (also 0 lost at the end of the entry) | met |
-| read_access | ss_cold | at most 4.0 ns | 2.499 ns | met |
-| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 274.0 mV (read-1 sets it, 294.6 to 359.1 mV by sample; read-0 is still right with VREF at VDD/2, at least 594 mV) | met |
-| wake_time | ss_cold | at most 40 ns | 32.23 ns | met |
-| sleep_current | tt | at most 100 nA | 36.6 nA, with VSS_P at 1.41 V in sleep and 0.10 nA of sequencer leakage | met |
-| active_power | tt | at most 1.2 mW | 0.423 mW | met |
-| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.54 mA | met |
-| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 2171 nA, of which 278 nA is sequencer leakage | missed |
-| rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | met |
-| model_agreement | all five | at most 10 % | not built | open |
-| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup_slack, sequencer_hold_slack | | | not built | open |
+| Row | Corner | Limit | Figure | View | Status |
+|---|---|---|---|---|---|
+| function_typical | tt | 0 bits lost | 0, with 0 lost at the end of the entry | extracted column | met |
+| function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner | extracted column | met |
+| read_access | ss_cold | at most 4.0 ns | 3.454 ns | extracted column | met |
+| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 261.9 mV (283.4 to 353.4 mV by sample, set by read-1; read-0 is still right with VREF at VDD/2 in every sample, so its margin is at least 594 mV) | extracted column | met |
+| wake_time | ss_cold | at most 40 ns | 33.02 ns, from VSS_P at 0.660 V | extracted column | met |
+| sleep_current | tt | at most 100 nA | 4.36 nA with CLK stopped, VSS_P at 1.412 V | extracted column | met |
+| active_power | tt | at most 1.2 mW | 1.046 mW | extracted column | met |
+| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.557 mA at the supply (2.675 mA through the footer) | extracted column | met |
+| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1904.5 nA, VSS_P at 1.608 V | extracted column | met |
+| rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
+| wake_abort (own row) | ss_cold | at most 40 ns | 23.18 ns (23.14 ns for SLEEP high one edge, 23.18 ns for two) | extracted column | met |
+| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.571 and 0.636 ns behind the flip-flops | extracted column | met |
+| sleep_clocked (own stretch row) | tt | at most 2000 nA | 3622 nA with CLK running at 100 MHz in sleep | extracted column | missed |
+| column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (154 devices, 42 ports) | extracted column | met |
+| model_agreement | all five | at most 10 % | not built | | open |
+| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup_slack, sequencer_hold_slack | | | not built | | open |
 
-The verdict of that run was SIGNOFF OPEN. Open rows and parts not built yet are listed in signoff/pending, which CI prints.
+The verdicts of that run were SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, whose open rows and parts not built yet are listed in signoff/pending, which CI prints. Both planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, and the circuit fault (SAE taken from the end of the write-pulse chain) by read_access at ss_cold, which it moved to 4.087 ns. The margin of that catch is small, 87 ps. The read access on the extracted column is about 0.95 ns longer than the 2.52 ns that the schematic column with its wire estimates gave in a run at ss_cold outside CI, before the column was drawn and with two hold delay cells. The extraction adds wiring capacitance on RBL (18.3 fF against the 10 fF estimate), on SAE (7.9 fF a column) and on the sense latch's set_b and reset_b (9.4 and 11.3 fF), which the schematic did not carry; which of them costs the most time was not simulated. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+
+## Sleep current by block
+
+The split below comes from bench sleep_split (benches/sleep_split.sp, outside CI), which simulates the sleep point of bench sleep on a copy of the macro, typed out by benches/sleep_split.py, whose sequencer and always-on cells draw from supplies of their own. The footer's share is the current of its two devices, which carries the leakage of the gated periphery into VSS. The rest of the VDD current is the array with the junction leakage of the periphery. The runs were `signoff sim benches/crossings_regfile.toml sleep_split --corner tt` and `--corner ff_hot` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15 and the extracted column.
+
+| Block | tt (nA) | ff_hot (nA) |
+|---|---|---|
+| Array and periphery junctions | 3.80 | 1696.8 |
+| Always-on cells (input and output buffers, clock gates, wordline NOR2, RDATA isolation) | 0.26 | 171.8 |
+| Footer (gated periphery through the open switch) | 0.15 | 23.0 |
+| Sequencer, synthesized, at transistor level | 0.15 | 12.8 |
+| Total | 4.36 | 1904.5 |
+| VSS_P in sleep | 1.412 V | 1.609 V |
+
+Two changes were simulated at ff_hot against the stretch row, which the design meets as it stands, and neither was adopted. A main switch of 0.18 um instead of 0.15 um cut the footer's share to 5.6 nA and the total to 1887 nA (run on the netlists of commit 041258c with rf_footer changed). Cell pull-ups and pull-downs of 0.18 um instead of 0.15 um cut the total to 544 nA on the schematic column (`--schematic`, rf_bitcell changed), which would need the cell redrawn. A run with pfet_01v8_hvt pull-ups was prepared and not run.
 
 ## Set-up
 
