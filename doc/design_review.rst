@@ -130,7 +130,7 @@ The netlists, benches and waveforms of the first landing were read again, and th
      - tests/test_programs.py counts the toggles of the window and fails on the first landing's program. Bench power checks every read of its program (row active_power).
    * - T4. The macro bench's sleep point at gmin 1e-12 left VSS_P at 1.14 V at tt against 1.41 V at 1e-15, so wakes started from less charge than the settled state holds, and the wake peak was read on one supply alone.
      - serious
-     - Every sleep point (the macro's wake phase, wake, sleep and sleep_clocked) is taken with gmin 1e-15. VSS_P is printed at the start of every wake, and the footer's own peak current from its device currents beside the supply peak.
+     - Every sleep point of the clock-stopped and wake benches (the macro's wake phase, wake and sleep) is taken with gmin 1e-15. Bench sleep_clocked keeps the default gmin, whose few nanoamperes are lost in its microamperes. VSS_P is printed at the start of every wake, and the footer's own peak current from its device currents beside the supply peak.
      - Benches macro (sleep_vssp_v), wake (sleep_vssp_v, footer_peak_ma) and sleep. The run at 1e-16 is recorded in the crossing runs.
    * - T5. With CLK running in sleep the sequencer's flip-flops draw about 32 uA, which d_cosim hides.
      - serious
