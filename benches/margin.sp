@@ -152,7 +152,6 @@ while m_read < 2
 
     if m_pass = 0
       let m_center = $m_rbl
-      let m_at_nominal = m_decision
       if m_read = 0
         if m_decision > 0
           echo margin: read-0 is wrong at the nominal VREF

@@ -62,17 +62,6 @@ def read_order(offset):
     return [(7 * step + offset) % WORDS for step in range(WORDS)]
 
 
-def write_words(pattern):
-    return [Cycle(we=1, waddr=word, wdata=pattern[word], label=f"write {word}") for word in range(WORDS)]
-
-
-def read_words(pattern, offset):
-    return [
-        Cycle(re=1, raddr=word, expect=pattern[word], label=f"read {word}")
-        for word in read_order(offset)
-    ]
-
-
 def vector_text(cycles):
     """d_source lines: each cycle's value is set half a period before the previous edge."""
     lines = ["* time " + " ".join(PINS)]
@@ -81,11 +70,6 @@ def vector_text(cycles):
         at = edge_ns(index - 1) - PERIOD_NS / 2
         lines.append(f"{at:.4f}e-9 " + " ".join(f"{value}s" for value in cycle.pins()))
     return "\n".join(lines) + "\n"
-
-
-def expectations(cycles):
-    """(edge index, expected word) of every read that must return data."""
-    return [(index, cycle.expect) for index, cycle in enumerate(cycles) if cycle.expect is not None]
 
 
 def reset_then_wake(cycles_asleep=2):
@@ -210,7 +194,6 @@ PROGRAMS = {"read": read_program, "hold": hold_program, "power": power_program, 
 READ_EDGES = (8, 9)
 # the power window leaves out the first write of each word, the first read and the idle cycle
 POWER_EDGES = (8, 16)
-WAKE_EDGE = 3
 
 
 def cells_text(pattern):
