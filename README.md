@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 81916b9 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-25. That run took 2358 s of wall time and 202.3 CPU-minutes (200.3 min user, 2.0 min system), with signoff on six cores. Every figure comes from ngspice on transistors. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level. No figure comes from the model, which is not built yet.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 7afd0dd in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-25. That run took 2406 s of wall time and 205.9 CPU-minutes (203.8 min user, 2.1 min system), with signoff on six cores. Every figure comes from ngspice on transistors. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level. No figure comes from the model, which is not built yet.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
