@@ -44,6 +44,7 @@ generated:
 	$(PYTHON) benches/stimulus.py build/vectors --fixture build/generated
 	cmp build/generated/rf_column.spice netlist/rf_column.spice
 	cmp build/generated/rf16x16.spice netlist/rf16x16.spice
+	cmp build/generated/rf_read_path.spice netlist/rf_read_path.spice
 	cmp build/generated/rf_fixture.spice benches/rf_fixture.spice
 	cmp build/generated/rf_fixture_lag.spice benches/rf_fixture_lag.spice
 	cmp build/generated/rf_column_loads.spice benches/rf_column_loads.spice
@@ -83,9 +84,12 @@ layout:
 lvs: layout
 	signoff extract signoff/column.toml rf_column
 
-model sequencer:
-	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
-	@exit 2
+model: corner all
+	signoff sim signoff/regfile.toml model $(SIM_ARGS)
+
+sequencer:
+	$(PYTHON) benches/sequencer.py
+	bash flow/run_flow.sh
 
 clean:
 	rm -rf build

@@ -25,7 +25,8 @@ xwire_ground vssp 0 rf_wire_ground
 
 * clock path of the macro
 xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16
-xaon_clk clk 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
+xaon_clk_gate clk vdd 0 0 vdd vdd clk_g sky130_fd_sc_hd__and2_1
+xaon_clk clk_g 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
 xaon_gate clk_a vdd 0 0 vdd vdd gclk sky130_fd_sc_hd__and2_4
 xclk_pch gclk vssp 0 vdd vdd pch_b sky130_fd_sc_hd__clkbuf_2
 xclk_ren gclk vssp 0 vdd vdd rwl_en sky130_fd_sc_hd__clkbuf_2

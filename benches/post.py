@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from simulate import RDATA_NETS, SimulationError, count_word_lost, parse_wrdata, sample  # noqa: E402
-from stimulus import BITS, READ_EDGES, edge_ns, hold_program, power_program, releases, wake_program  # noqa: E402
+from stimulus import BITS, READS, edge_ns, hold_program, power_program, releases, wake_program  # noqa: E402
 
 SAMPLE_BEFORE_EDGE_NS = 0.3
 LEAST_LAG_NS = 0.5
@@ -50,12 +50,13 @@ def settled_at(times, values, expected_bit, vdd, start, end):
     return last
 
 
-def read_access(columns, vdd):
+def read_access(columns, vdd, reads=READS):
+    """Worst clock to settled RDATA over the reads, each a program edge and the word it returns."""
     times = [time * 1e9 for time in columns[0]]
     clock, outputs = columns[1], columns[2:]
     worst = 0.0
-    values = {READ_EDGES[0]: 0xFFFF, READ_EDGES[1]: 0x0000}
-    for edge in READ_EDGES:
+    values = reads
+    for edge in values:
         start = clock_edge(times, clock, vdd, edge)
         end = edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS
         for bit in range(BITS):

@@ -1,9 +1,10 @@
-rf16x16 read access, both values from different words
+rf16x16 read access, every bit rising and falling
 .include netlist/wire_loads.spice
 .include netlist/rf_sequencer.spice
 .include netlist/rf_column.spice
 .include netlist/rf16x16.spice
 .include benches/rf_fixture.spice
+.include build/vectors/checkerboard_cells.spice
 
 .model rf_stimulus d_source(input_file="$ROOT/build/vectors/read.vec")
 .model rf_sleep_sequencer_cosim d_cosim simulation="$ROOT/build/rtl/rf_sleep_sequencer_cosim.so" delay=10p
@@ -11,14 +12,17 @@ rf16x16 read access, both values from different words
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 .options klu method=gear xtrtol=7
-.tran 250p 120n
+.tran 250p 75n
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
+* the read path of bit 0 for the datasheet's waveforms
+save v(xdut.rwl0) v(xdut.rwl1) v(xdut.rbl0) v(xdut.sae) v(xdut.dout0)
++ v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 run
+wrdata read_path.txt v(clk) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rbl0) v(xdut.sae) v(xdut.dout0) v(rdata0)
 wrdata read_waves.txt v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 .endc

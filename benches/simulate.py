@@ -192,6 +192,21 @@ def clock_pwl(last_edge, stop_ns):
     return " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points)
 
 
+def run_ngspice(deck, log):
+    """One ngspice run on one thread in the deck's folder; its log, checked for failures."""
+    folder = deck.parent
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    with open(log, "w") as output:
+        completed = subprocess.run(
+            ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False
+        )
+    text = log.read_text(errors="replace")
+    if completed.returncode != 0:
+        raise SimulationError(f"ngspice exited with {completed.returncode}, see {log}")
+    check_log(text)
+    return text
+
+
 @dataclasses.dataclass
 class Result:
     expected: list
@@ -213,6 +228,10 @@ class MacroRun:
     sleep_point: bool = False
     step_ps: float = 250.0
     options: str = ""
+    probes: tuple = ()
+
+    def probe_file(self):
+        return self.env.folder / f"{self.name}_probes.txt"
 
     def deck(self, vectors, waves):
         last_edge = self.clock_stop_edge if self.clock_stop_edge is not None else len(self.program) + 1
@@ -235,7 +254,7 @@ class MacroRun:
             for node, voltage in sorted(self.nodesets.items()):
                 kind = ".ic" if node in cells else ".nodeset"
                 lines.append(f"{kind} v({node})={voltage:.5f}")
-        saved = [f"v({name})" for name in RDATA_NETS] + ["v(xdut.vssp)"]
+        saved = [f"v({name})" for name in RDATA_NETS] + ["v(xdut.vssp)"] + [f"v({name})" for name in self.probes]
         measures = []
         if self.sleep_point:
             measures.append("meas tran sleep_vssp find v(xdut.vssp) at=0")
@@ -252,6 +271,8 @@ class MacroRun:
             "run",
             f"wrdata {waves} " + " ".join(f"v({name})" for name in RDATA_NETS),
         ]
+        if self.probes:
+            lines.append(f"wrdata {self.probe_file()} " + " ".join(f"v({name})" for name in self.probes))
         lines += measures
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
@@ -264,21 +285,15 @@ class MacroRun:
         log = folder / f"{self.name}.log"
         vectors.write_text(vector_text(self.program))
         deck.write_text(self.deck(vectors, waves))
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-        )
         if waves.exists():
             waves.unlink()
-        with open(log, "w") as output:
-            completed = subprocess.run(
-                ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False
-            )
-        text = log.read_text(errors="replace")
-        if completed.returncode != 0:
-            raise SimulationError(f"ngspice exited with {completed.returncode}, see {log}")
-        check_log(text)
+        if self.probe_file().exists():
+            self.probe_file().unlink()
+        text = run_ngspice(deck, log)
         if not waves.is_file():
             raise SimulationError(f"no waveform file, see {log}")
+        if self.probes and not self.probe_file().is_file():
+            raise SimulationError(f"no probe file, see {log}")
         return self.evaluate(waves.read_text(), text)
 
     def evaluate(self, waves_text, log_text):

@@ -33,7 +33,7 @@ Serious findings
    * - R5. With flip-flops at the clock edge, the kit's delays add up to 4.2 ns of read access before any VSS_P bounce.
      - serious
      - Low-transparent input latches let the decoders settle before the rise, WL_EN is buffered per eight rows, and the wordline is a nand3 and a NOR2.
-     - Row read_access. The per-stage delays of the model bench are not built yet and are listed.
+     - Row read_access, and row model_agreement, whose bench prints the delay of every stage of the read path at each corner.
    * - R6. The SAE chain speeds up more than the read stack from ss_cold to ff_hot, so a window sized at ss_cold leaves read-0 short at ff_hot.
      - serious
      - VREF at 0.8 x VDD, the SAE window sized by read-0 at ff_hot, with ss_cold access checked after.
@@ -53,7 +53,7 @@ Minor findings
    * - R7. With ACTIVE falling at the rise of s, the write accepted at s never gets its wordline.
      - minor
      - ACTIVE falls at the falling edge after s and CLAMP rises at s+1.
-     - Bench macro writes a word at edge s and reads it after the wake. The edge-by-edge check of the sequencer bench is not built yet and is listed.
+     - Bench macro writes a word at edge s and reads it after the wake. Row sequencer_bench checks every output of the sequencer after every edge of the entry, its turn-backs and the wake.
    * - R8. A sequencer clock taken from the gated domain stops in sleep.
      - minor
      - CLK and SLEEP reach the sequencer through always-on buffers.
@@ -73,11 +73,11 @@ Minor findings
    * - R12. Faults that rerun whole-macro rows at every corner cost 75 core-minutes.
      - minor
      - Circuit faults aim at read_access, the margin bench is one column with a secant search, and long benches set minutes.
-     - The CI log's total time, recorded in the README. The faults are not built yet and are listed.
+     - The CI log's total time, recorded in the README. Both circuit faults (sae_late_tap, gclk_weak_gate) rerun read_access at ss_cold alone.
    * - R13. The SR latches lose their state in sleep, and RST_N asserted while awake breaks the clamp-first order.
      - minor
      - RDATA is low while READY is low and undefined until the first read after a wake. RST_N is for power-up and sleep only.
-     - The port table of the README. The sequencer's reset test is not built yet and is listed.
+     - The port table of the README and the datasheet. Row sequencer_reset asserts RST_N in every state of the sequencer, and row sequencer_bench checks that RDATA is low while RDATA_EN is low and unknown after a wake until the first read.
 
 Second review
 -------------

@@ -72,3 +72,18 @@ Sequencer that never woke in a clone with capitals in its path
 ---------------------------------------------------------------
 
 The first whole CI run of this landing, in a clone made by mktemp, read 0x0000 for every word at tt, ss_cold and fs_hot (384 bits lost each), and the runs at ff_hot and sf_cold stopped at their first time point and used no CPU for 20 minutes, both threads of ngspice waiting in the Icarus shim. Every log of the macro bench warned "mismatched XSPICE/co-simulator input counts: 3/0". ngspice lowercases the sim_args of the Icarus model, so the image under /tmp/tmp.LJNxmG7QrB was looked for under a lowercase path that did not exist, VVP loaded no module, and the sequencer's outputs never moved. The same image under /tmp/UPcaseX failed alone and ran once a lowercase copy of the folder was there. The plain decks were not hit, because signoff links their image into each run folder under a short name. The sequencer now runs in ngspice as a Verilator model built by ngspice's vlnggen and loaded by its full path, which ngspice keeps as written, and whose shim calls the model in ngspice's own thread, so the hang of two threads cannot recur either. Verilator is 2-state and sees no edge in a reset that is low from time zero, so the model is built with --x-initial-edge. A run of the sequencer alone through both shims gave the same seven outputs at all 599 points sampled every 0.5 ns over reset, wake and the three entry cases. The Icarus testbench of the sequencer is unchanged.
+
+Timed model short by a quarter at ss_cold
+-----------------------------------------
+
+The first timed model summed the clock to the read wordline, the bitline's development, the latch and the output. In the read bench at ss_cold, with commit 7e1f68e and extra probes, the wordline reached 50 % 1.11 ns after CLK and RBL crossed VREF 0.23 ns later, but SAE rose only at 2.30 ns, because the delay chain is set by read-0 at ff_hot and slows down more than the read stack from ff_hot to ss_cold. The sum gave about 2.6 ns against 3.45 ns on transistors. The model now lets the latch decide at the later of the developed bitline and SAE, and takes the clock to SAE from its own block simulation.
+
+Model block loads without the extracted SAE wiring
+--------------------------------------------------
+
+A cheaper block deck, with two extracted columns and the other fourteen as schematic loads from rf_column_loads, gave a clock-to-SAE term of 1.387 ns at tt against 1.560 ns with sixteen extracted columns, and the model missed the transistors by 10.2 %. The schematic loads carry an estimate of 0.87 fF of wire per column on every control net, while the extraction has 7.9 fF on SAE alone. The fourteen load columns now take their wiring on RWL, PCH_B, SAE and VREF from the capacitors of the extracted column, and the clock-to-SAE term is 1.572 ns at tt.
+
+Clock running in sleep above its stretch limit
+----------------------------------------------
+
+With CLK running at 100 MHz in sleep the macro drew 3622 nA at tt in the CI run of commit 7afd0dd, against the 2000 nA of the project's stretch row sleep_clocked, because the always-on clkbuf_4 at the pin drove the two and2_4 clock gates and the sequencer's dlclkp_1 at every edge. Two attempts were run on bench sleep_clocked at tt, each on a copy of commit 7e1f68e with the change below. A clkbuf_1 in place of the clkbuf_4 gave 2318 nA. An and2_1 that gates CLK with ACTIVE at the pin, ahead of the clkbuf_4, with the sequencer's clock gate taken from the pin, gave 709.6 nA, because a clock that runs in sleep then toggles only the inputs of those two gates, whose charge comes from the core's clock driver, and their own first stages. The second attempt is the design now.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists rf_column.spice and rf16x16.spice."""
+"""Types out the regular netlists rf_column.spice, rf16x16.spice and rf_read_path.spice."""
 
 import argparse
 import pathlib
@@ -52,6 +52,42 @@ def column():
     return "\n".join(lines)
 
 
+def clock_tree(enables):
+    """Gated clock, precharge and read wordline enables, the latches on a gate of their own."""
+    lines = [
+        "* always-on clock gates, the latches have their own to close early",
+        kit_split("aon_gate", "and2_4", ["CLK_A", "ACTIVE"], "GCLK", "VSS"),
+        kit_split("aon_gate_latch", "and2_4", ["CLK_A", "ACTIVE"], "LCLK", "VSS"),
+        "",
+        "* gated clock tree",
+        kit_split("clk_pch", "clkbuf_2", ["GCLK"], "PCH_B"),
+        "xwire_clock GCLK LCLK VSS rf_wire_clock",
+    ]
+    for index in range(enables):
+        lines.append(kit_split(f"clk_ren{index}", "clkbuf_2", ["GCLK"], f"RWL_EN{index}"))
+        lines.append(f"xwire_ren{index} RWL_EN{index} VSS rf_wire_enable")
+    return lines
+
+
+def sense_chain(enables):
+    lines = [
+        "",
+        "* sense and write-pulse delay chain",
+        "* SAE is ANDed with GCLK and the latched RE to keep the sense latches in reset",
+        "* in cycles without a read and in the low phase",
+        kit_split("dly0", "dlygate4sd3_1", ["GCLK"], "DLY0"),
+        kit_split("dly1", "clkdlybuf4s50_1", ["DLY0"], "SAE_DLY"),
+        kit_split("sae", "and3_4", ["GCLK", "SAE_DLY", "RE_Q"], "SAE"),
+        "* the write pulse ends well before the low phase, when the data latches open",
+        kit_split("dly2", "dlygate4sd3_1", ["SAE_DLY"], "DLY2"),
+        kit_split("dly3", "dlygate4sd3_1", ["DLY2"], "WPULSE_END"),
+    ]
+    for index in range(enables):
+        lines.append(kit_split(f"wen{index}", "and2b_2", ["WPULSE_END", "GCLK"], f"WWL_EN{index}"))
+        lines.append(f"xwire_wen{index} WWL_EN{index} VSS rf_wire_enable")
+    return lines
+
+
 def decoder(side, enable, address, enable_nets, wordline):
     """Latched predecode and gated nand3 row stages of one port."""
     port = {"w": "write", "r": "read"}[side]
@@ -94,7 +130,10 @@ def top():
         "* always-on inputs to the sequencer",
         "* SLEEP takes the hold delay of the other synchronous inputs, because a late change",
         "* inside the clock gate's latch window can pass a runt pulse",
-        kit_split("aon_clk", "clkbuf_4", ["CLK"], "CLK_A", "VSS"),
+        "* the periphery's clock is gated by ACTIVE at the pin, so a clock that runs in sleep",
+        "* toggles only this gate's input and the sequencer's own clock gate",
+        kit_split("aon_clk_gate", "and2_1", ["CLK", "ACTIVE"], "CLK_G", "VSS"),
+        kit_split("aon_clk", "clkbuf_4", ["CLK_G"], "CLK_A", "VSS"),
         *hold_delay("aon_sleep", "SLEEP", "SLEEP_H", "VSS"),
         kit_split("aon_sleep", "buf_1", ["SLEEP_H"], "SLEEP_A", "VSS"),
         kit_split("aon_rst", "buf_1", ["RST_N"], "RST_N_A", "VSS"),
@@ -102,7 +141,7 @@ def top():
         "* sequencer clock gate, stopped while asleep with SLEEP high",
         "* it sits on the sequencer's clock alone, so it adds nothing to input hold or read access",
         kit_split("aon_seq_enable", "nand2_1", ["ASLEEP_S", "SLEEP_A"], "SEQ_ENABLE", "VSS"),
-        kit_split("aon_seq_gate", "dlclkp_1", ["CLK_A", "SEQ_ENABLE"], "SEQ_CLK", "VSS"),
+        kit_split("aon_seq_gate", "dlclkp_1", ["CLK", "SEQ_ENABLE"], "SEQ_CLK", "VSS"),
         "",
         "* sleep sequencer",
         "xseq SEQ_CLK SLEEP_A RST_N_A CLAMP_S MAIN_ON_S WEAK_ON_S ACTIVE_S READY_S RDATA_EN_S ASLEEP_S VDD VSS rf_sequencer",
@@ -118,33 +157,9 @@ def top():
         "xfooter WEAK_ON MAIN_ON VSSP VSS rf_footer",
         "xwire_ground VSSP VSS rf_wire_ground",
         "",
-        "* always-on clock gates, the latches have their own to close early",
-        kit_split("aon_gate", "and2_4", ["CLK_A", "ACTIVE"], "GCLK", "VSS"),
-        kit_split("aon_gate_latch", "and2_4", ["CLK_A", "ACTIVE"], "LCLK", "VSS"),
-        "",
-        "* gated clock tree",
-        kit_split("clk_pch", "clkbuf_2", ["GCLK"], "PCH_B"),
-        "xwire_clock GCLK LCLK VSS rf_wire_clock",
+        *clock_tree(enables),
     ]
-    for index in range(enables):
-        lines.append(kit_split(f"clk_ren{index}", "clkbuf_2", ["GCLK"], f"RWL_EN{index}"))
-        lines.append(f"xwire_ren{index} RWL_EN{index} VSS rf_wire_enable")
-
-    lines += [
-        "",
-        "* sense and write-pulse delay chain",
-        "* SAE is ANDed with GCLK and the latched RE to keep the sense latches in reset",
-        "* in cycles without a read and in the low phase",
-        kit_split("dly0", "dlygate4sd3_1", ["GCLK"], "DLY0"),
-        kit_split("dly1", "clkdlybuf4s50_1", ["DLY0"], "SAE_DLY"),
-        kit_split("sae", "and3_4", ["GCLK", "SAE_DLY", "RE_Q"], "SAE"),
-        "* the write pulse ends well before the low phase, when the data latches open",
-        kit_split("dly2", "dlygate4sd3_1", ["SAE_DLY"], "DLY2"),
-        kit_split("dly3", "dlygate4sd3_1", ["DLY2"], "WPULSE_END"),
-    ]
-    for index in range(enables):
-        lines.append(kit_split(f"wen{index}", "and2b_2", ["WPULSE_END", "GCLK"], f"WWL_EN{index}"))
-        lines.append(f"xwire_wen{index} WWL_EN{index} VSS rf_wire_enable")
+    lines += sense_chain(enables)
 
     lines += [
         "",
@@ -191,6 +206,29 @@ def top():
     return "\n".join(lines)
 
 
+def read_path():
+    """The macro's clock tree, sense chain and read rows with their own loads, for the model's
+    block simulations; the lines are the top level's own."""
+    enables = WORDS // ROWS_PER_ENABLE
+    ports = f"CLK ACTIVE SEQ_ENABLE CLAMP RE_Q {bus('RA_Q', ADDRESS_BITS)} PCH_B SAE VREF {bus('RWL', WORDS)} VDD VSSP VSS"
+    lines = [
+        GENERATED,
+        "* rf_read_path: clock input to the read wordlines and SAE, as placed in rf16x16",
+        f".subckt rf_read_path {ports}",
+        "",
+        kit_split("aon_clk_gate", "and2_1", ["CLK", "ACTIVE"], "CLK_G", "VSS"),
+        kit_split("aon_clk", "clkbuf_4", ["CLK_G"], "CLK_A", "VSS"),
+        kit_split("aon_seq_gate", "dlclkp_1", ["CLK", "SEQ_ENABLE"], "SEQ_CLK", "VSS"),
+        "",
+        *clock_tree(enables),
+    ]
+    lines += sense_chain(enables)
+    lines += [""]
+    lines += decoder("r", "RE_Q", "RA", [f"RWL_EN{index}" for index in range(enables)], "RWL")
+    lines += ["xwire_control PCH_B SAE VREF VSS rf_wire_control", ".ends rf_read_path", ""]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(pathlib.Path(__file__).parent))
@@ -198,6 +236,7 @@ def main():
     out = pathlib.Path(args.out)
     (out / "rf_column.spice").write_text(column())
     (out / "rf16x16.spice").write_text(top())
+    (out / "rf_read_path.spice").write_text(read_path())
 
 
 if __name__ == "__main__":

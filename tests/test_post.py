@@ -28,6 +28,9 @@ def clock(times):
     return ramp(points, times)
 
 
+WORDS = {READ_EDGES[0]: 0xFFFF, READ_EDGES[1]: 0x0000}
+
+
 def read_columns(delays):
     """Word 0xFFFF after the first read edge, 0x0000 after the second, each bit with its own delay."""
     times = [step * 0.01 for step in range(int(edge_ns(READ_EDGES[1] + 1) / 0.01) + 1)]
@@ -45,16 +48,16 @@ def read_columns(delays):
 def test_read_access_worst_of_both_edges():
     delays = [(2.0, 2.0)] * BITS
     delays[3] = (2.6, 2.0)
-    assert post.read_access(read_columns(delays), VDD) == pytest.approx(2.6, abs=0.01)
+    assert post.read_access(read_columns(delays), VDD, WORDS) == pytest.approx(2.6, abs=0.01)
     delays[3] = (2.0, 2.6)
-    assert post.read_access(read_columns(delays), VDD) == pytest.approx(2.6, abs=0.01)
+    assert post.read_access(read_columns(delays), VDD, WORDS) == pytest.approx(2.6, abs=0.01)
 
 
 def test_read_that_never_switches_fails():
     columns = read_columns([(2.0, 2.0)] * BITS)
     columns[2 + 5] = [0.0] * len(columns[0])
     with pytest.raises(SimulationError):
-        post.read_access(columns, VDD)
+        post.read_access(columns, VDD, WORDS)
 
 
 def wake_columns(delays, peak_ma, footer_ma, program=None):

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from the folder of one whole signoff run of signoff/regfile.toml."""
+
+import argparse
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "char"))
+
+import characterize  # noqa: E402
+from simulate import parse_wrdata  # noqa: E402
+from stimulus import edge_ns  # noqa: E402
+
+SIZE = (6.4, 3.6)
+DPI = 110
+
+
+def finish(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def read_waves(run, out):
+    names = ["clk", "xdut.rwl0", "xdut.rwl1", "xdut.rbl0", "xdut.sae", "xdut.dout0", "rdata0"]
+    columns = parse_wrdata((run / "spec/read/ss_cold/read_path.txt").read_text(), names)
+    start, stop = edge_ns(4) - 1.0, edge_ns(6)
+    times = [time * 1e9 for time in columns[0]]
+    window = [index for index, time in enumerate(times) if start <= time <= stop]
+    figure, axes = plt.subplots(figsize=SIZE)
+    labels = ["CLK", "RWL0", "RWL1", "RBL0", "SAE", "DOUT0", "RDATA0"]
+    for label, values in zip(labels, columns[1:]):
+        axes.plot([times[index] for index in window], [values[index] for index in window], label=label, linewidth=1.2)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_title("Reads of word 1 (0x5555) and word 0 (0xAAAA), ss_cold, extracted column")
+    axes.legend(ncol=4, fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    finish(figure, out / "read_ss_cold.png")
+
+
+def wake_current(run, out):
+    folders = sorted((run / "spec/wake").glob("ff_hot*"))
+    if not folders:
+        raise SystemExit(f"no ff_hot run of bench wake under {run / 'spec/wake'}")
+    names = ["clk", "sleep", "i(vmacro)", "footer_a"] + [f"rdata{bit}" for bit in range(16)]
+    columns = parse_wrdata((folders[0] / "wake_waves.txt").read_text(), names, vectors=["footer_a"])
+    times = [time * 1e9 for time in columns[0]]
+    window = [index for index, time in enumerate(times) if edge_ns(2) <= time <= edge_ns(6)]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot([times[index] for index in window], [-columns[3][index] * 1e3 for index in window], label="supply (VDD)")
+    axes.plot([times[index] for index in window], [abs(columns[4][index]) * 1e3 for index in window], label="footer")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("mA")
+    axes.set_title(f"Wake from the sleep point, {folders[0].name}, extracted column")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    finish(figure, out / "wake_current.png")
+
+
+def margin_samples(run, out):
+    with open(run / "spec/values.csv", newline="") as table:
+        rows = [row for row in csv.DictReader(table) if row["row"] == "read_margin"]
+    values = sorted(float(row["value"]) for row in rows)
+    if len(values) < 2:
+        raise SystemExit("values.csv holds fewer than two read_margin samples")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(range(1, len(values) + 1), values, "o", markersize=4)
+    axes.axhline(100, color="tab:red", linewidth=1, label="limit after 3 sigma")
+    axes.set_xlabel("sample, sorted")
+    axes.set_ylabel("margin (mV)")
+    axes.set_title(f"Read margin by mismatch sample, ff_hot, {len(values)} samples")
+    axes.set_ylim(0, max(values) * 1.15)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    finish(figure, out / "margin_samples.png")
+
+
+def device_curves(out, build):
+    # read stack at ff, 100 C and the sense pair at ss, -40 C, as sized
+    cases = [("nfet_01v8", "ff", 100, 0.15, "read stack, ff 100 C"), ("nfet_01v8", "ss", -40, 0.3, "sense pair, ss -40 C")]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
+    for device, corner, temperature, length, label in cases:
+        curves = characterize.characterize(device, corner, temperature, run_root=str(build))
+        curve = next(item for item in curves if abs(item.length - length) < 1e-9)
+        left.plot(curve.vgs, curve.gm_over_id, label=f"{label}, L {length} um")
+        right.plot(curve.vgs, curve.gain, label=f"{label}, L {length} um")
+    left.set_xlabel("V_GS (V)")
+    left.set_ylabel("g_m/I_D (1/V)")
+    right.set_xlabel("V_GS (V)")
+    right.set_ylabel("g_m/g_ds")
+    right.set_ylim(0, 40)
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    finish(figure, out / "device_curves.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="out folder of signoff run signoff/regfile.toml, e.g. build/signoff/regfile")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--char-root", default=str(ROOT / "build/char"))
+    args = parser.parse_args()
+    run, out = pathlib.Path(args.run), pathlib.Path(args.out)
+    read_waves(run, out)
+    wake_current(run, out)
+    margin_samples(run, out)
+    device_curves(out, pathlib.Path(args.char_root))
+
+
+if __name__ == "__main__":
+    main()

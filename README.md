@@ -82,7 +82,8 @@ make check
 | `make layout` | Draws the read column in Magic from layout/rf_column.tcl into build/layout/ |
 | `make lvs` | Extracts the drawn column and matches it against its schematic (`signoff extract signoff/column.toml rf_column`) |
 | `make check` | Builds the sequencer image and its cell netlist, checks the generated netlists against their generators, draws the column, runs pytest and one `make char`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
-| `make model`, `make sequencer` | Not built yet; each stops with an error and the item is listed in signoff/pending |
+| `make model CORNER=ss_cold` | Runs the model bench at one corner: the block simulations of each read-access term, the timed model in Icarus with those values and the whole macro's read on transistors, and prints each term, both read accesses and their difference in percent |
+| `make sequencer` | Runs the sequencer's self-checking bench around the timed model, its reset test in Icarus, and the stock OpenROAD flow on sky130hd (flow/run_flow.sh), and prints their figures |
 
 ## Ports
 
@@ -110,7 +111,7 @@ Every synchronous input, SLEEP included, passes three kit delay cells (about 1.1
 | +1, fall | RDATA_EN falls | CLAMP falls, ACTIVE, READY and RDATA_EN rise |
 | +2, rise | MAIN_ON and WEAK_ON fall | First access accepted |
 
-An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. A wake, once started, runs to its end. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. While the sequencer sleeps with SLEEP high, an always-on clock gate stops its clock, so a CLK that keeps running in sleep toggles only the clock input buffer, the gate and the inputs of the periphery's clock ANDs.
+An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. A wake, once started, runs to its end. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. While the sequencer sleeps with SLEEP high, an always-on clock gate stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates.
 
 ## Files
 
@@ -120,6 +121,8 @@ An entry turns back when SLEEP is sampled low before it completes. Sampled low a
 | netlist/ | rf_column.spice and rf16x16.spice, typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
 | layout/ | rf_column.tcl, the Magic script that draws the read column, and rf_column_png.py, which renders doc/rf_column.png |
 | rtl/ | The sleep sequencer and its d_cosim wrapper, built into a Verilator model for ngspice |
+| model/ | rf16x16_model.sv, the timed SystemVerilog model of the macro with the sequencer inside |
+| flow/ | The ORFS configuration, constraints and script for the sequencer on sky130hd |
 | char/ | The region characterization behind `make char`, and the read-stack and sense-pair studies of doc/sizing.rst |
 | benches/ | Plain decks, the macro command bench and their Python measurement code; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml and sleep_split.* serve the runs outside CI |
 | signoff/ | regfile and column configurations, copies of their locked limits, and the pending list |
