@@ -11,7 +11,7 @@ rf16x16 input hold, the macro clock behind the core's flip-flops
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 .options klu method=gear xtrtol=7
-.tran 250p 150n
+.tran 250p 130n
 
 .control
 set wr_singlescale

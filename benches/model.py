@@ -301,15 +301,8 @@ def run_model(folder, terms):
 
 def macro_access(env):
     program = read_program()
-    nodesets = {}
-    for column in range(BITS):
-        for word in range(WORDS):
-            bit = (CHECKERBOARD[word] >> column) & 1
-            nodesets[simulate.cell_node(column, word, "q")] = env.vdd if bit else 0.0
-            nodesets[simulate.cell_node(column, word, "qb")] = 0.0 if bit else env.vdd
     run = simulate.MacroRun(
-        env, name="macro_read", program=program, stop_ns=simulate.edge_ns(len(program) - 1),
-        nodesets=nodesets, probes=("clk",),
+        env, name="macro_read", program=program, stop_ns=simulate.edge_ns(len(program) - 1), probes=("clk",),
     )
     result = run.run()
     if result.bits_lost:

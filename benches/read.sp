@@ -4,7 +4,6 @@ rf16x16 read access, every bit rising and falling
 .include netlist/rf_column.spice
 .include netlist/rf16x16.spice
 .include benches/rf_fixture.spice
-.include build/vectors/checkerboard_cells.spice
 
 .model rf_stimulus d_source(input_file="$ROOT/build/vectors/read.vec")
 .model rf_sleep_sequencer_cosim d_cosim simulation="$ROOT/build/rtl/rf_sleep_sequencer_cosim.so" delay=10p
@@ -12,7 +11,7 @@ rf16x16 read access, every bit rising and falling
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 .options klu method=gear xtrtol=7
-.tran 250p 75n
+.tran 250p 95n
 
 .control
 set wr_singlescale

@@ -72,19 +72,16 @@ def vector_text(cycles):
     return "\n".join(lines) + "\n"
 
 
-def reset_then_wake(cycles_asleep=2):
-    """Power-up: reset asleep, SLEEP released, two cycles to the first access."""
-    program = [Cycle(rst_n=0, sleep=1, label="reset") for _ in range(cycles_asleep)]
-    program.append(Cycle(rst_n=1, sleep=1, label="asleep"))
-    program.append(Cycle(sleep=0, label="wake w"))
-    program.append(Cycle(label="wake w+1"))
-    return program
+def reset_then_wake():
+    """Power-up: reset asleep, RST_N released with SLEEP still high, SLEEP sampled low at the
+    next edge, two cycles to the first access."""
+    return [Cycle(rst_n=0, sleep=1, label="reset"), Cycle(label="wake w"), Cycle(label="wake w+1")]
 
 
 def read_program():
-    """Reset, wake and three reads of two words that the bench stores at the operating point,
-    so that every bit rises at one measured read and falls at the other."""
-    program = [Cycle(rst_n=0, sleep=1, label="reset"), Cycle(label="wake w"), Cycle(label="wake w+1")]
+    """Both values in every bit: two checkerboard words written, then read in turn."""
+    program = reset_then_wake()
+    program += [Cycle(we=1, waddr=word, wdata=CHECKERBOARD[word], label=f"write {word}") for word in (0, 1)]
     program += [Cycle(re=1, raddr=word, expect=CHECKERBOARD[word], label=f"read {word}") for word in (0, 1, 0)]
     program.append(Cycle(label="idle"))
     return program
@@ -186,10 +183,10 @@ def sleep_program():
 PROGRAMS = {"read": read_program, "hold": hold_program, "power": power_program, "wake": wake_program, "sleep": sleep_program}
 
 # edges that the plain benches measure, by the programs above
-READ_EDGES = (4, 5)
+READ_EDGES = (6, 7)
 READS = {READ_EDGES[0]: CHECKERBOARD[1], READ_EDGES[1]: CHECKERBOARD[0]}
 # the power window leaves out the first write of each word, the first read and the idle cycle
-POWER_EDGES = (8, 16)
+POWER_EDGES = (6, 14)
 
 
 def cells_text(pattern):

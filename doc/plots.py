@@ -33,7 +33,7 @@ def finish(figure, path):
 def read_waves(run, out):
     names = ["clk", "xdut.rwl0", "xdut.rwl1", "xdut.rbl0", "xdut.sae", "xdut.dout0", "rdata0"]
     columns = parse_wrdata((run / "spec/read/ss_cold/read_path.txt").read_text(), names)
-    start, stop = edge_ns(4) - 1.0, edge_ns(6)
+    start, stop = edge_ns(6) - 1.0, edge_ns(8)
     times = [time * 1e9 for time in columns[0]]
     window = [index for index, time in enumerate(times) if start <= time <= stop]
     figure, axes = plt.subplots(figsize=SIZE)

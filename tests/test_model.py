@@ -90,3 +90,35 @@ def test_model_access_in_icarus(tmp_path, enable, wordline, expected):
     )
     found = model.run_model(tmp_path, terms)
     assert found["model_access_ns"] == pytest.approx(expected, abs=0.002)
+
+
+EXTRACTED = """.subckt rf_cell A B
+C0 SAE VSS 1e-15
+.ends rf_cell
+.subckt rf_column RWL5 PCH_B SAE VREF VSS
+C0 SAE VSS 2e-15
+C1 x1_n SAE 0.5e-15
+C2 RWL5 VSS 1.5e-15
+C3 PCH_B RWL5 0.25e-15
+C4 VREF VSS 3e-15
+.ends rf_column
+"""
+
+
+def test_wiring_loads_known_answer():
+    lines = model.wiring_loads(EXTRACTED, 14)
+    values = {line.split()[1]: float(line.split()[3]) for line in lines}
+    # a capacitor between two of the nets counts on both, and other subcircuits not at all
+    assert values["sae"] == pytest.approx(14 * 2.5e-15)
+    assert values["rwl5"] == pytest.approx(14 * 1.75e-15)
+    assert values["pch_b"] == pytest.approx(14 * 0.25e-15)
+    assert values["vref"] == pytest.approx(14 * 3e-15)
+
+
+def test_wiring_loads_garbled_or_missing():
+    with pytest.raises(SimulationError):
+        model.wiring_loads(EXTRACTED.replace("3e-15", "3q-15"), 14)
+    with pytest.raises(SimulationError):
+        model.wiring_loads(EXTRACTED.replace("C4 VREF VSS 3e-15\n", ""), 14)
+    with pytest.raises(SimulationError):
+        model.wiring_loads("", 14)
