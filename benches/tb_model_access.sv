@@ -10,9 +10,10 @@ module tb_model_access;
     parameter real T_LATCH = 0.60;
     parameter real T_OUTPUT = 0.40;
 
-    localparam real PERIOD = 10.0;
     // inputs change as a flip-flop's output would, after the rise
-    localparam real LAUNCH = 0.4;
+    parameter real LAUNCH = 0.4;
+
+    localparam real PERIOD = 10.0;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;

@@ -1,4 +1,6 @@
 import pathlib
+import re
+import subprocess
 import sys
 
 import pytest
@@ -122,3 +124,19 @@ def test_wiring_loads_garbled_or_missing():
         model.wiring_loads(EXTRACTED.replace("C4 VREF VSS 3e-15\n", ""), 14)
     with pytest.raises(SimulationError):
         model.wiring_loads("", 14)
+
+
+@pytest.mark.parametrize("launch, violated", [(0.4, False), (9.0, True)])
+def test_model_checks_input_setup(tmp_path, launch, violated):
+    # inputs launched 1.0 ns before the rise miss the setup of every synchronous input
+    image = tmp_path / "access.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-s", "tb_model_access", "-o", str(image), f"-Ptb_model_access.LAUNCH={launch}"]
+        + [str(ROOT / source) for source in model.MODEL_SOURCES],
+        check=True, timeout=60,
+    )
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    count = int(re.search(r"^violations = (\d+)$", result.stdout, re.M).group(1))
+    assert (count > 0) == violated, result.stdout
+    if violated:
+        assert "RADDR setup violation" in result.stdout

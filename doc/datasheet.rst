@@ -1,0 +1,342 @@
+rf16x16 register file
+=====================
+
+rf16x16 is a 16-word by 16-bit register file for the scratch registers of a small processor core on SKY130. It has one write port and one read port, both synchronous to the rising edge of CLK at 100 MHz, and a sleep mode that keeps the contents. The array of 8T cells stays on VDD and VSS at all times. Every other block (decoders, write drivers, sense latches, clock tree) returns to a virtual ground, VSS_P, which an nfet_01v8 footer connects to VSS. In sleep the wordlines are clamped and the footer opens, so the periphery stops leaking while the cells keep their data. On wake a weak finger of the footer discharges VSS_P before the main switch closes, which bounds the inrush current, and the first access is accepted two cycles after SLEEP is sampled low.
+
+Figures in this datasheet come from one CI run, named in `Electrical characteristics`_, unless a table names another run. Each figure says whether it comes from the transistors with the drawn read column extracted (marked extracted), from the schematic, or from the timed model.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+      WE WADDR WDATA   RE RADDR          CLK               SLEEP  RST_N
+           |              |               |                  |      |
+      hold delays and input latches    always-on          hold delay |
+      (open while CLK is low,          clock buffer           |      |
+       WE and RE gated by READY)          |      \        sleep sequencer
+           |              |          clock gates   \      behind its own
+      write predecode  read predecode  (ACTIVE)   sequencer  clock gate
+           |              |               |       clock gate   |  |  |
+      16 nand3 (WL_EN)  16 nand3 (WL_EN)  +-- PCH_B            |  |  READY
+           |              |               +-- SAE delay chain  |  RDATA_EN
+      32 always-on NOR2 (WL_B, CLAMP) -> WWL, RWL  <-- CLAMP --+  |
+           |                                                      |
+      16 columns: 16 8T cells, RBL precharge, StrongARM latch     |
+      against VREF, SR latch; 16 write drivers on WBL, WBLB        |
+           |                                                      |
+      RDATA isolation (always on) -> RDATA[15:0]                  |
+      periphery on VSS_P -- footer: weak finger, main switch <----+ WEAK_ON, MAIN_ON
+
+The blocks are listed below. Own cells are hand-written SPICE subcircuits with junction areas on every device, and the logic blocks are sky130_fd_sc_hd cells at transistor level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Block
+     - Source
+     - Devices
+   * - 8T cell
+     - cells/rf_bitcell.spice
+     - 6T write core at minimum size (0.42 um pull-ups and pull-downs, 0.55 um write access) and a two-device read stack of nfet_01v8 0.64/0.15 um
+   * - Read-bitline precharge
+     - cells/rf_precharge.spice
+     - pfet_01v8 from RBL to VDD, gate PCH_B
+   * - Write driver
+     - cells/rf_write_driver.spice
+     - two inverters on VSS_P driving WBL and WBLB
+   * - StrongARM latch and SR latch
+     - cells/rf_sense.spice
+     - nfet_01v8 input pair 1.5/0.30 um on RBL and VREF, clocked tail, cross-coupled pair, four reset devices, SR latch and output buffer
+   * - Footer
+     - cells/rf_footer.spice
+     - weak finger nfet_01v8 4/0.15 um, main switch 200/0.15 um in 40 fingers
+   * - Wordline driver and clamp
+     - cells/rf_wordline.spice
+     - always-on NOR2 of WL_B and CLAMP, 3 um series pull-up
+   * - Read column
+     - layout/rf_column.tcl
+     - 16 cells, the precharge and the StrongARM latch, drawn in Magic from the kit's generators, 4.4 by 89.15 um
+   * - Top level
+     - netlist/rf16x16.spice
+     - decoders, latches, clock tree, delay chain, sequencer buffers, isolation, 16 columns and the footer (typed out by netlist/gen_netlist.py)
+   * - Sleep sequencer
+     - rtl/rf_sleep_sequencer.sv
+     - 13 flip-flops after synthesis on sky130_fd_sc_hd
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - input
+     - always on
+     - Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low after that rise.
+   * - WE, WADDR[3:0], WDATA[15:0]
+     - input
+     - gated
+     - Write port, sampled at the rise of CLK where READY is high
+   * - RE, RADDR[3:0]
+     - input
+     - gated
+     - Read port, sampled at the rise of CLK where READY is high
+   * - RDATA[15:0]
+     - output
+     - always on
+     - Valid t_access after the rise that accepts a read and held until the next read. Low while RDATA_EN is low (asleep). Undefined after a wake until the first read.
+   * - SLEEP
+     - input
+     - always on
+     - Sleep request, sampled at the rise of CLK, with the same setup and hold as the other inputs
+   * - RST_N
+     - input
+     - always on
+     - Sequencer reset, asserted asynchronously. The reset state is asleep. It may be asserted only at power-up or while the macro is asleep, and it must be released while SLEEP is high.
+   * - READY
+     - output
+     - always on
+     - High at every rise of CLK where an access is accepted. It changes only at falling edges.
+   * - VREF
+     - analog input
+     -
+     - Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 30 by 30 um MIM capacitor (about 1.8 pF)
+   * - VDD, VSS
+     - supply
+     -
+     - 1.62 to 1.98 V, -40 to 100 C
+
+Operation
+---------
+
+Address, data and enables pass three kit delay cells (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then sky130_fd_sc_hd__dlxtn_1 latches that are transparent while CLK is low, so the predecoders and the row stages settle before the rise. WE and RE are ANDed with READY ahead of their latches, so exactly the accepted accesses run. In the high phase the read wordline of the addressed word rises, the precharge is off, and the delay chain fires SAE, which lets the StrongARM latches compare each RBL with VREF. An SR latch holds each result through the low phase, in which every wordline is low, RBL is precharged and the StrongARM latches reset. The write wordline is high only in the high phase, up to the end of the write-pulse chain.
+
+A read and a write in one cycle are allowed. A read and a write of the same word in one cycle return undefined data on RDATA, and the word takes the written value. WE and RE are ignored at every rise where READY is low.
+
+.. code-block:: text
+
+   CLK      __/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\____
+   READY    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   RE       ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
+   RADDR    ====X====== A =======X======= B ======X==================
+   WE       ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+   RDATA    =============X===== word A ================X== new B ===
+                  |<- t_access ->|        (held)        |
+               rise 1 accepts       rise 2 accepts a     rise 3: no read,
+               the read of A        read of B and a      RDATA keeps B
+                                    write
+
+Inputs are launched by a core's flip-flops at one rise and sampled at the next. The hold delays let the macro's CLK lag the core's flip-flops by 0.5 ns and more (row hold_skew), and because such inputs wait at the closed latch, the added delay costs no read access.
+
+Sleep sequence
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Edge
+     - Entry (SLEEP sampled high at s)
+     - Wake (SLEEP sampled low at w)
+   * - s or w, rise
+     - The access accepted at s runs
+     - WEAK_ON rises
+   * - s, fall
+     - READY and ACTIVE fall
+     -
+   * - +1, rise
+     - CLAMP rises
+     - MAIN_ON rises
+   * - +1, fall
+     - RDATA_EN falls
+     - CLAMP falls, and ACTIVE, READY and RDATA_EN rise
+   * - +2, rise
+     - MAIN_ON and WEAK_ON fall
+     - First access accepted
+
+.. code-block:: text
+
+   edge         s        s+1       s+2              w        w+1       w+2
+   CLK      _/‾‾\__/‾‾\__/‾‾\__ (may stop) __/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+   SLEEP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
+   READY    ‾‾‾‾‾\____________________________________________/‾‾‾‾‾‾‾‾‾
+   CLAMP    ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
+   RDATA_EN ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾‾‾‾
+   WEAK_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   MAIN_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   access   read at s                                            first one
+   RDATA    == word read at s ==\_____ low ________________/== X ==  ...
+
+An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. The SR latches stayed powered, so RDATA shows the word read at s again. A wake, once started, runs to its end and samples SLEEP again at its first accepted edge.
+
+RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. While the sequencer sleeps with SLEEP high, an always-on clock gate (sky130_fd_sc_hd__dlclkp_1) stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates. RST_N asserted while awake switches CLAMP, MAIN_ON and WEAK_ON at once and can corrupt a word being written, so it is restricted to power-up and sleep. The sequencer's reset is released without a clock edge only while SLEEP is high, because the clock gate then holds the sequencer's clock stopped, so RST_N must be released with SLEEP high.
+
+Timing
+------
+
+Read access
+~~~~~~~~~~~
+
+Read access runs from the CLK rise at the pin (50 % of VDD) to the last RDATA bit settled at 50 % of VDD into the bench load of a sky130_fd_sc_hd__inv_2. The limit is 4.0 ns at ss, 1.62 V, -40 C.
+
+The timed model writes read access as the sum of the stages of the read path, each a block simulation at the same corner:
+
+    t_access = max(t_clock_wordline + C_RBL x dV / I_read, t_sense_enable) + t_latch + t_output
+
+t_clock_wordline runs from CLK to the read wordline at 50 %. The bitline term is the time that the read current takes to pull RBL down by dV = 0.4 x VDD, where the latch sees a read-0 as far from VREF (0.8 x VDD) as a read-1. t_sense_enable runs from CLK to SAE from the standard-cell delay chain, whose delay is set by read-0 at ff_hot. The latch decides at the later of the developed bitline and SAE. At every corner of the CI run SAE comes later, so the delay chain sets the read access and the bitline term sets how much time the bitline has to spare. t_latch runs from SAE to DOUT with RBL held at a read-1 level (VDD) and at a read-0 level (0.6 x VDD), whichever decides later, and t_output is the isolation AND into the bench load.
+
+READ_ACCESS_TABLE
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from one run at each corner outside CI, on 2026-12-26, on decks of each input path with their real loads, at bit 0 of each bus and both directions of the input, on the netlist of commit b2c030b (transistors, extracted column). The testbench and each case are described in the document Input setup and hold. They are the setup and hold checks of the timed model, which takes the worst of the two corners and checks a negative hold as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Input
+     - Setup, ss_cold (ns)
+     - Hold, ss_cold (ns)
+     - Setup, ff_hot (ns)
+     - Hold, ff_hot (ns)
+   * - RADDR
+     - 1.334
+     - -0.829
+     - 0.699
+     - -0.508
+   * - WADDR
+     - 1.276
+     - -0.829
+     - 0.670
+     - -0.508
+   * - WDATA
+     - 1.100
+     - -0.829
+     - 0.597
+     - -0.508
+   * - WE
+     - 1.364
+     - -0.976
+     - 0.699
+     - -0.567
+   * - RE
+     - 1.466
+     - -0.976
+     - 0.758
+     - -0.567
+   * - SLEEP
+     - 1.891
+     - -1.679
+     - 0.985
+     - -0.882
+
+A core that launches every input from a flip-flop on the macro's clock meets these figures with about 8 ns of setup to spare at ss_cold, and the macro's clock may lag the core's flip-flops by 0.5 ns and more (row hold_skew). RST_N is asynchronous and is not timed against CLK.
+
+Electrical characteristics
+--------------------------
+
+ELECTRICAL_TABLE
+
+Sleep current by block
+----------------------
+
+The split below comes from bench sleep_split, outside CI, which simulates the sleep point of bench sleep on a copy of the macro whose sequencer and always-on cells draw from supplies of their own. The runs were ``signoff sim benches/crossings_regfile.toml sleep_split --corner tt`` and ``--corner ff_hot`` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15 and the extracted column. That commit had no and2_1 at the clock pin, so the split leaves out that one always-on gate. The totals agree with bench sleep in the CI run named under `Electrical characteristics`_ within 1 % at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Block
+     - tt (nA)
+     - ff_hot (nA)
+   * - Array and periphery junctions
+     - 3.80
+     - 1696.8
+   * - Always-on cells (input and output buffers, clock gates, wordline NOR2, RDATA isolation)
+     - 0.26
+     - 171.8
+   * - Footer (gated periphery through the open switch)
+     - 0.15
+     - 23.0
+   * - Sequencer, synthesized, at transistor level
+     - 0.15
+     - 12.8
+   * - Total
+     - 4.36
+     - 1904.5
+   * - VSS_P in sleep
+     - 1.412 V
+     - 1.609 V
+
+The array dominates, so a lower sleep current at ff_hot needs longer cell devices. A run with cell pull-ups and pull-downs of 0.18 um on the schematic column gave 544 nA at ff_hot and was not adopted, because the cell would have to be drawn again.
+
+Sleep with CLK running
+----------------------
+
+SLEEP_CLOCKED_TEXT
+
+Devices of the read stack and the sense pair
+--------------------------------------------
+
+Both devices of the read stack and the input pair of the StrongARM latch are nfet_01v8, sized from the region characterization of ``make char`` and the two studies of the sizing document (Device sizing). The bounds U_ws (weak to strong inversion) and U_sv (strong inversion to velocity saturation) come from the linear part of g_m at W = 1 um and V_DS = 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 14 14 10 10 12
+
+   * - Device
+     - W/L (um)
+     - Corner
+     - V_GS (V)
+     - U_ws / U_sv (V)
+     - g_m/I_D (1/V)
+     - g_m/g_ds
+     - Region
+   * - Read stack, access and storage
+     - 0.64/0.15
+     - ff, 100 C
+     - 1.8 (gate at VDD)
+     - 0.71 / 1.00
+     - 1.03
+     - 5.3
+     - switch, far above U_sv
+   * - StrongARM input pair
+     - 1.5/0.30
+     - ss, -40 C
+     - 1.194
+     - 0.80 / 1.11
+     - 3.68
+     - 15.0
+     - above U_sv, velocity saturation
+
+The read stack's figures are the table of ``python3 char/characterize.py --device nfet_01v8 --corner ff --temp 100`` at L = 0.15 um and V_GS = 1.8 V, the top of its sweep. The pair's bias point (gates at 0.8 x VDD, tail node 0.102 V, 118.7 uA, f_u 20.5 GHz, 3 sigma offset of the pair 32.4 mV) comes from ``python3 char/sense_pair.py``. The read stack was chosen at 0.15 um because its on-current decides the bitline term and its leakage does not constrain it: I_on is more than four orders of magnitude above the leakage of fifteen idle cells at ff_hot. The pair's length of 0.30 um keeps the plateau of intrinsic gain and has 12 % less gate capacitance than 0.35 um, which is the charge that kicks a floating RBL when SAE rises.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, and are listed in the crossing document (Crossing runs). No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit.
+
+Plots
+-----
+
+PLOTS_TEXT
+
+Not measured
+------------
+
+The following were not measured, or were measured only as stated:
+
+- The setup and hold figures were measured once outside CI at ss_cold and ff_hot, not at the other corners.
+- The sleep current by block was simulated on commit 041258c, before the and2_1 at the clock pin was added. That gate is always on and adds its own leakage, which the split does not hold.
+- The kick of the StrongARM pair on a floating RBL was measured on the first schematic column only (144 mV at ss_cold to 260 mV at ff_hot), not on the drawn column. The read margin row is measured with it.
+- The noise of the sense latch is not simulated, because ngspice's devices are silent in transient. The read margin holds the latch's mismatch offset only.
+- Only the read column is drawn. The rest of the macro is simulated from its schematic with estimated wire loads, so no area or pin placement is given for the whole macro.

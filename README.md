@@ -71,6 +71,8 @@ python3 -m pip install pytest numpy
 make check
 ```
 
+The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` after a whole `make check`, which needs matplotlib (`python3 -m pip install matplotlib`).
+
 `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
@@ -99,7 +101,16 @@ make check
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
-Every synchronous input, SLEEP included, passes three kit delay cells (about 1.1 ns at ff, 100 C and 2.9 ns at ss, -40 C) ahead of its latch, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. Setup and hold of each input have not been measured yet; by the kit's Liberty an input must be stable about 4.5 ns before the rise at ss, -40 C. A read and a write of the same word in one cycle return undefined data.
+Every synchronous input, SLEEP included, passes three kit delay cells ahead of its latch, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at bit 0 of each bus, on the netlist of commit b2c030b (Input setup and hold, "Results"). A negative hold means that the input may change before the rise.
+
+| Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
+|---|---|---|---|---|
+| RADDR | 1.334 | -0.829 | 0.699 | -0.508 |
+| WADDR | 1.276 | -0.829 | 0.670 | -0.508 |
+| WDATA | 1.100 | -0.829 | 0.597 | -0.508 |
+| WE | 1.364 | -0.976 | 0.699 | -0.567 |
+| RE | 1.466 | -0.976 | 0.758 | -0.567 |
+| SLEEP | 1.891 | -1.679 | 0.985 | -0.882 |
 
 ## Sleep sequence
 
