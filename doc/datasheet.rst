@@ -79,7 +79,7 @@ Ports
    * - CLK
      - input
      - always on
-     - Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low after that rise.
+     - Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low after that rise. Input capacitance about 5.6 fF at tt by the kit's Liberty.
    * - WE, WADDR[3:0], WDATA[15:0]
      - input
      - gated
@@ -95,7 +95,7 @@ Ports
    * - SLEEP
      - input
      - always on
-     - Sleep request, sampled at the rise of CLK, with the same setup and hold as the other inputs
+     - Sleep request, sampled at the rise of CLK (setup and hold under `Setup and hold`_)
    * - RST_N
      - input
      - always on
@@ -122,16 +122,19 @@ A read and a write in one cycle are allowed. A read and a write of the same word
 
 .. code-block:: text
 
-   CLK      __/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\____
-   READY    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   RE       ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
-   RADDR    ====X====== A =======X======= B ======X==================
-   WE       ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
-   RDATA    =============X===== word A ================X== new B ===
-                  |<- t_access ->|        (held)        |
-               rise 1 accepts       rise 2 accepts a     rise 3: no read,
-               the read of A        read of B and a      RDATA keeps B
-                                    write
+   edge     1           2           3
+   CLK      /‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾\_____
+   READY    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   RE       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
+   RADDR    =A=X=== B ====X=====================
+   WE       __/‾‾‾‾‾‾‾‾‾‾‾\_____________________
+   RDATA    =====X== A =======X== B =============
+            |<-->|        |<->|
+           t_access        RDATA keeps B after
+                           rise 3 (no read)
+
+   Rise 1 accepts a read of word A, rise 2 a read of word B and a write, and rise 3 no
+   access. Inputs are launched after each rise by the core's flip-flops.
 
 Inputs are launched by a core's flip-flops at one rise and sampled at the next. The hold delays let the macro's CLK lag the core's flip-flops by 0.5 ns and more (row hold_skew), and because such inputs wait at the closed latch, the added delay costs no read access.
 
@@ -163,16 +166,18 @@ Sleep sequence
 
 .. code-block:: text
 
-   edge         s        s+1       s+2              w        w+1       w+2
-   CLK      _/‾‾\__/‾‾\__/‾‾\__ (may stop) __/‾‾\__/‾‾\__/‾‾\__/‾‾\__
-   SLEEP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
-   READY    ‾‾‾‾‾\____________________________________________/‾‾‾‾‾‾‾‾‾
-   CLAMP    ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
-   RDATA_EN ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾‾‾‾
-   WEAK_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   MAIN_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   access   read at s                                            first one
-   RDATA    == word read at s ==\_____ low ________________/== X ==  ...
+   edge     s       s+1     s+2             w-1     w       w+1     w+2     
+   CLK      /‾‾‾\___/‾‾‾\___/‾‾‾\___        /‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___
+   SLEEP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________
+   READY    ‾‾‾‾\_______________________________________________/‾‾‾‾‾‾‾‾‾‾‾
+   CLAMP    ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+   RDATA_EN ‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾‾‾‾‾‾‾‾‾
+   WEAK_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   MAIN_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+
+   The CLK column left blank may hold any number of stopped cycles. The read accepted at s is
+   delivered up to the fall after s+1, RDATA is low while RDATA_EN is low and undefined after the
+   wake until the first read, which is accepted at w+2.
 
 An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. The SR latches stayed powered, so RDATA shows the word read at s again. A wake, once started, runs to its end and samples SLEEP again at its first accepted edge.
 
@@ -192,7 +197,87 @@ The timed model writes read access as the sum of the stages of the read path, ea
 
 t_clock_wordline runs from CLK to the read wordline at 50 %. The bitline term is the time that the read current takes to pull RBL down by dV = 0.4 x VDD, where the latch sees a read-0 as far from VREF (0.8 x VDD) as a read-1. t_sense_enable runs from CLK to SAE from the standard-cell delay chain, whose delay is set by read-0 at ff_hot. The latch decides at the later of the developed bitline and SAE. At every corner of the CI run SAE comes later, so the delay chain sets the read access and the bitline term sets how much time the bitline has to spare. t_latch runs from SAE to DOUT with RBL held at a read-1 level (VDD) and at a read-0 level (0.6 x VDD), whichever decides later, and t_output is the isolation AND into the bench load.
 
-READ_ACCESS_TABLE
+The terms and both read accesses at each corner come from bench model in the CI run of commit 17c71d1 (see `Electrical characteristics`_). The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim, which writes two checkerboard words and reads them in turn, so every bit rises at one read and falls at the other. The model runs in Icarus with the block figures as its parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to RWL (ns)
+     - CLK to SAE (ns)
+     - C_RBL (fF)
+     - I_read (uA)
+     - dV (V)
+     - Bitline (ns)
+     - Latch (ns)
+     - Output (ns)
+     - Model (ns)
+     - Transistors (ns)
+     - Difference (%)
+   * - tt
+     - 0.730
+     - 1.638
+     - 26.9
+     - 166.3
+     - 0.720
+     - 0.117
+     - 0.572
+     - 0.106
+     - 2.316
+     - 2.369
+     - 2.24
+   * - ss_cold
+     - 1.162
+     - 2.338
+     - 27.5
+     - 118.9
+     - 0.648
+     - 0.150
+     - 0.999
+     - 0.171
+     - 3.508
+     - 3.667
+     - 4.34
+   * - ff_hot
+     - 0.577
+     - 1.303
+     - 26.2
+     - 218.0
+     - 0.792
+     - 0.095
+     - 0.403
+     - 0.079
+     - 1.785
+     - 1.810
+     - 1.39
+   * - sf_cold
+     - 1.006
+     - 2.523
+     - 26.0
+     - 167.8
+     - 0.648
+     - 0.100
+     - 0.781
+     - 0.166
+     - 3.470
+     - 3.526
+     - 1.59
+   * - fs_hot
+     - 0.654
+     - 1.383
+     - 27.8
+     - 160.5
+     - 0.792
+     - 0.137
+     - 0.512
+     - 0.088
+     - 1.983
+     - 2.018
+     - 1.75
+
+The largest difference, 4.3 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. The bitline has developed 0.6 to 1.4 ns before SAE rises at every corner. Bench read, which the read_access row judges, runs the same program at ss_cold and gave 3.667 ns.
+
+The planted circuit fault gclk_weak_gate places the always-on gate that drives GCLK as and2_0 instead of and2_4. In a run of bench model and bench read at ss_cold on a copy of commit b2c030b with that fault applied (``signoff sim signoff/regfile.toml model read --corner ss_cold``, outside CI, with the read program of that commit), the model's CLK to RWL term moved from 1.055 to 1.877 ns and its CLK to SAE term to 3.035 ns, the model gave 4.203 ns against 4.255 ns on transistors (1.2 %), and bench read gave 4.248 ns. In the CI run the fault moved read_access to 4.267 ns, over its limit of 4.0 ns.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -244,7 +329,78 @@ A core that launches every input from a flip-flop on the macro's clock meets the
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 17c71d1 made by ``mktemp -d`` with an empty HOME, on 2026-12-26, with signoff on six cores. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 18 40
+
+   * - Parameter
+     - Corner
+     - Limit
+     - Figure
+   * - Read access, clock to data valid
+     - ss_cold
+     - at most 4.0 ns
+     - 3.667 ns
+   * - Read access, whole macro (bench model)
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     -
+     - 2.369, 3.667, 1.810, 3.526, 2.018 ns
+   * - Timed model against the transistors
+     - all five
+     - at most 10 %
+     - 1.39 to 4.34 %
+   * - Function, checkerboard and inverse written, read, slept and woken
+     - all five
+     - 0 bits lost
+     - 0 at each corner, 0 lost at the end of the entry
+   * - RDATA held through an idle and a write-only cycle
+     - all five
+     - 0 bits lost
+     - 0 at each corner
+   * - Read margin, worst of read-0 and read-1, less 3 sigma of offset
+     - ff_hot, 30 samples
+     - at least 100 mV
+     - 257.4 mV (mean 313.4 mV, sigma 18.7 mV, 277.1 to 346.2 mV by sample, set by read-1; read-0 still right with VREF at VDD/2, so at least 594 mV)
+   * - Wake, SLEEP release to first correct read
+     - ss_cold
+     - at most 40 ns
+     - 33.33 ns, from VSS_P at 0.660 V
+   * - Entry withdrawn after one or two sampled edges, release to first correct read
+     - ss_cold
+     - at most 40 ns
+     - 23.36 and 23.32 ns
+   * - Peak supply current during wake (stretch)
+     - ff_hot at -40 C
+     - at most 5 mA
+     - 2.601 mA at the supply, 2.675 mA through the footer
+   * - Sleep current, CLK stopped
+     - tt
+     - at most 100 nA
+     - 4.34 nA, VSS_P at 1.412 V
+   * - Sleep current, CLK stopped (stretch)
+     - ff_hot
+     - at most 2000 nA
+     - 1904.7 nA, VSS_P at 1.608 V
+   * - Sleep current, CLK running at 100 MHz (stretch, own row)
+     - tt
+     - at most 2000 nA
+     - 709.6 nA
+   * - Active power, one read and one write per cycle at 100 MHz
+     - tt
+     - at most 1.2 mW
+     - 1.045 mW
+   * - Bits lost with the macro clock 0.5 ns or more behind the core's flip-flops
+     - ff_hot, fs_hot
+     - 0 bits lost
+     - 0 at both, with the clock 0.593 and 0.653 ns behind
+   * - Read column alone (column configuration)
+     - tt, ss_cold, ff_hot
+     - 0 bits lost
+     - 0 at each corner, DRC clean, LVS matched
+
+The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, SAE taken from the end of the write-pulse chain by read_access (4.284 ns), the weak GCLK gate by read_access (4.267 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (45 failed checks).
 
 Sleep current by block
 ----------------------
@@ -282,7 +438,7 @@ The array dominates, so a lower sleep current at ff_hot needs longer cell device
 Sleep with CLK running
 ----------------------
 
-SLEEP_CLOCKED_TEXT
+A core that keeps CLK running while the macro sleeps adds the switching of the gates that the clock still reaches. CLK is gated with ACTIVE by an always-on and2_1 at the pin, ahead of the clock buffer, and the sequencer's clock gate (dlclkp_1) takes CLK from the pin too, so in sleep only the inputs and first stages of those two gates switch. In the CI run named above the macro drew 709.6 nA at tt with CLK running at 100 MHz, against 4.34 nA with CLK stopped. That figure is the macro's own supply. The CLK pin, the and2_1 input and the dlclkp_1 clock pin, is about 5.6 fF at tt by the kit's Liberty, which the core's clock driver charges from its own supply, about 1.0 uA more at 100 MHz and 1.8 V. Before the gate at the pin was added, the same bench gave 3622 nA, with about 2.1 fF at the pin, and a clkbuf_1 in place of the clock buffer gave 2318 nA (Design failures, "Clock running in sleep above its stretch limit"). CLK must still run through the rise at s+2 of an entry.
 
 Devices of the read stack and the sense pair
 --------------------------------------------
@@ -328,7 +484,27 @@ Each block's shortest bench was run once outside CI where the ranges cross: slow
 Plots
 -----
 
-PLOTS_TEXT
+The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 17c71d1, and the column picture by ``make layout``.
+
+.. figure:: read_ss_cold.png
+
+   Reads of word 1 and word 0 at ss_cold from bench read (transistors, extracted column): CLK at the pin, the read wordlines, RBL, SAE and DOUT of column 0, and RDATA0.
+
+.. figure:: wake_current.png
+
+   Supply and footer current at ff, 1.98 V, -40 C from bench wake, from the edge before SLEEP is released to the first access (transistors, extracted column).
+
+.. figure:: margin_samples.png
+
+   Read margin of each of the 30 mismatch samples of bench margin at ff_hot, sorted (transistors, extracted column).
+
+.. figure:: device_curves.png
+
+   g_m/I_D and intrinsic gain of nfet_01v8 at L = 0.15 um (ff, 100 C) and L = 0.30 um (ss, -40 C), from ``make char`` at W = 1 um and V_DS = 0.9 V with no body bias. The dotted lines mark V_GS in the macro. The pair's own bias point, at V_DS = 0.5 V with its body below its source, is in the device table above.
+
+.. figure:: rf_column.png
+
+   The drawn read column, 4.4 by 89.15 um.
 
 Not measured
 ------------

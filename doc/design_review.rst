@@ -65,7 +65,7 @@ Minor findings
    * - R10. Minimum cells leak about 1 uA at ff_hot against the 2 uA stretch row.
      - minor
      - Longer cell devices and a narrower footer are to be tried. The row is a stretch row and is printed as it stands.
-     - Row sleep_current_hot, which is missed (about 2.2 uA, of which about 0.3 uA is the sequencer's Liberty leakage).
+     - Row sleep_current_hot, met at 1904.7 nA in the CI run of commit 17c71d1 with the minimum cells and the 200 um footer.
    * - R11. Active power was under-budgeted.
      - minor
      - Budget rewritten. Bench power alternates checkerboard and inverse so that every WBL and half the RBLs toggle.
@@ -168,3 +168,29 @@ The netlists, benches and waveforms of the first landing were read again, and th
      - minor
      - The column's RBL, WBL and WBLB and its 4.4 um of every wordline and of PCH_B, SAE and VREF left the estimates. Benches that simulate one column carry the other 15 columns' share in rf_column_loads.
      - Every bench of the macro simulates the extracted column. Row column_function of the column's own configuration.
+
+Review of the clock gate at the pin
+-----------------------------------
+
+The change that gates CLK with ACTIVE by an always-on and2_1 at the pin, and takes the sequencer's clock gate from the pin, was reviewed from the requirements, the plan and the netlists alone. The reviewer worked the ACTIVE edges at wake, entry and both turn-backs, the order of SEQ_CLK against LCLK and GCLK from the kit's Liberty at ss, -40 C and ff, 100 C, input hold with the macro's clock 0.5 ns late and RST_N at power-up, with an Icarus model of the clock structure, and found no runt pulse on CLK_G, GCLK, LCLK or SEQ_CLK. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1. The plan asks SLEEP to be stable 1 ns before the rise, but its measured setup is 1.891 ns at ss_cold (1.742 ns before the change, because SEQ_CLK now leaves the pin about 0.15 ns earlier). A core that changes SLEEP 1 ns before s is seen one edge late, and one that then stops CLK after s+2 leaves the macro half asleep.
+     - serious
+     - The datasheet gives SLEEP's measured setup, 1.891 ns at ss_cold and 0.985 ns at ff_hot, which a core that launches SLEEP from a flip-flop on the macro's clock meets with about 8 ns to spare. A shorter hold delay on SLEEP alone, which the earlier SEQ_CLK allows, was not tried, and the item is listed in signoff/pending.
+     - The setup and hold runs of the input path (Input setup and hold, "Results").
+   * - V2. The CLK pin now presents the and2_1 input and the dlclkp_1 clock pin, about 5.6 fF at tt by the kit's Liberty against 2.1 fF for the clkbuf_4 before, and the core's clock driver charges it from its own supply, so row sleep_clocked leaves out about 1.0 uA at 100 MHz.
+     - minor
+     - The datasheet lists the CLK input capacitance and the driver's share beside the clocked sleep current.
+     - The datasheet, "Sleep with CLK running".
+   * - V3. The gate at the pin undoes part of U2: input hold at ff_hot moved from -0.565 to -0.508 ns, and read access at ss_cold rose from 3.454 to 3.667 ns, of which the and2_1 accounts for about 0.18 ns by Liberty.
+     - minor
+     - Both margins hold: the hold allowance keeps about 0.24 ns beyond the 0.5 ns lag, and read access stays 0.33 ns under its limit.
+     - Rows hold_skew and read_access.

@@ -86,4 +86,4 @@ A cheaper block deck, with two extracted columns and the other fourteen as schem
 Clock running in sleep above its stretch limit
 ----------------------------------------------
 
-With CLK running at 100 MHz in sleep the macro drew 3622 nA at tt in the CI run of commit 7afd0dd, against the 2000 nA of the project's stretch row sleep_clocked, because the always-on clkbuf_4 at the pin drove the two and2_4 clock gates and the sequencer's dlclkp_1 at every edge. Two attempts were run on bench sleep_clocked at tt, each on a copy of commit 7e1f68e with the change below. A clkbuf_1 in place of the clkbuf_4 gave 2318 nA. An and2_1 that gates CLK with ACTIVE at the pin, ahead of the clkbuf_4, with the sequencer's clock gate taken from the pin, gave 709.6 nA, because a clock that runs in sleep then toggles only the inputs of those two gates, whose charge comes from the core's clock driver, and their own first stages. The second attempt is the design now.
+With CLK running at 100 MHz in sleep the macro drew 3622 nA at tt in the CI run of commit 7afd0dd, against the 2000 nA of the project's stretch row sleep_clocked, because the always-on clkbuf_4 at the pin drove the two and2_4 clock gates and the sequencer's dlclkp_1 at every edge. Two attempts were run on bench sleep_clocked at tt, each on a copy of commit 7e1f68e with the change below. A clkbuf_1 in place of the clkbuf_4 gave 2318 nA. An and2_1 that gates CLK with ACTIVE at the pin, ahead of the clkbuf_4, with the sequencer's clock gate taken from the pin, gave 709.6 nA, because a clock that runs in sleep then toggles only the inputs of those two gates, whose charge comes from the core's clock driver, and their own first stages. The second attempt is the design now. Both figures are the macro's own supply. The pin's load on the core's clock driver rose from about 2.1 to 5.6 fF at tt by the kit's Liberty, about 0.6 uA more at 100 MHz from the core's supply, which the row does not hold.

@@ -2,7 +2,6 @@
 """Draws the datasheet's plots from the folder of one whole signoff run of signoff/regfile.toml."""
 
 import argparse
-import csv
 import pathlib
 import sys
 
@@ -42,7 +41,7 @@ def read_waves(run, out):
         axes.plot([times[index] for index in window], [values[index] for index in window], label=label, linewidth=1.2)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
-    axes.set_title("Reads of word 1 (0x5555) and word 0 (0xAAAA), ss_cold, extracted column")
+    axes.set_title("Reads of words 1 and 0, ss_cold, extracted column")
     axes.legend(ncol=4, fontsize=7, loc="lower right")
     axes.grid(alpha=0.3)
     finish(figure, out / "read_ss_cold.png")
@@ -55,7 +54,8 @@ def wake_current(run, out):
     names = ["clk", "sleep", "i(vmacro)", "footer_a"] + [f"rdata{bit}" for bit in range(16)]
     columns = parse_wrdata((folders[0] / "wake_waves.txt").read_text(), names, vectors=["footer_a"])
     times = [time * 1e9 for time in columns[0]]
-    window = [index for index, time in enumerate(times) if edge_ns(2) <= time <= edge_ns(6)]
+    # from the edge before the release to the first access
+    window = [index for index, time in enumerate(times) if edge_ns(2) <= time <= edge_ns(5) + 0.5]
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot([times[index] for index in window], [-columns[3][index] * 1e3 for index in window], label="supply (VDD)")
     axes.plot([times[index] for index in window], [abs(columns[4][index]) * 1e3 for index in window], label="footer")
@@ -68,11 +68,15 @@ def wake_current(run, out):
 
 
 def margin_samples(run, out):
-    with open(run / "spec/values.csv", newline="") as table:
-        rows = [row for row in csv.DictReader(table) if row["row"] == "read_margin"]
-    values = sorted(float(row["value"]) for row in rows)
+    values = []
+    for log in sorted((run / "spec/margin").glob("ff_hot_sample_*/run.log")):
+        found = [line.split("=")[1] for line in log.read_text(errors="replace").splitlines() if line.startswith("margin_mv =")]
+        if len(found) != 1:
+            raise SystemExit(f"{log} has {len(found)} margin_mv lines")
+        values.append(float(found[0]))
+    values.sort()
     if len(values) < 2:
-        raise SystemExit("values.csv holds fewer than two read_margin samples")
+        raise SystemExit("fewer than two margin samples")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(range(1, len(values) + 1), values, "o", markersize=4)
     axes.axhline(100, color="tab:red", linewidth=1, label="limit after 3 sigma")
@@ -87,18 +91,24 @@ def margin_samples(run, out):
 
 def device_curves(out, build):
     # read stack at ff, 100 C and the sense pair at ss, -40 C, as sized
-    cases = [("nfet_01v8", "ff", 100, 0.15, "read stack, ff 100 C"), ("nfet_01v8", "ss", -40, 0.3, "sense pair, ss -40 C")]
+    cases = [
+        ("nfet_01v8", "ff", 100, 0.15, "read stack, ff 100 C", 1.8),
+        ("nfet_01v8", "ss", -40, 0.3, "sense pair, ss -40 C", 1.194),
+    ]
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
-    for device, corner, temperature, length, label in cases:
+    for device, corner, temperature, length, label, bias in cases:
         curves = characterize.characterize(device, corner, temperature, run_root=str(build))
         curve = next(item for item in curves if abs(item.length - length) < 1e-9)
-        left.plot(curve.vgs, curve.gm_over_id, label=f"{label}, L {length} um")
-        right.plot(curve.vgs, curve.gain, label=f"{label}, L {length} um")
+        line, = left.plot(curve.vgs, curve.gm_over_id, label=f"{label}, L {length} um")
+        right.plot(curve.vgs, curve.gain, label=f"{label}, L {length} um", color=line.get_color())
+        for axes in (left, right):
+            axes.axvline(bias, color=line.get_color(), linestyle=":", linewidth=1)
     left.set_xlabel("V_GS (V)")
     left.set_ylabel("g_m/I_D (1/V)")
     right.set_xlabel("V_GS (V)")
     right.set_ylabel("g_m/g_ds")
-    right.set_ylim(0, 40)
+    right.set_yscale("log")
+    right.set_title("dotted: bias in the macro", fontsize=8)
     for axes in (left, right):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)

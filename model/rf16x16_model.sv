@@ -2,13 +2,14 @@
 
 module rf16x16_model #(
     // read access terms from the block simulations, ns, fF, uA and V
-    parameter real T_CLOCK_WORDLINE = 1.20,
-    parameter real T_SENSE_ENABLE = 2.30,
-    parameter real C_RBL_FF = 26.0,
-    parameter real I_READ_UA = 30.0,
-    parameter real SWING_V = 0.40,
-    parameter real T_LATCH = 0.60,
-    parameter real T_OUTPUT = 0.40,
+    // the defaults are those of ss_cold in the CI run of commit 17c71d1
+    parameter real T_CLOCK_WORDLINE = 1.162,
+    parameter real T_SENSE_ENABLE = 2.338,
+    parameter real C_RBL_FF = 27.54,
+    parameter real I_READ_UA = 118.9,
+    parameter real SWING_V = 0.648,
+    parameter real T_LATCH = 0.999,
+    parameter real T_OUTPUT = 0.171,
 
     // input setup and hold at the macro pins, ns, the worst of ss_cold and ff_hot
     // a negative hold lets the input change before the rise, and is checked as zero

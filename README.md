@@ -24,32 +24,35 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 7afd0dd in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-25. That run took 2406 s of wall time and 205.9 CPU-minutes (203.8 min user, 2.1 min system), with signoff on six cores. Every figure comes from ngspice on transistors. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level. No figure comes from the model, which is not built yet.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 17c71d1 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 2969 s of wall time and 262.3 CPU-minutes (259.6 min user, 2.7 min system), with signoff on six cores, which is over the project's budget of 220 CPU-minutes. CI_THREE_CORES Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 bits lost | 0, with 0 lost at the end of the entry | extracted column | met |
 | function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner | extracted column | met |
-| read_access | ss_cold | at most 4.0 ns | 3.454 ns | extracted column | met |
-| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 261.9 mV (283.4 to 353.4 mV by sample, set by read-1; read-0 is still right with VREF at VDD/2 in every sample, so its margin is at least 594 mV) | extracted column | met |
-| wake_time | ss_cold | at most 40 ns | 33.02 ns, from VSS_P at 0.660 V | extracted column | met |
-| sleep_current | tt | at most 100 nA | 4.36 nA with CLK stopped, VSS_P at 1.412 V | extracted column | met |
-| active_power | tt | at most 1.2 mW | 1.046 mW | extracted column | met |
-| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.557 mA at the supply (2.675 mA through the footer) | extracted column | met |
-| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1904.5 nA, VSS_P at 1.608 V | extracted column | met |
+| read_access | ss_cold | at most 4.0 ns | 3.667 ns | extracted column | met |
+| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 257.4 mV (277.1 to 346.2 mV by sample, set by read-1; read-0 is still right with VREF at VDD/2 in every sample, so its margin is at least 594 mV) | extracted column | met |
+| wake_time | ss_cold | at most 40 ns | 33.33 ns, from VSS_P at 0.660 V | extracted column | met |
+| sleep_current | tt | at most 100 nA | 4.34 nA with CLK stopped, VSS_P at 1.412 V | extracted column | met |
+| active_power | tt | at most 1.2 mW | 1.045 mW | extracted column | met |
+| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.601 mA at the supply (2.675 mA through the footer) | extracted column | met |
+| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1904.7 nA, VSS_P at 1.608 V | extracted column | met |
+| model_agreement | all five | at most 10 % | 2.24, 4.34, 1.39, 1.59 and 1.75 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
+| sequencer_bench | | 0 checks | 0 failed or unreached | model in Icarus | met |
+| sequencer_reset | | 0 outputs | 0 unknown | RTL in Icarus | met |
+| sequencer_route | | 0 violations | 0 | OpenROAD, sky130hd | met |
+| sequencer_setup_slack, sequencer_hold_slack | slow and fast libraries, 5 % derate | at least 0 ns | 0.072 ns setup, 0.327 ns hold | OpenROAD, sky130hd | met |
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
-| wake_abort (own row) | ss_cold | at most 40 ns | 23.18 ns (23.14 ns for SLEEP high one edge, 23.18 ns for two) | extracted column | met |
-| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.571 and 0.636 ns behind the flip-flops | extracted column | met |
-| sleep_clocked (own stretch row) | tt | at most 2000 nA | 3622 nA with CLK running at 100 MHz in sleep | extracted column | missed |
+| wake_abort (own row) | ss_cold | at most 40 ns | 23.36 ns (23.36 ns for SLEEP high one edge, 23.32 ns for two) | extracted column | met |
+| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.593 and 0.653 ns behind the flip-flops | extracted column | met |
+| sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.6 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (154 devices, 42 ports) | extracted column | met |
-| model_agreement | all five | at most 10 % | not built | | open |
-| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup_slack, sequencer_hold_slack | | | not built | | open |
 
-The verdicts of that run were SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, whose open rows and parts not built yet are listed in signoff/pending, which CI prints. Both planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, and the circuit fault (SAE taken from the end of the write-pulse chain) by read_access at ss_cold, which it moved to 4.087 ns. The margin of that catch is small, 87 ps. The read access on the extracted column is about 0.95 ns longer than the 2.52 ns that the schematic column with its wire estimates gave in a run at ss_cold outside CI, before the column was drawn and with two hold delay cells. The extraction adds wiring capacitance on RBL (18.3 fF against the 10 fF estimate), on SAE (7.9 fF a column) and on the sense latch's set_b and reset_b (9.4 and 11.3 fF), which the schematic did not carry; which of them costs the most time was not simulated. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds one project row, the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes SAE from the end of the write-pulse chain by read_access (4.284 ns), the circuit fault that places the always-on GCLK gate as and2_0 by read_access (4.267 ns), which also moves the model's clock terms, and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
-The split below comes from bench sleep_split (benches/sleep_split.sp, outside CI), which simulates the sleep point of bench sleep on a copy of the macro, typed out by benches/sleep_split.py, whose sequencer and always-on cells draw from supplies of their own. The footer's share is the current of its two devices, which carries the leakage of the gated periphery into VSS. The rest of the VDD current is the array with the junction leakage of the periphery. The runs were `signoff sim benches/crossings_regfile.toml sleep_split --corner tt` and `--corner ff_hot` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15 and the extracted column.
+The split below comes from bench sleep_split (benches/sleep_split.sp, outside CI), which simulates the sleep point of bench sleep on a copy of the macro, typed out by benches/sleep_split.py, whose sequencer and always-on cells draw from supplies of their own. The footer's share is the current of its two devices, which carries the leakage of the gated periphery into VSS. The rest of the VDD current is the array with the junction leakage of the periphery. The runs were `signoff sim benches/crossings_regfile.toml sleep_split --corner tt` and `--corner ff_hot` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15 and the extracted column. That commit had no and2_1 at the clock pin, so the split leaves out that one always-on gate, and its totals are within 1 % of bench sleep in the CI run above.
 
 | Block | tt (nA) | ff_hot (nA) |
 |---|---|---|
@@ -129,13 +132,13 @@ An entry turns back when SLEEP is sampled low before it completes. Sampled low a
 | Folder | Contents |
 |---|---|
 | cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_write_driver, rf_sense, rf_footer, rf_wordline |
-| netlist/ | rf_column.spice and rf16x16.spice, typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
+| netlist/ | rf_column.spice, rf16x16.spice and rf_read_path.spice (the read path of the top level, for the model's block simulations), typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
 | layout/ | rf_column.tcl, the Magic script that draws the read column, and rf_column_png.py, which renders doc/rf_column.png |
 | rtl/ | The sleep sequencer and its d_cosim wrapper, built into a Verilator model for ngspice |
 | model/ | rf16x16_model.sv, the timed SystemVerilog model of the macro with the sequencer inside |
 | flow/ | The ORFS configuration, constraints and script for the sequencer on sky130hd |
 | char/ | The region characterization behind `make char`, and the read-stack and sense-pair studies of doc/sizing.rst |
-| benches/ | Plain decks, the macro command bench and their Python measurement code; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml and sleep_split.* serve the runs outside CI |
+| benches/ | Plain decks, the macro and model command benches and their Python measurement code, the sequencer's testbench and reset test (tb_sequencer.sv, tb_sequencer_reset.sv, run by sequencer.py) and the model's access testbench; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml, input_timing.* and sleep_split.* serve the runs outside CI |
 | signoff/ | regfile and column configurations, copies of their locked limits, and the pending list |
 | tests/ | pytest tests and the sequencer's Icarus testbench, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | Design review, design failures, sizing, crossing runs and the column layout picture |
+| doc/ | The datasheet and its plots (drawn by plots.py), design review, design failures, sizing, input setup and hold, crossing runs and the column layout picture |
