@@ -8,12 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # A whole-macro ngspice run holds about 3.4 GB, because every kit device instance
 # carries its own copy of the model cards, so signoff gets no more cores than the
-# memory holds runs. Those runs are bound by memory bandwidth: six at once took 10 to
-# 50 % more CPU time for the same decks than five, so signoff gets three at most.
+# memory holds runs.
 RUN_GB := 3.5
-MAX_RUNS := 3
 CPUS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; \
-  allowed = sorted(os.sched_getaffinity(0)); count = max(1, min(len(allowed), $(MAX_RUNS), int((memory - 2) // $(RUN_GB)))); \
+  allowed = sorted(os.sched_getaffinity(0)); count = max(1, min(len(allowed), int((memory - 2) // $(RUN_GB)))); \
   print(','.join(str(cpu) for cpu in allowed[:count]))")
 
 SEQUENCER := build/rtl/rf_sleep_sequencer_cosim.so

@@ -87,3 +87,8 @@ Clock running in sleep above its stretch limit
 ----------------------------------------------
 
 With CLK running at 100 MHz in sleep the macro drew 3622 nA at tt in the CI run of commit 7afd0dd, against the 2000 nA of the project's stretch row sleep_clocked, because the always-on clkbuf_4 at the pin drove the two and2_4 clock gates and the sequencer's dlclkp_1 at every edge. Two attempts were run on bench sleep_clocked at tt, each on a copy of commit 7e1f68e with the change below. A clkbuf_1 in place of the clkbuf_4 gave 2318 nA. An and2_1 that gates CLK with ACTIVE at the pin, ahead of the clkbuf_4, with the sequencer's clock gate taken from the pin, gave 709.6 nA, because a clock that runs in sleep then toggles only the inputs of those two gates, whose charge comes from the core's clock driver, and their own first stages. The second attempt is the design now. Both figures are the macro's own supply. The pin's load on the core's clock driver rose from about 2.1 to 5.6 fF at tt by the kit's Liberty, about 0.6 uA more at 100 MHz from the core's supply, which the row does not hold.
+
+CI over its CPU budget
+----------------------
+
+The first whole CI run with the model bench, the sequencer's benches and flow and the fourth planted fault, on commit b2c030b with signoff on five cores, took 247.9 CPU-minutes against the project's budget of 220. By the times of its run folders the macro bench took 130 minutes over its five corners, the model bench 32, the wake bench 19, the margin bench 19 and the sleep bench 11. Most of a whole-macro run that starts from stored cells goes into its operating point: the read deck at ss_cold took 3.4 minutes for its operating point with the 512 cell nodes held by .ic and 0.4 minutes without them. Three changes were made. The read bench and the model's transistor read now write their two words instead of holding the cells through the operating point, the power-up program has one reset cycle instead of two and a cycle asleep, and the model's block deck loads its fourteen other columns with schematic devices and extracted wiring instead of sixteen extracted columns. On commit 17c71d1 the model bench fell to 17.8 minutes and each read run to about 3 minutes, but the whole run took 262.3 CPU-minutes on six cores, because the macro, wake, sleep and margin benches took 10 to 50 % longer than in the run before. A third run with signoff on three cores (commit 8ef5442) took the same time for each macro corner it finished (25.5 against 26.0 minutes at tt), so the spread is not the number of runs at once, and it was stopped. The budget is not met. The operating points of the sleep-point benches (the macro's wake phase, bench wake and bench sleep), each of several minutes with the cells held by .ic at gmin 1e-15, are the next place to look.
