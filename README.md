@@ -48,7 +48,7 @@ All figures in this table were made by one CI run, `bash .ci/run` on a clean clo
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.6 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (154 devices, 42 ports) | extracted column | met |
 
-The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds one project row, the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes SAE from the end of the write-pulse chain by read_access (4.284 ns), the circuit fault that places the always-on GCLK gate as and2_0 by read_access (4.267 ns), which also moves the model's clock terms, and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds three project rows: the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, SLEEP's setup of 1.891 ns at ss_cold against the plan's 1 ns, and the CI run's CPU time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes SAE from the end of the write-pulse chain by read_access (4.284 ns), the circuit fault that places the always-on GCLK gate as and2_0 by read_access (4.267 ns), which also moves the model's clock terms, and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
