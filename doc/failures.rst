@@ -91,4 +91,4 @@ With CLK running at 100 MHz in sleep the macro drew 3622 nA at tt in the CI run 
 CI over its CPU budget
 ----------------------
 
-The first whole CI run with the model bench, the sequencer's benches and flow and the fourth planted fault, on commit b2c030b with signoff on five cores, took 247.9 CPU-minutes against the project's budget of 220. By the times of its run folders the macro bench took 130 minutes over its five corners, the model bench 32, the wake bench 19, the margin bench 19 and the sleep bench 11. Most of a whole-macro run that starts from stored cells goes into its operating point: the read deck at ss_cold took 3.4 minutes for its operating point with the 512 cell nodes held by .ic and 0.4 minutes without them. Three changes were made. The read bench and the model's transistor read now write their two words instead of holding the cells through the operating point, the power-up program has one reset cycle instead of two and a cycle asleep, and the model's block deck loads its fourteen other columns with schematic devices and extracted wiring instead of sixteen extracted columns. On commit 17c71d1 the model bench fell to 17.8 minutes and each read run to about 3 minutes, but the whole run took 262.3 CPU-minutes on six cores, because the macro, wake, sleep and margin benches took 10 to 50 % longer than in the run before. A third run with signoff on three cores (commit 8ef5442) took the same time for each macro corner it finished (25.5 against 26.0 minutes at tt), so the spread is not the number of runs at once, and it was stopped. A run of commit e2af3e6 on six cores, with no other job on the machine, gave the same figures in 221.2 CPU-minutes, so about 40 CPU-minutes of the run of 17c71d1 were lost to jobs beside it. The budget is still not met. The operating points of the sleep-point benches (the macro's wake phase, bench wake and bench sleep), each of several minutes with the cells held by .ic at gmin 1e-15, are the next place to look.
+The first whole CI run with the model bench, the sequencer's benches and flow and the fourth planted fault, on commit b2c030b with signoff on five cores, took 247.9 CPU-minutes against the project's budget of 220. By the times of its run folders the macro bench took 130 minutes over its five corners, the model bench 32, the wake bench 19, the margin bench 19 and the sleep bench 11. Most of a whole-macro run that starts from stored cells goes into its operating point: the read deck at ss_cold took 3.4 minutes for its operating point with the 512 cell nodes held by .ic and 0.4 minutes without them. Three changes were made. The read bench and the model's transistor read now write their two words instead of holding the cells through the operating point, the power-up program has one reset cycle instead of two and a cycle asleep, and the model's block deck loads its fourteen other columns with schematic devices and extracted wiring instead of sixteen extracted columns. On commit 17c71d1 the model bench fell to 17.8 minutes and each read run to about 3 minutes, but the whole run took 262.3 CPU-minutes on six cores, because the macro, wake, sleep and margin benches took 10 to 50 % longer than in the run before. A third run with signoff on three cores (commit 8ef5442) took the same time for each macro corner it finished (25.5 against 26.0 minutes at tt), so the spread is not the number of runs at once, and it was stopped. A run of commit e2af3e6 on six cores, with the same circuits and benches, gave the same figures in 221.2 CPU-minutes. What made the run of 17c71d1 take 41 CPU-minutes more was not found. The budget is still not met. The operating points of the sleep-point benches (the macro's wake phase, bench wake and bench sleep), each of several minutes with the cells held by .ic at gmin 1e-15, are the next place to look.
