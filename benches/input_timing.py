@@ -20,7 +20,7 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import edge_search  # noqa: E402
-from simulate import ROOT, SimulationError, check_log, parse_wrdata  # noqa: E402
+from simulate import ROOT, SimulationError, check_log, level, parse_wrdata  # noqa: E402
 
 # INPUT_TIMING_MACRO times another copy of the macro netlist, such as that of an older commit
 MACRO = ROOT / os.environ.get("INPUT_TIMING_MACRO", "netlist/rf16x16.spice")
@@ -446,14 +446,6 @@ def path_probes(case):
 class Expected:
     pulses: dict
     states: dict
-
-
-def level(voltage, vdd):
-    if voltage > 0.7 * vdd:
-        return 1
-    if voltage < 0.3 * vdd:
-        return 0
-    return None
 
 
 def expectation(run, path, vdd):

@@ -52,6 +52,18 @@ def column():
     return "\n".join(lines)
 
 
+def clock_entry():
+    """CLK gated with ACTIVE at the pin, then the always-on clock buffer."""
+    return [
+        kit_split("aon_clk_gate", "and2_1", ["CLK", "ACTIVE"], "CLK_G", "VSS"),
+        kit_split("aon_clk", "clkbuf_4", ["CLK_G"], "CLK_A", "VSS"),
+    ]
+
+
+def sequencer_gate():
+    return kit_split("aon_seq_gate", "dlclkp_1", ["CLK", "SEQ_ENABLE"], "SEQ_CLK", "VSS")
+
+
 def clock_tree(enables):
     """Gated clock, precharge and read wordline enables, the latches on a gate of their own."""
     lines = [
@@ -132,8 +144,7 @@ def top():
         "* inside the clock gate's latch window can pass a runt pulse",
         "* the periphery's clock is gated by ACTIVE at the pin, so a clock that runs in sleep",
         "* toggles only this gate's input and the sequencer's own clock gate",
-        kit_split("aon_clk_gate", "and2_1", ["CLK", "ACTIVE"], "CLK_G", "VSS"),
-        kit_split("aon_clk", "clkbuf_4", ["CLK_G"], "CLK_A", "VSS"),
+        *clock_entry(),
         *hold_delay("aon_sleep", "SLEEP", "SLEEP_H", "VSS"),
         kit_split("aon_sleep", "buf_1", ["SLEEP_H"], "SLEEP_A", "VSS"),
         kit_split("aon_rst", "buf_1", ["RST_N"], "RST_N_A", "VSS"),
@@ -141,7 +152,7 @@ def top():
         "* sequencer clock gate, stopped while asleep with SLEEP high",
         "* it sits on the sequencer's clock alone, so it adds nothing to input hold or read access",
         kit_split("aon_seq_enable", "nand2_1", ["ASLEEP_S", "SLEEP_A"], "SEQ_ENABLE", "VSS"),
-        kit_split("aon_seq_gate", "dlclkp_1", ["CLK", "SEQ_ENABLE"], "SEQ_CLK", "VSS"),
+        sequencer_gate(),
         "",
         "* sleep sequencer",
         "xseq SEQ_CLK SLEEP_A RST_N_A CLAMP_S MAIN_ON_S WEAK_ON_S ACTIVE_S READY_S RDATA_EN_S ASLEEP_S VDD VSS rf_sequencer",
@@ -216,9 +227,8 @@ def read_path():
         "* rf_read_path: clock input to the read wordlines and SAE, as placed in rf16x16",
         f".subckt rf_read_path {ports}",
         "",
-        kit_split("aon_clk_gate", "and2_1", ["CLK", "ACTIVE"], "CLK_G", "VSS"),
-        kit_split("aon_clk", "clkbuf_4", ["CLK_G"], "CLK_A", "VSS"),
-        kit_split("aon_seq_gate", "dlclkp_1", ["CLK", "SEQ_ENABLE"], "SEQ_CLK", "VSS"),
+        *clock_entry(),
+        sequencer_gate(),
         "",
         *clock_tree(enables),
     ]
