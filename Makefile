@@ -45,6 +45,7 @@ generated:
 	cmp build/generated/rf_column.spice netlist/rf_column.spice
 	cmp build/generated/rf16x16.spice netlist/rf16x16.spice
 	cmp build/generated/rf_read_path.spice netlist/rf_read_path.spice
+	cmp build/generated/rf_sense_path.spice netlist/rf_sense_path.spice
 	cmp build/generated/rf_fixture.spice benches/rf_fixture.spice
 	cmp build/generated/rf_fixture_lag.spice benches/rf_fixture_lag.spice
 	cmp build/generated/rf_column_loads.spice benches/rf_column_loads.spice

@@ -2,6 +2,7 @@ rf16x16 read column, both values written through a write driver and read back
 .include netlist/wire_loads.spice
 .include cells/rf_bitcell.spice
 .include cells/rf_precharge.spice
+.include cells/rf_reference.spice
 .include cells/rf_sense.spice
 .include cells/rf_write_driver.spice
 .include cells/rf_wordline.spice

@@ -138,10 +138,11 @@ CLOCK = ["xaon_clk", "xaon_gate", "xaon_gate_latch", "xwire_clock", "xaon_seq_en
 SEQUENCER_BUFFERS = ["xaon_clamp", "xaon_main", "xaon_weak", "xaon_active", "xaon_ready", "xaon_ready_out", "xaon_rdata_en"]
 PERIPHERY = [
     "xfooter", "xwire_ground", "xclk_pch", "xclk_ren0", "xwire_ren0", "xclk_ren1", "xwire_ren1",
-    "xdly0", "xdly1", "xsae", "xdly2", "xdly3", "xwen0", "xwire_wen0", "xwen1", "xwire_wen1",
+    "xsae_b", "xsae", "xdly0", "xdly1", "xdly2", "xdly3", "xwen0", "xwire_wen0", "xwen1", "xwire_wen1",
     "xvref_cap", "xwire_control", "xcol0", "xdrv0",
 ]
 LATCH = re.compile(r"^x(we|re|wa|ra|wd)_latch\d*$")
+SENSE_TAP = re.compile(r"^xsae_tap\d+$")
 AWAKE = {"CLAMP_S": 0, "MAIN_ON_S": 1, "WEAK_ON_S": 1, "ACTIVE_S": 1, "READY_S": 1, "RDATA_EN_S": 1, "ASLEEP_S": 0}
 
 
@@ -194,7 +195,7 @@ def path_netlist(case, instances=None):
         kept += ["xaon_rst", "xseq"]
         ports.insert(2, "RST_N")
     else:
-        kept += PERIPHERY + [name for name in instances if LATCH.match(name)]
+        kept += PERIPHERY + [name for name in instances if LATCH.match(name) or SENSE_TAP.match(name)]
         side = "r" if case.family == "read" else "w"
         other = "WWL" if side == "r" else "RWL"
         kept += [name for name in instances if name.startswith(f"x{side}_")]

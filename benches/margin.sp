@@ -3,8 +3,10 @@ rf16x16 read margin at the sense instant, one column with its control path
 .include netlist/rf_column.spice
 .include cells/rf_bitcell.spice
 .include cells/rf_precharge.spice
+.include cells/rf_reference.spice
 .include cells/rf_sense.spice
 .include benches/rf_column_loads.spice
+.include netlist/rf_sense_path.spice
 
 * word 0 stores 0 for read-0 and word 1 stores 1 for read-1
 * the other 14 words store 0, which makes their read stacks leak onto RBL in read-1
@@ -23,26 +25,9 @@ vclk clk_src 0 pulse(0 {vdd} 1.5n 100p 100p 4.9n 10n)
 xfooter vdd vdd vssp 0 rf_footer
 xwire_ground vssp 0 rf_wire_ground
 
-* clock path of the macro
+* clock entry, clock tree, sense chain and two selectable rows of the macro
 xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16
-xaon_clk_gate clk vdd 0 0 vdd vdd clk_g sky130_fd_sc_hd__and2_1
-xaon_clk clk_g 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
-xaon_gate clk_a vdd 0 0 vdd vdd gclk sky130_fd_sc_hd__and2_4
-xclk_pch gclk vssp 0 vdd vdd pch_b sky130_fd_sc_hd__clkbuf_2
-xclk_ren gclk vssp 0 vdd vdd rwl_en sky130_fd_sc_hd__clkbuf_2
-xwire_ren rwl_en 0 rf_wire_enable
-xwire_clock gclk 0 0 rf_wire_clock
-xdly0 gclk vssp 0 vdd vdd dly0 sky130_fd_sc_hd__dlygate4sd3_1
-xdly1 dly0 vssp 0 vdd vdd sae_dly sky130_fd_sc_hd__clkdlybuf4s50_1
-xsae gclk sae_dly vdd vssp 0 vdd vdd sae sky130_fd_sc_hd__and3_4
-
-* two selectable rows and the idle ones
-xrow0 sel0 vdd rwl_en vssp 0 vdd vdd rwl_b0 sky130_fd_sc_hd__nand3_1
-xrow1 sel1 vdd rwl_en vssp 0 vdd vdd rwl_b1 sky130_fd_sc_hd__nand3_1
-xwl0 rwl_b0 0 rwl0 vdd 0 rf_wordline
-xwl1 rwl_b1 0 rwl1 vdd 0 rf_wordline
-xwire_wl0 rwl0 0 rf_wire_row
-xwire_wl1 rwl1 0 rf_wire_row
+xpath clk vdd vdd sel0 sel1 pch_b sae rwl0 rwl1 vdd vssp 0 rf_sense_path
 
 * the measured column, write port idle
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -72,45 +57,47 @@ xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 * The decision is v(reset_b) - v(set_b) of the measured latch 1 ns after SAE crosses vdd/2, which
 * leaves the latch time to resolve at ss, -40 C with the passives low.
 * It is positive for a 1 (RBL above VREF), and away from the trip point it saturates at about
-* VDD, so a bisection finds the VREF where it crosses zero, to 4 mV. Loop state lives in the
-* const plot, because every tran makes a new current plot.
+* VDD. Each read starts right at the nominal VREF, steps away from it past the RBL level at
+* SAE until the decision flips, then halves the bracket to 4 mV. Read-0 may go down to 0 V;
+* a read-0 still right there is printed with read0_bounded and counts the whole nominal VREF.
+* Loop state lives in the const plot, because every tran makes a new current plot.
 .control
 set noaskquit
 save v(sae) v(rbl) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
 let m_supply = @vdd[dc]
 let m_nominal = @vref[dc]
 let m_half = m_supply / 2
+let m_tenth = m_supply / 10
+let m_kick = -1
 let m_failed = 0
 let m_runs = 0
 let m_trip0 = 0
 let m_trip1 = 0
-let m_floor_hit = 0
+let m_bounded0 = 0
 * The first run looks for SAE over the whole high phase from the clock edge at 1.5 ns. Later
 * runs stop 1.1 ns after the SAE instant that it found, which the slow corners push out.
 let m_stop = 6.5e-9
 let m_found = 0
-* Read-0 is searched between VDD/2 and the nominal VREF, because far below VDD/2 the VREF
-* side of the pair barely conducts and the latch decides too slowly to read. A read-0 still
-* right at VDD/2 is printed as read0_at_floor, and its margin is then at least the nominal
-* VREF less VDD/2.
-let m_floor = 0.5 * m_supply
 let m_read = 0
 while m_read < 2
   if m_read = 0
     alterparam select0=1
     alterparam select1=0
+    let m_sign = -1
   else
     alterparam select0=0
     alterparam select1=1
+    let m_sign = 1
   end
 
-  * each pass is one transient at m_level: the nominal VREF, then the bracket's far end,
-  * widened once for read-1, then the halving steps
+  * m_good holds a VREF where the read is right, m_bad one where it is wrong (-1: none yet)
+  let m_good = m_nominal
+  let m_bad = -1
+  let m_widen = 0
   let m_bounded = 0
-  let m_pass = 0
   let m_level = m_nominal
-  let m_estimate = m_nominal
-  while m_pass < 16
+  let m_pass = 0
+  while m_pass < 24
     alterparam vref_level = $&m_level
     reset
     tran 10p $&m_stop
@@ -127,9 +114,18 @@ while m_read < 2
       let m_split = v(xcol.xsense_reset_b) - v(xcol.xsense_set_b)
       meas tran m_decision find m_split at=$&m_instant
       meas tran m_bitline find v(rbl) at=$&m_sense
+      * the kick: RBL from SAE at 10 % to its lowest before the decision is read
+      let m_start = -1
+      let m_before = 99
+      let m_lowest = 99
+      meas tran m_start when v(sae)=$&m_tenth rise=1
+      meas tran m_before find v(rbl) at=$&m_start
+      meas tran m_lowest min v(rbl) from=$&m_start to=$&m_instant
       set m_result = "$&m_decision"
       set m_rbl = "$&m_bitline"
       set m_instant = "$&m_sense"
+      set m_top = "$&m_before"
+      set m_bottom = "$&m_lowest"
     end
     setplot const
     destroy all
@@ -151,95 +147,91 @@ while m_read < 2
       break
     end
 
+    let m_right = 0
+    if m_decision * m_sign > 0
+      let m_right = 1
+    end
     if m_pass = 0
+      if m_right = 0
+        echo margin: read-$&m_read is wrong at the nominal VREF
+        let m_failed = 1
+        break
+      end
       let m_center = $m_rbl
-      if m_read = 0
-        if m_decision > 0
-          echo margin: read-0 is wrong at the nominal VREF
-          let m_failed = 1
-          break
-        end
-        let m_upper = m_nominal
-        let m_at_upper = m_decision
-        let m_level = m_floor
-      else
-        if m_decision < 0
-          echo margin: read-1 is wrong at the nominal VREF
-          let m_failed = 1
-          break
-        end
-        let m_lower = m_nominal
-        let m_at_lower = m_decision
-        let m_level = m_center + 0.12
+      if m_read = 1
+        let m_kick = ($m_top - $m_bottom) * 1000
       end
     else
-      if m_pass = 1
-        if m_read = 0
-          let m_lower = m_floor
-          let m_at_lower = m_decision
-          * still a 0 at the floor: the margin is at least nominal less the floor
-          if m_decision < 0
-            let m_bounded = 1
-            let m_estimate = m_floor
-            break
-          end
-        else
-          let m_upper = m_level
-          let m_at_upper = m_decision
-          if m_decision > 0
-            let m_level = m_center + 0.5
-          end
-        end
+      if m_right = 1
+        let m_good = m_level
       else
-        if m_pass = 2
-          if m_at_upper > 0
-            if m_read = 1
-              let m_upper = m_level
-              let m_at_upper = m_decision
-            end
-          end
-        end
-        if m_pass > 2
-          if m_decision * m_at_lower > 0
-            let m_lower = m_estimate
-            let m_at_lower = m_decision
-          else
-            let m_upper = m_estimate
-            let m_at_upper = m_decision
-          end
-        end
+        let m_bad = m_level
       end
     end
 
-    * halve the bracket once it holds a sign change, down to 4 mV
-    if m_pass > 0
-      if m_at_lower * m_at_upper > 0
-        if m_pass > 1
-          echo margin: the decision does not change across the bracket
+    * widen past the RBL level at SAE until the decision flips, then halve
+    if m_bad < 0
+      if m_read = 1
+        if m_widen = 2
+          echo margin: read-1 stays right 0.5 V above its RBL level
           let m_failed = 1
           break
         end
       else
-        let m_estimate = (m_lower + m_upper) / 2
-        if m_upper - m_lower < 4e-3
+        if m_widen = 3
+          let m_bounded = 1
           break
         end
-        let m_level = m_estimate
-        if m_pass = 1
-          let m_pass = 2
+      end
+      let m_level = m_center + m_sign * 0.12
+      if m_widen = 1
+        let m_level = m_center + m_sign * 0.5
+      end
+      if m_widen = 2
+        let m_level = 0
+      end
+      if m_read = 0
+        if m_level > m_good - 4e-3
+          let m_level = m_good - 0.12
+        end
+        if m_level < 0
+          let m_level = 0
+        end
+        if m_level = 0
+          let m_widen = 2
+        end
+      else
+        if m_level < m_good + 4e-3
+          let m_level = m_good + 0.12
         end
       end
+      let m_widen = m_widen + 1
+    else
+      if abs(m_good - m_bad) < 4e-3
+        break
+      end
+      let m_level = (m_good + m_bad) / 2
     end
     let m_pass = m_pass + 1
   end
   if m_failed = 1
     break
   end
+  if m_bounded = 0
+    if m_bad < 0
+      echo margin: read-$&m_read search did not close within its runs
+      let m_failed = 1
+      break
+    end
+  end
   if m_read = 0
-    let m_trip0 = m_estimate
-    let m_floor_hit = m_bounded
+    let m_trip0 = 0
+    if m_bounded = 0
+      let m_trip0 = (m_good + m_bad) / 2
+    end
+    let m_bounded0 = m_bounded
   else
-    let m_trip1 = m_estimate
+    let m_trip1 = (m_good + m_bad) / 2
   end
   let m_read = m_read + 1
 end
@@ -248,8 +240,9 @@ let m_read0 = (m_nominal - m_trip0) * 1000
 let m_read1 = (m_trip1 - m_nominal) * 1000
 if m_failed = 0
   echo "read0_margin_mv = $&m_read0"
-  echo "read0_at_floor = $&m_floor_hit"
+  echo "read0_bounded = $&m_bounded0"
   echo "read1_margin_mv = $&m_read1"
+  echo "rbl_kick_mv = $&m_kick"
   echo "search_runs = $&m_runs"
   if m_read0 < m_read1
     echo "margin_mv = $&m_read0"

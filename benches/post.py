@@ -10,11 +10,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from simulate import RDATA_NETS, SimulationError, count_word_lost, parse_wrdata, sample  # noqa: E402
-from stimulus import BITS, READS, edge_ns, hold_program, power_program, releases, wake_program  # noqa: E402
+from stimulus import BITS, PERIOD_NS, READ_EDGES, READS, edge_ns, hold_program, power_program, releases, wake_program  # noqa: E402
 
 SAMPLE_BEFORE_EDGE_NS = 0.3
 LEAST_LAG_NS = 0.5
 LAG = re.compile(r"^lag_ns\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+READ_PATH = ["clk", "xdut.rwl0", "xdut.rwl15", "xdut.rbl0", "xdut.sae", "xdut.xcol0.xsense_set_b",
+             "xdut.xcol0.xsense_reset_b", "xdut.dout0", "rdata0"]
 
 
 def crossings(times, values, threshold):
@@ -66,6 +68,35 @@ def read_access(columns, vdd, reads=READS):
                 raise SimulationError(f"bit {bit} did not switch at edge {edge}")
             worst = max(worst, settled - start)
     return worst
+
+
+def first_crossing(times, values, level, start, end, rising=None):
+    for at, direction in crossings(times, values, level):
+        if start <= at <= end and (rising is None or (direction > 0) == rising):
+            return at
+    raise SimulationError(f"no crossing of {level:.3f} V between {start:.2f} and {end:.2f} ns")
+
+
+def sense_timing(columns, vdd, edges=READ_EDGES):
+    """Worst over the reads of SAE's 10 to 90 % rise, of SAE at 50 % to the StrongARM's decision
+    (set_b and reset_b VDD/2 apart), and of that decision to DOUT at 50 %, from bench read's
+    probes of column 0."""
+    times = [time * 1e9 for time in columns[0]]
+    clock, sae, set_b, reset_b, dout = columns[1], columns[5], columns[6], columns[7], columns[8]
+    split = [abs(reset - set) for reset, set in zip(reset_b, set_b)]
+    rise = decision = output = 0.0
+    for edge in edges:
+        start = clock_edge(times, clock, vdd, edge)
+        end = start + PERIOD_NS / 2
+        low = first_crossing(times, sae, 0.1 * vdd, start, end, rising=True)
+        middle = first_crossing(times, sae, 0.5 * vdd, low, end, rising=True)
+        high = first_crossing(times, sae, 0.9 * vdd, middle, end, rising=True)
+        decided = first_crossing(times, split, 0.5 * vdd, low, end, rising=True)
+        switched = first_crossing(times, dout, 0.5 * vdd, decided, end)
+        rise = max(rise, high - low)
+        decision = max(decision, decided - middle)
+        output = max(output, switched - decided)
+    return rise, decision, output
 
 
 def release_times(times, sleep_pin, vdd, program):
@@ -130,6 +161,11 @@ def main():
     if args.bench == "read":
         columns = parse_wrdata((folder / "read_waves.txt").read_text(), ["clk"] + RDATA_NETS)
         print(f"access_ns = {read_access(columns, vdd):.4f}")
+        path = parse_wrdata((folder / "read_path.txt").read_text(), READ_PATH)
+        rise, decision, output = sense_timing(path, vdd)
+        print(f"sae_rise_ns = {rise:.4f}")
+        print(f"sense_decision_ns = {decision:.4f}")
+        print(f"sense_output_ns = {output:.4f}")
     elif args.bench == "hold":
         match = LAG.search((folder / "run.log").read_text(errors="replace"))
         if not match:

@@ -28,6 +28,10 @@ POWER_STEPS = 11
 CHECKERBOARD = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
 INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
 
+# rows 0 and 15 lie at the ends of the column and of the decoder, 5 and 10 differ in every
+# address bit the other way round
+READ_WORDS = (0, 15, 0, 5, 10, 5)
+
 
 @dataclasses.dataclass
 class Cycle:
@@ -79,10 +83,17 @@ def reset_then_wake():
 
 
 def read_program():
-    """Both values in every bit: two checkerboard words written, then read in turn."""
+    """Reads that change every address bit, rising and falling, between the end rows 0 and 15
+    and between rows 5 and 10, each flipping every RDATA bit, with a write in most cycles."""
     program = reset_then_wake()
-    program += [Cycle(we=1, waddr=word, wdata=CHECKERBOARD[word], label=f"write {word}") for word in (0, 1)]
-    program += [Cycle(re=1, raddr=word, expect=CHECKERBOARD[word], label=f"read {word}") for word in (0, 1, 0)]
+    program.append(Cycle(we=1, waddr=0, wdata=CHECKERBOARD[0], label="write 0"))
+    writes = [15, 5, 10]
+    for index, word in enumerate(READ_WORDS):
+        cycle = Cycle(re=1, raddr=word, expect=CHECKERBOARD[word], label=f"read {word}")
+        if index < len(writes):
+            cycle.we, cycle.waddr, cycle.wdata = 1, writes[index], CHECKERBOARD[writes[index]]
+            cycle.label += f", write {writes[index]}"
+        program.append(cycle)
     program.append(Cycle(label="idle"))
     return program
 
@@ -182,9 +193,9 @@ def sleep_program():
 
 PROGRAMS = {"read": read_program, "hold": hold_program, "power": power_program, "wake": wake_program, "sleep": sleep_program}
 
-# edges that the plain benches measure, by the programs above
-READ_EDGES = (6, 7)
-READS = {READ_EDGES[0]: CHECKERBOARD[1], READ_EDGES[1]: CHECKERBOARD[0]}
+# the read program's reads after the first, whose RDATA before it is unknown after the wake
+READ_EDGES = tuple(range(5, 5 + len(READ_WORDS) - 1))
+READS = {edge: CHECKERBOARD[word] for edge, word in zip(READ_EDGES, READ_WORDS[1:])}
 # the power window leaves out the first write of each word, the first read and the idle cycle
 POWER_EDGES = (6, 14)
 
@@ -274,10 +285,11 @@ def column_loads_text(columns=BITS - 1, wires=True):
     ]
     for row in range(2):
         lines += [f"xcell{row}_{column} WWL{row} VDD VDD RWL{row} VDD VDD VSS rf_bitcell" for column in range(columns)]
-    lines += ["", "* precharge and sense of each column"]
+    lines += ["", "* precharge, sampled reference and sense of each column"]
     for column in range(columns):
         lines.append(f"xpch{column} PCH_B RBL{column} VDD rf_precharge")
-        lines.append(f"xsense{column} SAE RBL{column} VREF DOUT{column} VDD VSSP VSS rf_sense")
+        lines.append(f"xref{column} PCH_B VREF VREF_L{column} VDD VSS rf_reference")
+        lines.append(f"xsense{column} SAE RBL{column} VREF_L{column} DOUT{column} VDD VSSP VSS rf_sense")
     if wires:
         lines += ["", "* their share of the row and control wires"]
         for net in ("WWL0", "RWL0", "WWL1", "RWL1", "PCH_B", "SAE", "VREF"):
