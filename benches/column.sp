@@ -9,6 +9,8 @@ rf16x16 read column, both values written through a write driver and read back
 .include cells/rf_footer.spice
 .include netlist/rf_column.spice
 .include benches/rf_column_loads.spice
+.include netlist/rf_sense_path.spice
+.include cells/rf_replica.spice
 
 * word 0 (far from the sense latch) and word 15 (next to it) are written and read; the other
 * 14 words store 0, so their read stacks leak onto RBL when a 1 is read
@@ -38,22 +40,9 @@ xdrv_data data_src 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
 xfooter vdd vdd vssp 0 rf_footer
 xwire_ground vssp 0 rf_wire_ground
 
-* clock path and delay chain of the macro
+* clock path, sense chain and enables of the macro; its two rows stay idle
 xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16
-xaon_clk_gate clk vdd 0 0 vdd vdd clk_g sky130_fd_sc_hd__and2_1
-xaon_clk clk_g 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
-xaon_gate clk_a vdd 0 0 vdd vdd gclk sky130_fd_sc_hd__and2_4
-xclk_pch gclk vssp 0 vdd vdd pch_b sky130_fd_sc_hd__clkbuf_2
-xclk_ren gclk vssp 0 vdd vdd rwl_en sky130_fd_sc_hd__clkbuf_2
-xwire_ren rwl_en 0 rf_wire_enable
-xwire_clock gclk 0 0 rf_wire_clock
-xdly0 gclk vssp 0 vdd vdd dly0 sky130_fd_sc_hd__dlygate4sd3_1
-xdly1 dly0 vssp 0 vdd vdd sae_dly sky130_fd_sc_hd__clkdlybuf4s50_1
-xsae gclk sae_dly re_q vssp 0 vdd vdd sae sky130_fd_sc_hd__and3_4
-xdly2 sae_dly vssp 0 vdd vdd dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xdly3 dly2 vssp 0 vdd vdd wpulse_end sky130_fd_sc_hd__dlygate4sd3_1
-xwen wpulse_end gclk vssp 0 vdd vdd wwl_en sky130_fd_sc_hd__and2b_2
-xwire_wen wwl_en 0 rf_wire_enable
+xpath clk vdd re_q 0 0 pch_b sae idle_rwl0 idle_rwl1 rwl_en wwl_en vdd vssp 0 rf_sense_path
 
 * rows 0 and 15, write and read
 xwrow0 wsel0 vdd wwl_en vssp 0 vdd vdd wwl_b0 sky130_fd_sc_hd__nand3_1

@@ -142,7 +142,7 @@ PERIPHERY = [
     "xvref_cap", "xwire_control", "xcol0", "xdrv0",
 ]
 LATCH = re.compile(r"^x(we|re|wa|ra|wd)_latch\d*$")
-SENSE_TAP = re.compile(r"^xsae_tap\d+$")
+SENSE_TIMING = re.compile(r"^xsae_(row|wl|replica|tap\d+)$")
 AWAKE = {"CLAMP_S": 0, "MAIN_ON_S": 1, "WEAK_ON_S": 1, "ACTIVE_S": 1, "READY_S": 1, "RDATA_EN_S": 1, "ASLEEP_S": 0}
 
 
@@ -195,7 +195,7 @@ def path_netlist(case, instances=None):
         kept += ["xaon_rst", "xseq"]
         ports.insert(2, "RST_N")
     else:
-        kept += PERIPHERY + [name for name in instances if LATCH.match(name) or SENSE_TAP.match(name)]
+        kept += PERIPHERY + [name for name in instances if LATCH.match(name) or SENSE_TIMING.match(name)]
         side = "r" if case.family == "read" else "w"
         other = "WWL" if side == "r" else "RWL"
         kept += [name for name in instances if name.startswith(f"x{side}_")]

@@ -27,7 +27,7 @@ xwire_ground vssp 0 rf_wire_ground
 
 * clock entry, clock tree, sense chain and two selectable rows of the macro
 xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16
-xpath clk vdd vdd sel0 sel1 pch_b sae rwl0 rwl1 vdd vssp 0 rf_sense_path
+xpath clk vdd vdd sel0 sel1 pch_b sae rwl0 rwl1 rwl_en wwl_en vdd vssp 0 rf_sense_path
 
 * the measured column, write port idle
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -9,8 +9,8 @@ BITS = 16
 ADDRESS_BITS = 4
 ROWS_PER_ENABLE = 8
 HD = "sky130_fd_sc_hd__"
-# delay cells from GCLK to the SAE gate, chosen in the sizing record
-SENSE_TAP = ["clkdlybuf4s50_1"]
+# cells from the replica bitline to the SAE gate, an odd count, chosen in the sizing record
+SENSE_TAP = ["inv_1"]
 SENSE_GATE = "nand3_2"
 SENSE_DRIVER = "clkinv_16"
 
@@ -86,14 +86,18 @@ def clock_tree(enables):
     return lines
 
 
-def sense_chain(enables):
+def sense_chain(enables, clamp="CLAMP"):
     lines = [
         "",
-        "* sense enable, timed where the read-0 and read-1 margins at ff, 100 C balance",
+        "* sense enable from a replica row on the last read enable, whose read stacks discharge a",
+        "* bitline of their own, so SAE follows the wordline and the read current over corners",
         "* SAE is ANDed with GCLK and the latched RE to keep the sense latches in reset",
         "* in cycles without a read and in the low phase",
+        kit_split("sae_row", "nand3_1", ["RE_Q", "VDD", f"RWL_EN{enables - 1}"], "REP_WL_B"),
+        f"xsae_wl REP_WL_B {clamp} REP_WL VDD VSS rf_wordline",
+        "xsae_replica REP_WL PCH_B REP_BL VDD VSS rf_replica",
     ]
-    tap = "GCLK"
+    tap = "REP_BL"
     for index, cell in enumerate(SENSE_TAP):
         lines.append(kit_split(f"sae_tap{index}", cell, [tap], f"SAE_TAP{index}"))
         tap = f"SAE_TAP{index}"
@@ -254,19 +258,20 @@ def read_path():
 
 
 def sense_path():
-    """The clock entry, clock tree and sense chain of rf16x16 with two read rows, for the
-    margin bench, which simulates one column; the lines are the top level's own."""
+    """The clock entry, clock tree and sense chain of rf16x16 with two read rows and the first
+    read and write enables, for the benches that simulate one column; the lines are the top
+    level's own."""
     enables = WORDS // ROWS_PER_ENABLE
     lines = [
         GENERATED,
         "* rf_sense_path: clock input to SAE, PCH_B and two read wordlines, as placed in rf16x16",
-        ".subckt rf_sense_path CLK ACTIVE RE_Q SELECT0 SELECT1 PCH_B SAE RWL0 RWL1 VDD VSSP VSS",
+        ".subckt rf_sense_path CLK ACTIVE RE_Q SELECT0 SELECT1 PCH_B SAE RWL0 RWL1 RWL_EN0 WWL_EN0 VDD VSSP VSS",
         "",
         *clock_entry(),
         "",
         *clock_tree(enables),
     ]
-    lines += sense_chain(enables)
+    lines += sense_chain(enables, clamp="VSS")
     lines += ["", "* two rows of the first wordline enable"]
     for row in range(2):
         lines.append(kit_split(f"r_row{row}", "nand3_1", [f"SELECT{row}", "VDD", "RWL_EN0"], f"RWL_B{row}"))

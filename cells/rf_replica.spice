@@ -1,0 +1,15 @@
+* rf_replica: dummy read row and bitline that time SAE, tracking the read stack over corners
+.subckt rf_replica REP_WL PCH_B REP_BL VDD VSS
+
+* precharge, as the column's
+xpch REP_BL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* read stacks of the cell, each storing 0
+xrd_g0 rmid0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xrd_a0 REP_BL REP_WL rmid0 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xrd_g1 rmid1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xrd_a1 REP_BL REP_WL rmid1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* wordline load: the read stacks and wire of a 16-column row, about 39 fF
+xrow_load VSS REP_WL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends rf_replica
