@@ -57,7 +57,7 @@ The blocks are listed below. Own cells are hand-written SPICE subcircuits with j
      - always-on NOR2 of WL_B and CLAMP, 3 um series pull-up
    * - Read column
      - layout/rf_column.tcl
-     - 16 cells, the precharge and the StrongARM latch, drawn in Magic from the kit's generators, 4.4 by 89.15 um
+     - 16 cells, the precharge, the sampled reference and the StrongARM latch, drawn in Magic from the kit's generators, 4.4 by 94.985 um
    * - Top level
      - netlist/rf16x16.spice
      - decoders, latches, clock tree, delay chain, sequencer buffers, isolation, 16 columns and the footer (typed out by netlist/gen_netlist.py)
@@ -504,7 +504,7 @@ The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run o
 
 .. figure:: rf_column.png
 
-   The drawn read column, 4.4 by 89.15 um.
+   The drawn read column, 4.4 by 94.985 um.
 
 Not measured
 ------------

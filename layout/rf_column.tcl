@@ -5,6 +5,7 @@ set read_w 0.64
 set read_l 0.15
 set pair_w 1.5
 set pair_l 0.3
+set cap_l 0.4
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -284,7 +285,7 @@ load rf_column
 # spine slots: x = 0.57 + 0.4 k; VSS on slot 0, RBL on slot 8 under the array's RBL
 proc slot {k} { expr {0.57 + 0.4 * $k} }
 array set spine_slot {
-    VSS 0 SAE 1 DOUT 1 sd 2 q 2 rd 3 qb 3 tail 4 s 4 VREF 5 r 5 sb 6 rb 7 RBL 8
+    VSS 0 SAE 1 DOUT 1 sd 2 q 2 rd 3 qb 3 tail 4 s 4 VREF_L 5 r 5 sb 6 rb 7 RBL 8
 }
 
 # device: {name type w l nf x contacts gates}, x the first gate's centre; a gate named
@@ -296,12 +297,16 @@ set cross_reset_x [expr {$pair_x + 0.5 * $pair_pitch - 0.32}]
 set cross_set_x [expr {$pair_x + 2.5 * $pair_pitch + 0.32}]
 
 set rows [list \
+    [list p sd_up [list \
+        {xswitch pfet 1.0 0.15 1 2.2 {VREF VREF_L} {PCH_B}}]] \
+    [list n sd_up [list \
+        [list xcap nfet 2.0 $cap_l 1 2.42 {VSS VSS} {VREF_L}]]] \
     [list n sd_up [list \
         {xtail nfet 2.0 0.15 1 2.42 {tail VSSP} {SAE}}]] \
     [list n sd_down [list \
-        [list xpair_a nfet $pair_finger $pair_l 4 $pair_x {sd sd tail rd rd} {=0 RBL VREF =4}]]] \
+        [list xpair_a nfet $pair_finger $pair_l 4 $pair_x {sd sd tail rd rd} {=0 RBL VREF_L =4}]]] \
     [list n sd_up [list \
-        [list xpair_b nfet $pair_finger $pair_l 4 $pair_x {rd rd tail sd sd} {=0 VREF RBL =4}]]] \
+        [list xpair_b nfet $pair_finger $pair_l 4 $pair_x {rd rd tail sd sd} {=0 VREF_L RBL =4}]]] \
     [list n sd_down [list \
         [list xcross_reset_n nfet 1.5 0.35 1 $cross_reset_x {rb rd} {sb}] \
         [list xcross_set_n nfet 1.5 0.35 1 $cross_set_x {sd sb} {rb}]]] \
@@ -337,9 +342,11 @@ set rows [list \
 # tracks of each channel from the bottom; NET/below and NET/above take only the stubs
 # from that side, so that crossing gate nets of the two pair rows get a track each
 set channels {
+    {PCH_B VDD}
+    {VREF VREF_L}
     {VSS SAE}
     {VSSP tail sd rd}
-    {VSS RBL/below VREF/below VREF/above RBL/above}
+    {VSS RBL/below VREF_L/below VREF_L/above RBL/above}
     {tail rd sd sb rb}
     {sb rb SAE VDD}
     {VDD rd sd rb sb r s}
@@ -352,17 +359,12 @@ set channels {
 
 # substrate and well taps: channel {kind x}
 set taps {
-    0 {p 0.57}
-    2 {p 0.45}
-    4 {n 2.2}
-    7 {p 1.56}
-    8 {n 1.525}
-}
-
-# spine slots: x = 0.57 + 0.4 k; VSS on slot 0, RBL on slot 8 under the array's RBL
-proc slot {k} { expr {0.57 + 0.4 * $k} }
-array set spine_slot {
-    VSS 0 SAE 1 DOUT 1 sd 2 q 2 rd 3 qb 3 tail 4 s 4 VREF 5 r 5 sb 6 rb 7 RBL 8
+    0 {n 1.2}
+    2 {p 0.57}
+    4 {p 0.45}
+    6 {n 2.2}
+    9 {p 1.56}
+    10 {n 1.525}
 }
 
 # rows: devices and their reach on each side
@@ -472,6 +474,7 @@ foreach short $shorts {
 
 # tracks, stubs and spine landings
 array set landings {}
+set pch_drop [dict create 0 [slot 0] $row_count 1.42]
 for {set k 0} {$k <= $row_count} {incr k} {
     set tracks [lindex $channels $k]
     set ys [lindex $track_y $k]
@@ -511,6 +514,12 @@ for {set k 0} {$k <= $row_count} {incr k} {
             lappend xs [expr {$sx - 0.015}] [expr {$sx + 0.015}]
             lappend landings($net) $ty
         }
+        if {$net eq "PCH_B"} {
+            set dx [dict get $pch_drop $k]
+            via1 $dx $ty hv
+            via2 $dx $ty
+            lappend xs [expr {$dx - 0.015}] [expr {$dx + 0.015}]
+        }
         if {[info exists tap_x($k,$net)]} {lappend xs $tap_x($k,$net)}
         switch -- $net {
             VDD {lappend xs 0.0}
@@ -533,6 +542,14 @@ foreach net [array names landings] {
     rect m2 [expr {$sx - 0.13}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$sx + 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
 }
 
+# PCH_B goes down to the reference switch on M3 over the VSS spine, because every M2 slot
+# is taken somewhere between the precharge and the switch
+set pch_x [slot 0]
+set pch_bottom $track_at(0,PCH_B)
+set pch_top $track_at($row_count,PCH_B)
+rect m3 [expr {$pch_x - 0.15}] $pch_bottom [expr {$pch_x + 0.15}] [expr {$pch_top + 0.15}]
+rect m3 $pch_x [expr {$pch_top - 0.15}] [dict get $pch_drop $row_count] [expr {$pch_top + 0.15}]
+
 # taps
 foreach {k tap} $taps {
     lassign $tap kind x
@@ -544,9 +561,9 @@ foreach {k tap} $taps {
     mcon $x $ty
 }
 
-# wells: from the VDD tap track up to the n row over the second p row
+# wells: from the VDD tap track up to the n row over the p rows
 set last_channel $row_count
-foreach {tap_channel top_channel} [list 4 6 8 $last_channel] {
+foreach {tap_channel top_channel} [list 0 1 6 8 10 $last_channel] {
     set bottom [expr {$track_at($tap_channel,VDD) - 0.085 - 0.18 - 0.06}]
     if {$top_channel < $row_count} {
         set next [lindex $row_data $top_channel]
@@ -607,12 +624,12 @@ for {set i 0} {$i < $cells} {incr i} {
 port_label WBL m2 $x_wbl [expr {$array_top - 0.3}]
 port_label WBLB m2 $x_wblb [expr {$array_top - 0.3}]
 port_label RBL m2 $x_rbl [expr {$array_top - 0.3}]
-foreach {name k track} [list PCH_B $row_count PCH_B SAE 0 SAE VREF 2 VREF/below DOUT 9 DOUT] {
+foreach {name k track} [list PCH_B $row_count PCH_B SAE 2 SAE VREF 1 VREF DOUT 11 DOUT] {
     port_label $name m1 [expr {$track_label($k,$track) - 0.015}] $track_at($k,$track) 0
 }
 port_label VDD m1 0.07 [expr {$periphery_top - 1.0}] 0
 port_label VSSP m1 [expr {$pitch_x - 0.07}] 1.0 0
-port_label VSS m2 [slot 0] 1.0
+port_label VSS m2 [slot 0] [expr {$track_at(2,VSS) + 0.4}]
 
 puts "column [f $pitch_x] x [f $array_top] um, cell pitch [f $bit_height] um, periphery [f $periphery_top] um"
 select top cell
