@@ -123,6 +123,8 @@ def outputs(words):
         return {nets[-1]}
     if cell == "rf_wordline":
         return {nets[2]}
+    if cell == "rf_replica":
+        return {nets[2]}
     if cell == "rf_write_driver":
         return {nets[1], nets[2]}
     if cell == "rf_column":
@@ -138,11 +140,11 @@ CLOCK = ["xaon_clk", "xaon_gate", "xaon_gate_latch", "xwire_clock", "xaon_seq_en
 SEQUENCER_BUFFERS = ["xaon_clamp", "xaon_main", "xaon_weak", "xaon_active", "xaon_ready", "xaon_ready_out", "xaon_rdata_en"]
 PERIPHERY = [
     "xfooter", "xwire_ground", "xclk_pch", "xclk_ren0", "xwire_ren0", "xclk_ren1", "xwire_ren1",
-    "xsae_b", "xsae", "xdly0", "xdly1", "xdly2", "xdly3", "xwen0", "xwire_wen0", "xwen1", "xwire_wen1",
+    "xsae_b", "xdly0", "xdly1", "xdly2", "xdly3", "xwen0", "xwire_wen0", "xwen1", "xwire_wen1",
     "xvref_cap", "xwire_control", "xcol0", "xdrv0",
 ]
 LATCH = re.compile(r"^x(we|re|wa|ra|wd)_latch\d*$")
-SENSE_TIMING = re.compile(r"^xsae_(row|wl|replica|tap\d+)$")
+SENSE_TIMING = re.compile(r"^xsae(_row|_wl|_replica|_tap\d+|\d+)$")
 AWAKE = {"CLAMP_S": 0, "MAIN_ON_S": 1, "WEAK_ON_S": 1, "ACTIVE_S": 1, "READY_S": 1, "RDATA_EN_S": 1, "ASLEEP_S": 0}
 
 

@@ -9,7 +9,8 @@ xrd_g0 rmid0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.18
 xrd_a0 REP_BL REP_WL rmid0 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xrd_g1 rmid1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xrd_a1 REP_BL REP_WL rmid1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-
-* wordline load: the read stacks and wire of a 16-column row, about 39 fF
-xrow_load VSS REP_WL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd_g2 rmid2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xrd_a2 REP_BL REP_WL rmid2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xrd_g3 rmid3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xrd_a3 REP_BL REP_WL rmid3 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends rf_replica

@@ -5,8 +5,9 @@
 xtail tail SAE VSSP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: wider than the pair so the tail node stays near vssp
 * the gates sit at 0.8 x vdd, so at ss, -40 C the pair runs above U_sv with gm/id of 3 to 4 whatever its size.
 * l=0.3: intrinsic gain is already on its plateau (15) and f_u is 20.5 GHz against 16.7 GHz at 0.35, with 12% less gate charge.
-* the pair pulls a floating rbl down by about 0.2 V as sae rises, which moves the trip point of an 18 fF bitline about 0.1 V toward read-0.
-xpair_bit set_drain RBL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pair: 3 sigma offset 32 mV from the kit's mismatch
+* the pair kicks a floating rbl (26 to 28 fF with its devices) down by about 0.25 V at ff, 100 C as sae
+* rises; the reference gate floats on rf_reference's node, which takes a kick of the same sign.
+xpair_bit set_drain RBL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pair: 3 sigma offset 32 mV alone, about 56 mV for the whole latch in the margin bench
 xpair_ref reset_drain VREF tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pair: matched to the bitline side
 xcross_set_n set_b reset_b set_drain VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross nfet: long, its mismatch refers to the input at 0.8
 xcross_reset_n reset_b set_b reset_drain VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross nfet: long, its mismatch refers to the input at 0.8

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import characterize  # noqa: E402
 from simulate import parse_wrdata  # noqa: E402
-from stimulus import edge_ns  # noqa: E402
+from post import READ_PATH  # noqa: E402
+from stimulus import READ_EDGES, edge_ns  # noqa: E402
 
 SIZE = (6.4, 3.6)
 DPI = 110
@@ -30,18 +31,19 @@ def finish(figure, path):
 
 
 def read_waves(run, out):
-    names = ["clk", "xdut.rwl0", "xdut.rwl1", "xdut.rbl0", "xdut.sae", "xdut.dout0", "rdata0"]
-    columns = parse_wrdata((run / "spec/read/ss_cold/read_path.txt").read_text(), names)
-    start, stop = edge_ns(6) - 1.0, edge_ns(8)
+    columns = parse_wrdata((run / "spec/read/ss_cold/read_path.txt").read_text(), READ_PATH)
+    start, stop = edge_ns(READ_EDGES[0]) - 1.0, edge_ns(READ_EDGES[2])
     times = [time * 1e9 for time in columns[0]]
     window = [index for index, time in enumerate(times) if start <= time <= stop]
     figure, axes = plt.subplots(figsize=SIZE)
-    labels = ["CLK", "RWL0", "RWL1", "RBL0", "SAE", "DOUT0", "RDATA0"]
-    for label, values in zip(labels, columns[1:]):
-        axes.plot([times[index] for index in window], [values[index] for index in window], label=label, linewidth=1.2)
+    shown = {"clk": "CLK", "xdut.rwl0": "RWL0", "xdut.rwl15": "RWL15", "xdut.rbl0": "RBL0", "xdut.sae": "SAE",
+             "xdut.dout0": "DOUT0", "rdata0": "RDATA0"}
+    for name, values in zip(READ_PATH, columns[1:]):
+        if name in shown:
+            axes.plot([times[index] for index in window], [values[index] for index in window], label=shown[name], linewidth=1.2)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
-    axes.set_title("Reads of words 1 and 0, ss_cold, extracted column")
+    axes.set_title("Reads of words 15 and 0, ss_cold, extracted column")
     axes.legend(ncol=4, fontsize=7, loc="lower right")
     axes.grid(alpha=0.3)
     finish(figure, out / "read_ss_cold.png")

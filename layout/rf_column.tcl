@@ -5,7 +5,7 @@ set read_w 0.64
 set read_l 0.15
 set pair_w 1.5
 set pair_l 0.3
-set cap_l 0.4
+set cap_l 0.7
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir

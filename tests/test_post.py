@@ -113,3 +113,53 @@ def test_wake_without_release_fails():
     columns[2] = [VDD] * len(columns[0])
     with pytest.raises(SimulationError):
         post.wake(columns, VDD, stimulus.wake_program())
+
+
+SENSE_EDGES = (READ_EDGES[0], READ_EDGES[1])
+
+
+def sense_columns(rises, decisions, outputs):
+    """Bench read's probes of column 0 for two reads: SAE rises linearly 0.8 ns after each edge
+    over rises[i] / 0.8 (so 10 to 90 % takes rises[i]), set_b falls so that the pair is VDD/2
+    apart decisions[i] after SAE at 50 %, and DOUT switches outputs[i] after that."""
+    times = [step * 0.002 for step in range(int(edge_ns(SENSE_EDGES[1] + 1) / 0.002) + 1)]
+    sae_points, set_points, dout_points = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, 0.0)]
+    level = 0.0
+    for edge, rise, decision, output in zip(SENSE_EDGES, rises, decisions, outputs):
+        start = edge_ns(edge) + 0.8
+        full = rise / 0.8
+        middle = start + full / 2
+        sae_points += [(start, 0.0), (start + full, VDD), (edge_ns(edge) + 5.0, VDD), (edge_ns(edge) + 5.1, 0.0)]
+        decided = middle + decision
+        set_points += [(decided - 0.1, VDD), (decided + 0.1, 0.0), (edge_ns(edge) + 5.1, 0.0), (edge_ns(edge) + 5.2, VDD)]
+        new = VDD - level
+        dout_points += [(decided + output - 0.01, level), (decided + output + 0.01, new)]
+        level = new
+    for points in (sae_points, set_points, dout_points):
+        points.append((1000.0, points[-1][1]))
+    flat = [VDD] * len(times)
+    columns = [[time * 1e-9 for time in times], clock(times), flat, flat, flat, ramp(sae_points, times),
+               ramp(set_points, times), flat, ramp(dout_points, times), flat]
+    return columns
+
+
+def test_sense_timing_known_answer_in_both_orders():
+    for rises, decisions, outputs in (((0.25, 0.6), (0.4, 0.3), (0.2, 0.35)), ((0.6, 0.25), (0.3, 0.4), (0.35, 0.2))):
+        rise, decision, output = post.sense_timing(sense_columns(rises, decisions, outputs), VDD, SENSE_EDGES)
+        assert rise == pytest.approx(0.6, abs=0.01)
+        assert decision == pytest.approx(0.4, abs=0.01)
+        assert output == pytest.approx(0.35, abs=0.01)
+
+
+def test_sense_timing_without_sae_fails():
+    columns = sense_columns((0.25, 0.25), (0.4, 0.4), (0.2, 0.2))
+    columns[5] = [0.0] * len(columns[0])
+    with pytest.raises(SimulationError):
+        post.sense_timing(columns, VDD, SENSE_EDGES)
+
+
+def test_sense_timing_without_decision_fails():
+    columns = sense_columns((0.25, 0.25), (0.4, 0.4), (0.2, 0.2))
+    columns[6] = [VDD] * len(columns[0])
+    with pytest.raises(SimulationError):
+        post.sense_timing(columns, VDD, SENSE_EDGES)
