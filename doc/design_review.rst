@@ -194,3 +194,41 @@ The change that gates CLK with ACTIVE by an always-on and2_1 at the pin, and tak
      - minor
      - Both margins hold: the hold allowance keeps about 0.24 ns beyond the 0.5 ns lag, and read access stays 0.33 ns under its limit.
      - Rows hold_skew and read_access.
+
+Review of the read path
+-----------------------
+
+The netlists, decks and waveforms of the CI run of commit 04aaa0f were read again for the room on the read path, the input timing and the CI budget. The findings are below, each with the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1. One and3_4 drove SAE into 16 columns of about 13 fF each. At ss_cold SAE rose in 1.52 ns from 10 to 90 %, and SAE to DOUT took 1.0 ns, over a quarter of the read access.
+     - serious
+     - SAE comes from a nand3_4 and two clkinv_16 in parallel. In bench read at ss_cold on commit f79ddd8 it rises in 0.255 ns, the StrongARM decides 0.495 ns after SAE (set_b and reset_b VDD/2 apart) and DOUT follows 0.367 ns later. Read-1 lost about 35 mV to the sharper edge, which the sampled reference of each column won back.
+     - Bench read prints sae_rise_ns, sense_decision_ns and sense_output_ns at ss_cold. Row read_access.
+   * - W2. SAE fired 0.6 to 1.4 ns after the bitline had developed at every corner, the margin deck floored read-0 at VDD/2, and the kick of the pair on a floating RBL was never measured on the drawn column.
+     - serious
+     - The margin deck searches read-0 down to 0 V and prints both margins and the kick of every sample. A delay chain set where the margins balance at ff_hot read a word wrong at ss_cold, so SAE is timed by a replica read row, which follows the wordline and the read stack. Read-1 hardly depends on SAE's timing, and read-0 stays right down to VREF = 0 V at every corner, so the margins do not balance within one step. The replica fires at its earliest setting.
+     - Row read_margin with both margins printed. Device sizing, "Sense enable and reference". The margin runs of 10 samples at ss_cold, sf_cold and fs_hot in the crossing runs.
+   * - W8. SLEEP needed 1.891 ns of setup at ss_cold behind three delay cells, against the plan's 1 ns, and the input timing was measured at bit 0 of each bus only.
+     - serious
+     - SLEEP_FIX
+     - SLEEP_COVER
+   * - W9. CI took 221.2 to 284.8 CPU-minutes on the same benches, against a budget of 200, and six whole-macro runs side by side held 22.8 GB of 23.
+     - serious
+     - BUDGET_FIX
+     - The CI run's wall and CPU time in the README.
+   * - W10. The sense cell worked the kick on an 18 fF bitline where the extracted C_RBL is 26 to 28 fF, gave the pair's 32 mV of 3 sigma offset as the latch's, and this review's T2 and U1 counted two delay cells ahead of each input where the netlist has three.
+     - minor
+     - rf_sense gives the bitline with its devices, and the latch's offset from the margin bench beside the pair's. T2 and U1 name the cells.
+     - The sense cell and this document, read against the netlists of this commit.
+   * - W11. Bench read wrote words 0 and 1 and read 0, 1 and 0, so only RADDR[0] changed. A read with an address change in several bits settled about 60 ps later than read_access gave.
+     - serious
+     - Bench read writes words 0, 15, 5 and 10 and reads 0, 15, 0, 5, 10 and 5. Each read after the first changes every address bit and flips every RDATA bit, between the rows at the two ends of the column and of the decoder and between 5 and 10, whose bits move the other way round, with a write in most cycles. Row read_access takes the worst of the five.
+     - Row read_access, and the timed model's transistor read, which runs the same program.

@@ -21,7 +21,7 @@ Each StrongARM latch draws 2 to 3 fC from VREF when SAE rises. Sixteen latches o
 Bitline kickback above its aim
 ------------------------------
 
-The StrongARM input pair pulls a floating RBL down by 144 mV (ss_cold) to 260 mV (ff_hot) as SAE rises, against an aim of 30 mV. Three attempts (a plain pair, matched dummies on SAE, dummies on a delayed SAE) did not bring it under 155 mV, because a pair with a 3 sigma offset under 50 mV needs 2 to 3 fF of gate, whose channel charge on about 18 fF of bitline is well over 30 mV. The kick shifts the read-1 trip point by 70 to 100 mV and is carried in the read margin, which is measured with it.
+The StrongARM input pair pulls a floating RBL down as SAE rises, against an aim of 30 mV. On the first landing's schematic column it measured 144 mV (ss_cold) to 260 mV (ff_hot). Three attempts (a plain pair, matched dummies on SAE, dummies on a delayed SAE) did not bring it under 155 mV, because a pair with a 3 sigma offset under 50 mV needs 2 to 3 fF of gate, whose channel charge on a bitline of 26 to 28 fF is well over 30 mV. Bench margin now prints the kick on the drawn column, RBL from SAE at 10 % to its lowest before the decision: 184 mV at ss_cold, 206 mV at sf_cold and 240 to 255 mV at ff_hot in the runs of the sizing record (Device sizing, "Sense enable and reference"). A fourth attempt left the kick on RBL and gave the reference gate one of the same sign. Each column samples VREF onto a node of its own (rf_reference) while PCH_B is low, and the pair's reference gate floats on it in the high phase, so the kick reaches both gates. Read-1 at ff_hot rose from 284 to 353 mV in nominal runs, but the kick itself did not fall, so the item stays open.
 
 A sleep deck that ran twice
 ---------------------------
@@ -92,3 +92,24 @@ CI over its CPU budget
 ----------------------
 
 The first whole CI run with the model bench, the sequencer's benches and flow and the fourth planted fault, on commit b2c030b with signoff on five cores, took 247.9 CPU-minutes against the project's budget of 220. By the times of its run folders the macro bench took 130 minutes over its five corners, the model bench 32, the wake bench 19, the margin bench 19 and the sleep bench 11. Most of a whole-macro run that starts from stored cells goes into its operating point: the read deck at ss_cold took 3.4 minutes for its operating point with the 512 cell nodes held by .ic and 0.4 minutes without them. Three changes were made. The read bench and the model's transistor read now write their two words instead of holding the cells through the operating point, the power-up program has one reset cycle instead of two and a cycle asleep, and the model's block deck loads its fourteen other columns with schematic devices and extracted wiring instead of sixteen extracted columns. On commit 17c71d1 the model bench fell to 17.8 minutes and each read run to about 3 minutes, but the whole run took 262.3 CPU-minutes on six cores, because the macro, wake, sleep and margin benches took 10 to 50 % longer than in the run before. A third run with signoff on three cores (commit 8ef5442) took the same time for each macro corner it finished (25.5 against 26.0 minutes at tt), so the spread is not the number of runs at once, and it was stopped. A run of commit e2af3e6 on six cores, with the same circuits and benches, gave the same figures in 221.2 CPU-minutes. What made the run of 17c71d1 take 41 CPU-minutes more was not found. The budget is still not met. The operating points of the sleep-point benches (the macro's wake phase, bench wake and bench sleep), each of several minutes with the cells held by .ic at gmin 1e-15, are the next place to look.
+
+Sharp sense enable that cost read-1 margin
+------------------------------------------
+
+SAE from a nand3_2 and a clkinv_16 rose in 0.36 ns at ss_cold instead of 1.52 ns, but read-1 at ff_hot fell from 319 to about 280 mV in nominal runs of bench margin, which would have left about 225 mV after 3 sigma against the 257 mV that the design had. The pair's kick lands on RBL before the latch has integrated the input, so a faster edge turns more of it into input. A clkinv_8 gave 293 mV and a clkinv_4 314 mV, at the cost of the edge. The fix is the sampled reference beside each column (rf_reference), which puts a kick of the same sign on the reference gate. The runs are in the sizing record (Device sizing, "Sense enable and reference").
+
+Sense enable ahead of the wordline at ss_cold
+---------------------------------------------
+
+With SAE taken from GCLK through a clkbuf_1, the read-0 and read-1 margins at ff_hot balanced, but bench read at ss_cold read word 15 wrong: SAE fired 1.19 to 1.23 ns after CLK, while the read wordline reached 50 % at 1.22 to 1.25 ns. The margin deck gave only 51 mV of read-0 at sf_cold. The kit cells of a delay chain speed up from sf_cold to ff_hot by more than the wordline driver and the read stack, so a chain set at ff_hot is early at the slow end. SAE is now timed by a replica read row on RWL_EN1 (rf_replica), whose read stacks discharge a replica bitline, so it follows the wordline driver and the read current over corners.
+
+Reference node that slowed the latch
+------------------------------------
+
+With the reference capacitor drawn at 2/0.15 um, bench read at ss_cold gave 3.327 ns, and the latch took 0.818 ns from SAE to its decision against 0.426 ns with the shared VREF. A small reference node takes most of the kick, so the reference gate falls with RBL and the pair starts the decision with little overdrive. The capacitor is now 2/0.7 um, which gives 0.495 ns and keeps read-1 above 300 mV at ff_hot and sf_cold.
+
+Planted faults that the faster read path no longer failed
+----------------------------------------------------------
+
+After the read path gained about 1 ns at ss_cold, neither circuit fault moved read_access over its limit. Bench read at ss_cold gave 3.884 ns with SAE's gate on the end of the write-pulse chain (sae_late_tap, moved to the new sense chain) and 3.539 ns with GCLK's gate placed as and2_0 (gclk_weak_gate), on copies of commit f79ddd8. Two other slips replace them. In wordline_weak_pullup the wordline driver's series pull-ups are drawn at 0.42 um instead of 3 um, which moves the model's clock-to-wordline term, and bench read loses a read-0 at ss_cold because SAE, timed by the lightly loaded replica row, fires before the real wordlines are up. In replica_stores_one the replica's read stacks store 1, so SAE never fires and no read completes.
+

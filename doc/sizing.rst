@@ -320,3 +320,183 @@ The offset is the pair's threshold mismatch after Anelli, "Analog Design in ULSI
 The overdrive is set by VREF at 0.8 x VDD, and with it the pair sits above U_sv at every length, in the region of mobility degradation and velocity saturation, at a g_m/I_D of 3 to 4.3 /V. Length does not move it out of that region. The intrinsic gain rises from 10.9 at 0.15 um to a plateau of 14 to 15 between 0.3 and 0.5 um and falls beyond, where V_dsat climbs toward the 0.5 V across the device. 0.25 um is the edge between two nshort_model bins, so its 16.6 is not taken as the plateau's value. f_u falls steeply with length, from 50 GHz at 0.15 um to 10 GHz at 0.5 um. W for 50 mV is the smallest width on a 0.01 um grid, from 0.42 um, that keeps the pair's 3 sigma offset under 50 mV.
 
 The pair is L = 0.3 um at W = 1.5 um, in the cell and in the drawn column, where it replaced 0.35 um. It keeps the gain of the plateau (15.0), raises f_u from 16.7 to 20.5 GHz against 0.35 um, and has 12 % less gate capacitance at the bias point, which is the charge that kicks a floating RBL when SAE rises (Design failures, "Bitline kickback above its aim"). Its 3 sigma offset of 32.4 mV leaves 38 mV, added in quadrature, for the cross-coupled devices within 50 mV. The former 0.35/1.5 um also met every bound, with 28.8 mV of offset, so the change was made together with a run of the read-margin row, which measures the kick and the offset of the whole latch. Lengths of 0.25 um and below are not recommended, because 0.15 um misses the offset at this width and 0.25 um sits on a model bin edge.
+
+Sense enable and reference
+--------------------------
+
+SAE is timed by a replica read row. A nand3_1 on RWL_EN1 and the latched RE drives an rf_wordline NOR2 onto the replica wordline, whose four read stacks of the cell (rf_replica, each storing 0) discharge a replica bitline of a few femtofarads. An inv_2 turns the falling replica bitline into a rising tap, and a nand3_4 of GCLK, the tap and RE_Q drives two clkinv_16 in parallel onto SAE. The replica path follows the wordline driver and the read stack from corner to corner, where a chain of kit delay cells from GCLK does not. Each column's StrongARM compares RBL with VREF_L, a node of its own that rf_reference samples from VREF through a pfet switch while PCH_B is low and holds on a 2/0.7 um nfet capacitor in the high phase. The pair's kick then reaches both gates.
+
+Every figure in the tables below is one nominal run (no mismatch) of bench margin or bench read, ``signoff sim signoff/regfile.toml margin --corner C --samples 0`` or ``signoff sim signoff/regfile.toml read --corner ss_cold``, on the extracted column. A margin printed as 1584 (ff_hot) or 1296 (ss_cold and sf_cold) means that read-0 was still right with VREF at 0 V, so its margin is the whole nominal VREF. Read access is the worst of the five reads of bench read at ss_cold.
+
+The first set ran on commit 04aaa0f with the sense chain of commit 16edadc (a tap from GCLK, then a nand3_2 and one clkinv_16), before the column had a sampled reference. SAE is given from the CLK edge at ff_hot.
+
+.. list-table:: SAE from GCLK, shared VREF, ff_hot
+   :header-rows: 1
+
+   * - Tap from GCLK and driver
+     - SAE after CLK (ns)
+     - Read-0 (mV)
+     - Read-1 (mV)
+   * - dlygate4sd3_1, clkdlybuf4s50_1, and3_4 (commit 04aaa0f, read-0 searched down to VDD/2 only)
+     - 1.22
+     - 594 or more
+     - 319.4
+   * - none, nand3_2, clkinv_16
+     - 0.62
+     - 267.6
+     - 284.1
+   * - clkbuf_1, nand3_2, clkinv_16
+     - 0.66
+     - 747.0
+     - 281.9
+   * - clkdlybuf4s15_1, nand3_2, clkinv_16
+     - 0.70
+     - 1584
+     - 280.9
+   * - clkdlybuf4s50_1, nand3_2, clkinv_16
+     - 0.90
+     - 1584
+     - 275.2
+   * - none, nand3_2, clkinv_8
+     - 0.59
+     - 9.4
+     - 293.3
+   * - none, nand3_2, clkinv_4
+     - 0.60
+     - 110.6
+     - 313.5
+   * - none, nand3_4, clkinv_16
+     - 0.57
+     - wrong at the nominal VREF
+     -
+
+With the shared VREF the two margins crossed within one step, between no tap and a clkbuf_1. The sharp edge cost read-1 about 35 mV against the and3_4, and a weaker driver gave some of it back, because the kick on RBL lands faster than the latch can use the input. Read-1 hardly moved with SAE's timing, since the fifteen idle cells leak only a few millivolts in the window, so a later SAE buys read-0 only. The clkbuf_1 tap failed at the slow end. In bench read at ss_cold it fired SAE at 1.19 to 1.23 ns, as the read wordline rose (1.22 to 1.25 ns), and read word 15 wrong, and the margin deck gave 171 mV of read-0 at ss_cold and 51 mV at sf_cold, because the kit cells of the chain speed up more from sf_cold to ff_hot than the read stack does. With the clkdlybuf4s50_1 tap, bench read gave 2.745 ns, with SAE rising in 0.356 ns, the latch deciding 0.431 ns after SAE and DOUT 0.342 ns after that.
+
+The sampled reference was first tried as two devices beside the column in the margin deck (same commits), with the clkbuf_1 tap. Its capacitor sets how much of the kick the reference takes.
+
+.. list-table:: Sampled reference beside the column, ff_hot, clkbuf_1 tap unless given
+   :header-rows: 1
+
+   * - Capacitor (W/L, um)
+     - Read-0 (mV)
+     - Read-1 (mV)
+   * - 2/1.3
+     - 660.8
+     - 330.7
+   * - 2/1.3, no tap
+     - 204.4
+     - 330.4
+   * - 2/1.0
+     - 636.4
+     - 347.9
+   * - 2/0.7
+     - 598.6
+     - 375.7
+   * - 2/0.4
+     - 525.6
+     - 450.7
+   * - 2/0.4, no tap
+     - 88.1
+     - 451.5
+   * - 2/0.4, clkdlybuf4s15_1 tap
+     - 1584
+     - 447.3
+   * - none, switch only
+     - 39.4
+     - 816.6
+
+The replica then replaced the tap, on commit 7ec45ce, where the reference is drawn in the column, with the changes that each row names. The margins are nominal runs at ff_hot and sf_cold. Read-0 was right down to VREF = 0 V in every run of this table, at both corners.
+
+.. list-table:: Replica timing, drawn reference, bench read at ss_cold and bench margin
+   :header-rows: 1
+
+   * - Replica, tap, SAE gate, reference capacitor
+     - Access (ns)
+     - SAE 10 to 90 % (ns)
+     - Decision (ns)
+     - Latch and output (ns)
+     - Read-1, ff_hot (mV)
+     - Read-1, sf_cold (mV)
+   * - 2 stacks, wordline loaded with 39 fF, inv_1, nand3_2, 2/0.15
+     - 3.327
+     - 0.371
+     - 0.818
+     - 0.420
+     - 524.9
+     - 439.7
+   * - the same, 2/0.25
+     -
+     -
+     -
+     -
+     - 472.5
+     -
+   * - the same, 2/0.4
+     -
+     -
+     -
+     -
+     - 418.1
+     -
+   * - 2 stacks, no wordline load, inv_1, nand3_2, 2/0.15
+     - 3.128
+     - 0.354
+     - 0.812
+     - 0.436
+     -
+     -
+   * - 4 stacks, 20 fF wordline load, inv_1, nand3_4, 2/0.15
+     - 3.167
+     - 0.326
+     - 0.804
+     - 0.445
+     -
+     -
+   * - 2 stacks, no load, inv_1, nand3_4, 2/0.4
+     - 2.816
+     - 0.328
+     - 0.585
+     - 0.380
+     -
+     -
+   * - the same, 2/1.0
+     - 2.699
+     - 0.331
+     - 0.490
+     - 0.358
+     - 322.3
+     - 290.6
+   * - 4 stacks, no load, inv_2, nand3_4, 2/0.7
+     - 2.663
+     - 0.325
+     - 0.507
+     - 0.361
+     - 355.0
+     - 314.1
+   * - the same, 2/1.0
+     - 2.626
+     - 0.326
+     - 0.480
+     - 0.362
+     -
+     -
+   * - the same, 2/0.7, tail 3 um
+     - 2.624
+     - 0.355
+     - 0.486
+     - 0.360
+     - 347.2
+     -
+   * - the same, 2/0.7, two clkinv_16 (the design, commit f79ddd8)
+     - 2.685
+     - 0.255
+     - 0.495
+     - 0.367
+     - 353.0
+     -
+
+A smaller reference capacitor takes more of the kick, which raises read-1, but it also pulls the reference gate down with RBL, so the latch decides more slowly. 2/0.7 um keeps read-1 above 300 mV at ff_hot and sf_cold and costs about 40 ps of access against 2/1.0 um. The 3 um tail saved 39 ps and loaded SAE, so the tail stays at 2 um. The second clkinv_16 brings SAE's edge under 0.3 ns at ss_cold for 22 ps of access.
+
+The margins at ff_hot do not balance within one step of the replica. Read-0 is right down to VREF = 0 V (below about 0.5 V the pfet switch no longer passes VREF, and RBL has reached VSS by then), while read-1 changes by a few millivolts over the whole range of SAE timing. Their crossing lies earlier than the replica can fire SAE, so the replica is taken at its earliest setting, without a delay cell beyond the one inverter that its polarity needs. The crossing with a tap from GCLK, one step after no tap, left 51 mV of read-0 at sf_cold.
+
+With 30 mismatch samples at ff_hot (bench margin in the CI run), the design gives the read_margin figure of the README's results, set by read-1.
