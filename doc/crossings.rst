@@ -92,6 +92,47 @@ Results
 
 No block stopped working at a crossing, and every figure meets its row. Two margin cases were mended in the bench, not in the circuit (doc/failures.rst).
 
+Read margin at the slow end
+---------------------------
+
+Bench margin was run with 10 mismatch samples at ss_cold, sf_cold and fs_hot, outside CI, on the netlists of commit f79ddd8 (SAE from the replica read row, the sampled reference drawn in the column), to show that read-0 develops where the read stack is slow:
+
+.. code-block:: sh
+
+   signoff sim signoff/regfile.toml margin --corner ss_cold --samples 10
+   signoff sim signoff/regfile.toml margin --corner sf_cold --samples 10
+   signoff sim signoff/regfile.toml margin --corner fs_hot --samples 10
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read-0
+     - Read-1 by sample (mV)
+     - Sigma of read-1 (mV)
+     - Mean less 3 sigma (mV)
+     - Kick on RBL (mV)
+   * - ss_cold
+     - right at VREF = 0 V in every sample
+     - 296.9 to 362.8
+     - 19.4
+     - 260.0
+     - 182.2 to 184.8
+   * - sf_cold
+     - right at VREF = 0 V in every sample
+     - 286.2 to 356.4
+     - 20.5
+     - 248.6
+     - 204.9 to 207.6
+   * - fs_hot
+     - right at VREF = 0 V in every sample
+     - 339.3 to 427.3
+     - 26.2
+     - 286.8
+     - 220.4 to 223.5
+
+The replica fires SAE after RBL of a read-0 has reached VSS at every corner, so read-0 has the whole nominal VREF of margin, and read-1 sets the margin everywhere. A nominal run at tt on the same netlists gave 341.7 mV of read-1 and a kick of 216.5 mV.
+
 Mismatch of the drawn column
 ----------------------------
 
@@ -106,4 +147,4 @@ Each of the 30 samples, and the run without mismatch, wrote both values through 
 Sleep point at gmin 1e-16
 -------------------------
 
-The deck that signoff wrote for bench sleep at tt in the CI run of commit 81916b9 was run twice more by hand as an operating point alone, with its transient replaced by ``op`` (``ngspice -b op_1e-15.sp`` and ``ngspice -b op_1e-16.sp``). VSS_P came out at 1.492 V with gmin at 1e-15 and at 1.489 V with gmin at 1e-16, a change of 3 mV. Each took about 10 CPU-minutes. A plain ``op`` ignores the .ic lines that hold the cells, so these two points differ from the one that the transient starts from, where VSS_P sits at 1.412 V at 1e-15 (the CI run). That transient point was also attempted at 1e-16 with the full deck, and the run was stopped after 24 CPU-minutes, when ngspice had fallen back from dynamic to true gmin stepping, so the sleep current at 1e-16 is not known.
+The deck that signoff wrote for bench sleep at tt in the CI run of commit 81916b9 was run twice more outside signoff as an operating point alone, with its transient replaced by ``op`` (``ngspice -b op_1e-15.sp`` and ``ngspice -b op_1e-16.sp``). VSS_P came out at 1.492 V with gmin at 1e-15 and at 1.489 V with gmin at 1e-16, a change of 3 mV. Each took about 10 CPU-minutes. A plain ``op`` ignores the .ic lines that hold the cells, so these two points differ from the one that the transient starts from, where VSS_P sits at 1.412 V at 1e-15 (the CI run). That transient point was also attempted at 1e-16 with the full deck, and the run was stopped after 24 CPU-minutes, when ngspice had fallen back from dynamic to true gmin stepping, so the sleep current at 1e-16 is not known.

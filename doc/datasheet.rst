@@ -19,11 +19,11 @@ Block diagram
       write predecode  read predecode  (ACTIVE)   sequencer  clock gate
            |              |               |       clock gate   |  |  |
       16 nand3 (WL_EN)  16 nand3 (WL_EN)  +-- PCH_B            |  |  READY
-           |              |               +-- SAE delay chain  |  RDATA_EN
+           |              |               +-- SAE replica row  |  RDATA_EN
       32 always-on NOR2 (WL_B, CLAMP) -> WWL, RWL  <-- CLAMP --+  |
            |                                                      |
-      16 columns: 16 8T cells, RBL precharge, StrongARM latch     |
-      against VREF, SR latch; 16 write drivers on WBL, WBLB        |
+      16 columns: 16 8T cells, RBL precharge, sampled VREF,       |
+      StrongARM latch, SR latch; 16 write drivers on WBL, WBLB     |
            |                                                      |
       RDATA isolation (always on) -> RDATA[15:0]                  |
       periphery on VSS_P -- footer: weak finger, main switch <----+ WEAK_ON, MAIN_ON
@@ -48,7 +48,13 @@ The blocks are listed below. Own cells are hand-written SPICE subcircuits with j
      - two inverters on VSS_P driving WBL and WBLB
    * - StrongARM latch and SR latch
      - cells/rf_sense.spice
-     - nfet_01v8 input pair 1.5/0.30 um on RBL and VREF, clocked tail, cross-coupled pair, four reset devices, SR latch and output buffer
+     - nfet_01v8 input pair 1.5/0.30 um on RBL and the column's sampled reference VREF_L, clocked tail, cross-coupled pair, four reset devices, SR latch and output buffer
+   * - Sampled reference
+     - cells/rf_reference.spice
+     - pfet_01v8 switch 1.0/0.15 um from VREF to VREF_L, gate PCH_B, and an nfet_01v8 capacitor 2/0.7 um that holds VREF_L through the high phase
+   * - Sense timing replica
+     - cells/rf_replica.spice
+     - four read stacks of the cell, each storing 0, on a replica bitline with the column's precharge device, driven by an rf_wordline from a nand3_1 on RWL_EN1
    * - Footer
      - cells/rf_footer.spice
      - weak finger nfet_01v8 4/0.15 um, main switch 200/0.15 um in 40 fingers
@@ -60,7 +66,7 @@ The blocks are listed below. Own cells are hand-written SPICE subcircuits with j
      - 16 cells, the precharge, the sampled reference and the StrongARM latch, drawn in Magic from the kit's generators, 4.4 by 94.985 um
    * - Top level
      - netlist/rf16x16.spice
-     - decoders, latches, clock tree, delay chain, sequencer buffers, isolation, 16 columns and the footer (typed out by netlist/gen_netlist.py)
+     - decoders, latches, clock tree, sense-enable replica and driver, write-pulse chain, sequencer buffers, isolation, 16 columns and the footer (typed out by netlist/gen_netlist.py)
    * - Sleep sequencer
      - rtl/rf_sleep_sequencer.sv
      - 13 flip-flops after synthesis on sky130_fd_sc_hd
@@ -107,7 +113,7 @@ Ports
    * - VREF
      - analog input
      -
-     - Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 30 by 30 um MIM capacitor (about 1.8 pF)
+     - Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 30 by 30 um MIM capacitor (about 1.8 pF), and sampled onto each column's VREF_L while CLK is low
    * - VDD, VSS
      - supply
      -
@@ -116,7 +122,7 @@ Ports
 Operation
 ---------
 
-Address, data and enables pass three kit delay cells (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then sky130_fd_sc_hd__dlxtn_1 latches that are transparent while CLK is low, so the predecoders and the row stages settle before the rise. WE and RE are ANDed with READY ahead of their latches, so exactly the accepted accesses run. In the high phase the read wordline of the addressed word rises, the precharge is off, and the delay chain fires SAE, which lets the StrongARM latches compare each RBL with VREF. An SR latch holds each result through the low phase, in which every wordline is low, RBL is precharged and the StrongARM latches reset. The write wordline is high only in the high phase, up to the end of the write-pulse chain.
+Address, data and enables pass three kit delay cells (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then sky130_fd_sc_hd__dlxtn_1 latches that are transparent while CLK is low, so the predecoders and the row stages settle before the rise. WE and RE are ANDed with READY ahead of their latches, so exactly the accepted accesses run. In the high phase the read wordline of the addressed word rises and the precharge is off. A replica read row, which rises with the read wordlines, discharges a replica bitline through four read stacks of the cell, and a nand3_4 and two clkinv_16 then fire SAE, which lets the StrongARM latches compare each RBL with the VREF that its column sampled in the low phase. An SR latch holds each result through the low phase, in which every wordline is low, RBL is precharged and the StrongARM latches reset. The write wordline is high only in the high phase, up to the end of the write-pulse chain.
 
 A read and a write in one cycle are allowed. A read and a write of the same word in one cycle return undefined data on RDATA, and the word takes the written value. WE and RE are ignored at every rise where READY is low.
 

@@ -111,5 +111,5 @@ With the reference capacitor drawn at 2/0.15 um, bench read at ss_cold gave 3.32
 Planted faults that the faster read path no longer failed
 ----------------------------------------------------------
 
-After the read path gained about 1 ns at ss_cold, neither circuit fault moved read_access over its limit. Bench read at ss_cold gave 3.884 ns with SAE's gate on the end of the write-pulse chain (sae_late_tap, moved to the new sense chain) and 3.539 ns with GCLK's gate placed as and2_0 (gclk_weak_gate), on copies of commit f79ddd8. Two other slips replace them. In wordline_weak_pullup the wordline driver's series pull-ups are drawn at 0.42 um instead of 3 um, which moves the model's clock-to-wordline term, and bench read loses a read-0 at ss_cold because SAE, timed by the lightly loaded replica row, fires before the real wordlines are up. In replica_stores_one the replica's read stacks store 1, so SAE never fires and no read completes.
+After the read path gained about 1 ns at ss_cold, neither circuit fault moved read_access over its limit. Bench read at ss_cold gave 3.884 ns with SAE's gate on the end of the write-pulse chain (sae_late_tap, moved to the new sense chain) and 3.539 ns with GCLK's gate placed as and2_0 (gclk_weak_gate), on copies of commit f79ddd8. Two other slips replace them. In wordline_weak_pullup the wordline driver's series pull-ups are drawn at 0.42 um instead of 3 um. On a copy of commit f79ddd8 at ss_cold it moved the model's clock-to-wordline term from 1.185 to 2.694 ns and its clock-to-SAE term from 1.539 to 1.770 ns, the model bench's transistor read lost 48 bits, and bench read lost a read-0, because SAE, timed by the lightly loaded replica row, fires before the real wordlines are up. In replica_stores_one the replica's read stacks store 1, so SAE never fires and no read completes.
 

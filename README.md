@@ -131,8 +131,8 @@ An entry turns back when SLEEP is sampled low before it completes. Sampled low a
 
 | Folder | Contents |
 |---|---|
-| cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_reference, rf_write_driver, rf_sense, rf_footer, rf_wordline |
-| netlist/ | rf_column.spice, rf16x16.spice and rf_read_path.spice (the read path of the top level, for the model's block simulations), typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
+| cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_reference, rf_replica, rf_write_driver, rf_sense, rf_footer, rf_wordline |
+| netlist/ | rf_column.spice, rf16x16.spice, rf_read_path.spice (the read path of the top level, for the model's block simulations) and rf_sense_path.spice (its clock, sense chain and two rows, for the benches of one column), typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
 | layout/ | rf_column.tcl, the Magic script that draws the read column, and rf_column_png.py, which renders doc/rf_column.png |
 | rtl/ | The sleep sequencer and its d_cosim wrapper, built into a Verilator model for ngspice |
 | model/ | rf16x16_model.sv, the timed SystemVerilog model of the macro with the sequencer inside |
