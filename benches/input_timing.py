@@ -77,13 +77,19 @@ class Case:
         return int(self.pin[len(self.port):]) if self.port in ("raddr", "waddr", "wdata") else None
 
 
-def all_cases(bits=range(4)):
+def all_cases(bits=range(4), data_bits=(0,)):
+    for bit in bits:
+        if not 0 <= bit < 4:
+            raise SimulationError(f"no address bit {bit}")
+    for bit in data_bits:
+        if not 0 <= bit < COLUMNS:
+            raise SimulationError(f"no data bit {bit}")
     cases = []
-    for port in ("raddr", "waddr"):
-        for bit in bits:
-            cases.append(Case(f"{port}{bit}_rise", port, f"{port.upper()}{bit}", 0, 1))
-            cases.append(Case(f"{port}{bit}_fall", port, f"{port.upper()}{bit}", 1, 0))
-    for port, pin in (("wdata", "WDATA0"), ("we", "WE"), ("re", "RE")):
+    buses = [("raddr", bit) for bit in bits] + [("waddr", bit) for bit in bits] + [("wdata", bit) for bit in data_bits]
+    for port, bit in buses:
+        cases.append(Case(f"{port}{bit}_rise", port, f"{port.upper()}{bit}", 0, 1))
+        cases.append(Case(f"{port}{bit}_fall", port, f"{port.upper()}{bit}", 1, 0))
+    for port, pin in (("we", "WE"), ("re", "RE")):
         cases.append(Case(f"{port}_rise", port, pin, 0, 1))
         cases.append(Case(f"{port}_fall", port, pin, 1, 0))
     cases.append(Case("sleep_entry", "sleep", "SLEEP", 0, 1))
@@ -139,7 +145,7 @@ SEQUENCER_BUFFERS = ["xaon_clamp", "xaon_main", "xaon_weak", "xaon_active", "xao
 PERIPHERY = [
     "xfooter", "xwire_ground", "xclk_pch", "xclk_ren0", "xwire_ren0", "xclk_ren1", "xwire_ren1",
     "xdly0", "xdly1", "xsae", "xdly2", "xdly3", "xwen0", "xwire_wen0", "xwen1", "xwire_wen1",
-    "xvref_cap", "xwire_control", "xcol0", "xdrv0",
+    "xvref_cap", "xwire_control",
 ]
 LATCH = re.compile(r"^x(we|re|wa|ra|wd)_latch\d*$")
 AWAKE = {"CLAMP_S": 0, "MAIN_ON_S": 1, "WEAK_ON_S": 1, "ACTIVE_S": 1, "READY_S": 1, "RDATA_EN_S": 1, "ASLEEP_S": 0}
@@ -161,6 +167,11 @@ def static_inputs(case):
     tested = {"re": "RE_G", "we": "WE_G"}.get(case.port, f"{case.pin}_H")
     values.pop(tested, None)
     return values
+
+
+def timed_column(case):
+    """The column whose cell and write driver are simulated, the data bit's own for WDATA."""
+    return case.bit() if case.port == "wdata" else 0
 
 
 def loaded_rows(case):
@@ -185,8 +196,9 @@ def path_netlist(case, instances=None):
     kept = [name for name in PIN_CLOCK_GATE if name in instances] + CLOCK + SEQUENCER_BUFFERS
     stubs = {}
     ports = ["CLK", pin, "VREF", "VDD", "VSS"]
-    delay = "xaon_sleep_hold" if pin == "SLEEP" else f"x{pin.lower()}_hold"
-    kept += [f"{delay}{stage}" for stage in range(3)]
+    # the hold delay's stages, however many the netlist gives this pin
+    delay = re.compile(("xaon_sleep" if pin == "SLEEP" else f"x{pin.lower()}") + r"_hold\d+$")
+    kept += [name for name in instances if delay.match(name)]
     if case.port in ("re", "we"):
         kept.append(f"x{case.port}_gate")
 
@@ -194,7 +206,8 @@ def path_netlist(case, instances=None):
         kept += ["xaon_rst", "xseq"]
         ports.insert(2, "RST_N")
     else:
-        kept += PERIPHERY + [name for name in instances if LATCH.match(name)]
+        timed = timed_column(case)
+        kept += PERIPHERY + [f"xcol{timed}", f"xdrv{timed}"] + [name for name in instances if LATCH.match(name)]
         side = "r" if case.family == "read" else "w"
         other = "WWL" if side == "r" else "RWL"
         kept += [name for name in instances if name.startswith(f"x{side}_")]
@@ -227,10 +240,10 @@ def path_netlist(case, instances=None):
         written = case.new if case.port == "wdata" else 0
         for row in range(WORDS):
             stored = 1 - written if (case.port == "wdata" and row == TEST_ROW) else 0
-            ics[f"xdut.xcol0.xcell{row}_q"] = stored
-            ics[f"xdut.xcol0.xcell{row}_qb"] = 1 - stored
-        nodesets["xdut.xcol0.xsense_q"] = 0
-        nodesets["xdut.xcol0.xsense_q_b"] = 1
+            ics[f"xdut.xcol{timed}.xcell{row}_q"] = stored
+            ics[f"xdut.xcol{timed}.xcell{row}_qb"] = 1 - stored
+        nodesets[f"xdut.xcol{timed}.xsense_q"] = 0
+        nodesets[f"xdut.xcol{timed}.xsense_q_b"] = 1
 
     used, driven = set(), set()
     for name in kept:
@@ -258,7 +271,7 @@ def path_netlist(case, instances=None):
     elif case.port in ("re", "we"):
         states = [f"xdut.{case.port}_q"]
     elif case.port == "wdata":
-        states = ["xdut.wd_q0", f"xdut.xcol0.xcell{TEST_ROW}_q"]
+        states = [f"xdut.wd_q{timed}", f"xdut.xcol{timed}.xcell{TEST_ROW}_q"]
     else:
         states = ["xdut.xseq.awake", "xdut.asleep_s", "xdut.weak_on_s", "xdut.main_on_s", "xdut.xseq.clamp_rise"]
         states += [f"xdut.xseq.state_{index}" for index in range(5)]
@@ -619,18 +632,30 @@ def environment():
     return header.resolve(), netlist.resolve(), folder.resolve(), vdd
 
 
+def bit_list(text):
+    try:
+        return [int(bit) for bit in text.split(",")]
+    except ValueError as error:
+        raise SimulationError(f"bits must be numbers with commas between them, not {text!r}") from error
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bits", default="0,1,2,3", help="address bits to time")
+    parser.add_argument("--data-bits", default="0", help="WDATA bits to time")
     parser.add_argument("--ports", default="", help="comma-separated ports, all by default")
     parser.add_argument("--cases", default="", help="comma-separated case names, all by default")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args()
 
     header, netlist, folder, vdd = environment()
-    cases = all_cases([int(bit) for bit in args.bits.split(",")])
+    cases = all_cases(bit_list(args.bits), bit_list(args.data_bits))
     if args.ports:
-        cases = [case for case in cases if case.port in args.ports.split(",")]
+        ports = args.ports.split(",")
+        unknown = set(ports) - {case.port for case in cases}
+        if unknown:
+            raise SimulationError(f"unknown ports: {', '.join(sorted(unknown))}")
+        cases = [case for case in cases if case.port in ports]
     if args.cases:
         wanted = set(args.cases.split(","))
         unknown = wanted - {case.name for case in cases}

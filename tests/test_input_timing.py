@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import pytest
 
@@ -73,6 +74,48 @@ def test_truncated_or_missing_waves_fail():
 
 
 def test_path_decks_have_no_floating_nets():
-    for each in input_timing.all_cases():
+    for each in input_timing.all_cases(data_bits=range(16)):
         path = input_timing.path_netlist(each)
-        assert any(line.startswith(f"x{each.pin.lower()}_hold2") or "sleep_hold2" in line for line in path.lines)
+        held = [line for line in path.lines if "_hold" in line.split()[0] and line.split()[-2] == f"{each.pin}_H"]
+        assert len(held) == 1
+
+
+def test_every_stage_of_a_hold_delay_is_kept():
+    instances = input_timing.macro_instances()
+    stages = [line.split()[0] for line in input_timing.path_netlist(case("we_rise"), instances).lines if "_hold" in line]
+    assert stages == ["xwe_hold0", "xwe_hold1", "xwe_hold2"]
+
+    shorter = dict(instances)
+    del shorter["xwe_hold1"]
+    shorter["xwe_hold0"] = [word.replace("WE_D0", "WE_D1") for word in instances["xwe_hold0"]]
+    stages = [line.split()[0] for line in input_timing.path_netlist(case("we_rise"), shorter).lines if "_hold" in line]
+    assert stages == ["xwe_hold0", "xwe_hold2"]
+
+    del shorter["xwe_hold0"]
+    with pytest.raises(simulate.SimulationError, match="undriven nets in the path deck: WE_D1"):
+        input_timing.path_netlist(case("we_rise"), shorter)
+
+
+def test_data_bit_deck_is_bit_zero_on_its_own_column():
+    def swapped(text):
+        names = r"(WDATA|wdata|WD_Q|xwd_latch|xcol|xdrv|WBLB|WBL|RBL|DOUT)(0|15)(?![0-9])"
+        return re.sub(names, lambda match: match[1] + ("15" if match[2] == "0" else "0"), text)
+
+    cases = {each.name: each for each in input_timing.all_cases(bits=[], data_bits=[0, 15])}
+    zero = input_timing.path_netlist(cases["wdata0_rise"])
+    fifteen = input_timing.path_netlist(cases["wdata15_rise"])
+    assert fifteen.states == ["xdut.wd_q15", "xdut.xcol15.xcell5_q"]
+    assert not any(line.startswith(("xcol0 ", "xdrv0 ", "xwdata0_hold")) for line in fifteen.lines)
+    assert sorted(swapped(line) for line in fifteen.lines) == sorted(zero.lines)
+    assert {swapped(key): level for key, level in fifteen.ics.items()} == zero.ics
+
+
+def test_bits_out_of_range_or_garbled_fail():
+    assert [each.name for each in input_timing.all_cases(bits=[], data_bits=[15])][:2] == ["wdata15_rise", "wdata15_fall"]
+    with pytest.raises(simulate.SimulationError, match="no data bit 16"):
+        input_timing.all_cases(data_bits=[16])
+    with pytest.raises(simulate.SimulationError, match="no address bit 4"):
+        input_timing.all_cases(bits=[4])
+    with pytest.raises(simulate.SimulationError, match="bits must be numbers"):
+        input_timing.bit_list("0,x")
+    assert input_timing.bit_list("15,8") == [15, 8]
