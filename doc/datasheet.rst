@@ -282,7 +282,7 @@ The planted circuit fault gclk_weak_gate places the always-on gate that drives G
 Setup and hold
 ~~~~~~~~~~~~~~
 
-Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from one run at each corner outside CI, on 2026-12-26, on decks of each input path with their real loads, at bit 0 of each bus and both directions of the input, on the netlist of commit b2c030b (transistors, extracted column). The testbench and each case are described in the document Input setup and hold. They are the setup and hold checks of the timed model, which takes the worst of the two corners and checks a negative hold as zero.
+Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI, on 2026-12-26, on decks of each input path with their real loads (transistors, extracted column), in both directions of the input and at the latest bit of each bus. That is bit 0 of RADDR, bits 0 and 1 of WADDR, which need the same setup, and any bit of WDATA, whose bits have the same cells and loads (bits 0, 8 and 15 were timed). SLEEP, the address bits 1 to 3 and WDATA were run on the netlist of commit 569d255, in which SLEEP's hold delay has two cells. Address bit 0, WE and RE were run on that of commit b2c030b, which gives the same decks for these inputs. The testbench and each case are described in the document Input setup and hold. The figures are the setup and hold checks of the timed model, which takes the worst of the two corners and checks a negative hold as zero.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +319,10 @@ Setup and hold are given at the pins, with CLK and the input taken at 50 % of VD
      - 0.758
      - -0.567
    * - SLEEP
-     - 1.891
-     - -1.679
-     - 0.985
-     - -0.882
+     - 1.613
+     - -1.342
+     - 0.706
+     - -0.604
 
 A core that launches every input from a flip-flop on the macro's clock meets these figures with about 8 ns of setup to spare at ss_cold, and the macro's clock may lag the core's flip-flops by 0.5 ns and more (row hold_skew). RST_N is asynchronous and is not timed against CLK.
 

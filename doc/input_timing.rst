@@ -1,7 +1,7 @@
 Input setup and hold
 ====================
 
-Every synchronous input passes the three kit delay cells of the hold delay (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) before it is captured. RADDR, WADDR, WDATA, WE and RE then enter a sky130_fd_sc_hd__dlxtn_1 latch that is transparent while LCLK is low, where LCLK is CLK through the always-on and2_1 that gates it with ACTIVE at the pin, the clkbuf_4 and an and2_4 with ACTIVE. WE and RE are ANDed with READY between the delay and the latch. The latched address bits drive the predecoders (inv_1, and3_2, and2_2) and the row nand3 gates that WL_EN opens, the latched enables drive the predecoders of their port (RE_Q also gates SAE), and each latched data bit drives the write driver of its column onto WBL and WBLB. SLEEP has no latch. After its hold delay and a buf_1 it goes straight to the sequencer's flip-flops and to the NAND2 enable of the sequencer's dlclkp_1 clock gate. Setup and hold are given at the macro's pins, with both the CLK and the input edge taken at 50 % of VDD.
+RADDR, WADDR, WDATA, WE and RE pass the three kit delay cells of the hold delay (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then enter a sky130_fd_sc_hd__dlxtn_1 latch that is transparent while LCLK is low, where LCLK is CLK through the always-on and2_1 that gates it with ACTIVE at the pin, the clkbuf_4 and an and2_4 with ACTIVE. WE and RE are ANDed with READY between the delay and the latch. The latched address bits drive the predecoders (inv_1, and3_2, and2_2) and the row nand3 gates that WL_EN opens, the latched enables drive the predecoders of their port (RE_Q also gates SAE), and each latched data bit drives the write driver of its column onto WBL and WBLB. SLEEP has no latch, and its hold delay is two clkdlybuf4s50_1 without the dlygate4sd3_1. After that delay and a buf_1 it goes straight to the sequencer's flip-flops and to the NAND2 enable of the sequencer's dlclkp_1 clock gate. Setup and hold are given at the macro's pins, with both the CLK and the input edge taken at 50 % of VDD.
 
 Definitions
 -----------
@@ -29,7 +29,7 @@ The effects and conditions of each input are:
    * - RE
      - As WE on RWL5 with RADDR at word 5, and SAE is held to the same criterion as the wordline, because an SAE pulse without a read would overwrite the word that RDATA holds.
    * - WDATA
-     - Bit 0 is written into word 5, which holds the old value. For setup, the Q of that cell in column 0 must cross 50 % toward the new value within 110 % of its reference delay and keep it at the end of the high phase. For hold, neither the cell's Q nor WD_Q0 may move by 0.3 VDD toward the new value. The cell is timed rather than WBL, because the write driver follows the open latch, so WBL has no delay from CLK when the data are early.
+     - The bit is written into word 5, which holds the old value. For setup, the Q of that cell in the bit's column must cross 50 % toward the new value within 110 % of its reference delay and keep it at the end of the high phase. For hold, neither the cell's Q nor the bit's WD_Q may move by 0.3 VDD toward the new value. The cell is timed rather than WBL, because the write driver follows the open latch, so WBL has no delay from CLK when the data are early.
    * - SLEEP
      - Entry: SLEEP rises while the sequencer is awake and is sampled at the third edge after reset, the first that finds it awake. The sequencer flip-flops that it switches (awake and two state bits) must switch within 110 % of their reference delays, the others must hold, and the gated sequencer clock must pulse within 110 %. Wake: SLEEP falls while the sequencer is asleep with its clock stopped. The gated clock must pulse and WEAK_ON, ASLEEP and two state bits must switch within 110 %. For hold, the gated clock must stay under 0.3 VDD and no flip-flop may move by 0.3 VDD.
 
@@ -51,22 +51,25 @@ The testbench is ``benches/input_timing.py``, a command bench of the outside-CI 
    * - Read port
      - The tested pin's hold delay and latch, the whole read predecoder, the 16 nand3 rows, the 16 NOR2 drivers with their row wire, the extracted column 0 on all 32 wordlines, and 15 rf_bitcell loads with the 15-column wire share (rf_wire_columns) on each word that the case can select.
    * - Write port
-     - The same on the write side, the write driver of column 0 on WBL0 and WBLB0 of the extracted column. The load cells hold the value that their WBL and WBLB would write.
+     - The same on the write side, the write driver of column 0 on WBL0 and WBLB0 of the extracted column. A WDATA case places the column and write driver of its own bit instead of column 0. The load cells hold the value that their WBL and WBLB would write.
    * - SLEEP
      - The hold delay, the buf_1, the synthesized sequencer (``build/rtl/rf_sequencer_cells.spice``), its clock gate and enable, the always-on output buffers and the RST_N buffer. The gated clock tree carries its wire loads only.
    * - Static inputs
      - The latches of the inputs that are not timed are driven at their D by DC levels, READY, ACTIVE, MAIN_ON and WEAK_ON are high and CLAMP is low through the real output buffers, and the footer is closed on VSS_P with its wire load.
 
-Every run has ``set num_threads=1`` in its own worker folder, with at most three workers at a time. A run holds about 1.0 GB and takes 14 to 25 s (6 to 8 s for SLEEP) on one core. The transient uses Gear integration with a 20 ps maximum step, because a 50 ps step moved the CLK to RWL delay by 16 ps and the CLK to SAE delay by 45 ps at ss_cold. Waveforms are written with ``wrdata`` and judged in Python, so no ``meas`` result is reused.
+Every run has ``set num_threads=1`` in its own worker folder, with at most three workers at a time. A run holds about 1.0 GB and takes 14 to 25 s (8 to 9 s for SLEEP) on one core. The transient uses Gear integration with a 20 ps maximum step, because a 50 ps step moved the CLK to RWL delay by 16 ps and the CLK to SAE delay by 45 ps at ss_cold. Waveforms are written with ``wrdata`` and judged in Python, so no ``meas`` result is reused.
 
 Each case starts with its two reference runs, the new value launched at the edge before and the old value kept, and stops if the two give the same cycle. The setup search then bisects the launch time between 7.0 ns before and 0.5 ns after the capture edge, and the hold search between 2.5 ns after and 5.0 ns before it, each to 15 ps in 9 runs. Neither end is simulated, so a search whose bracket never leaves one of its ends is an error. Each figure is the measured pin offset of the passing end of its final bracket, so the true edge lies within 15 ps of it on the failing side. Because every search visits the same launch times, cases with the same edge print the same figure.
 
 Results
 -------
 
-These are the figures for the datasheet and for the setup and hold checks of the timed model. Each is the worst of the cases of its input, over bit 0 of each address port, WDATA bit 0 and both directions, on the netlist of commit b2c030b (``netlist/rf16x16.spice`` with SHA-1 69eb6dc9, unchanged in 17c71d1), in which CLK is gated with ACTIVE at the pin.
+These are the figures for the datasheet and for the setup and hold checks of the timed model. Each is the worst of the cases of its input, over every address bit, WDATA bits 0, 8 and 15 and both directions. They come from runs on two netlists, which give the same deck for every input except SLEEP:
 
-.. list-table:: Setup and hold at the pins, run of 2026-12-26 on the netlist of commit b2c030b
+- SLEEP, address bits 1 to 3 and WDATA bits 0, 8 and 15 were run on 2026-12-26 on the netlist of commit 569d255 (``netlist/rf16x16.spice`` with SHA-1 c0eed8ce), in which SLEEP's hold delay has two cells.
+- Address bit 0, WE and RE were run on 2026-12-26 on the netlist of commit b2c030b (SHA-1 69eb6dc9, unchanged up to commit 04aaa0f), in which SLEEP still had three cells. The decks of these cases are the same line for line on both netlists, and WDATA bit 0, which was run on both, gave the same figures.
+
+.. list-table:: Setup and hold at the pins
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -101,14 +104,14 @@ These are the figures for the datasheet and for the setup and hold checks of the
      - 0.758
      - -0.567
    * - SLEEP
-     - 1.891
-     - -1.679
-     - 0.985
-     - -0.882
+     - 1.613
+     - -1.342
+     - 0.706
+     - -0.604
 
-.. list-table:: Each case of that run
+.. list-table:: Each case, with the netlist it was run on
    :header-rows: 1
-   :widths: 16 10 10 10 10 44
+   :widths: 14 9 9 9 9 38 12
 
    * - Case
      - Setup, ss_cold (ns)
@@ -116,86 +119,217 @@ These are the figures for the datasheet and for the setup and hold checks of the
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
      - Reference delays, ss_cold (ns)
+     - Netlist
    * - raddr0_rise
      - 1.334
      - -1.077
      - 0.699
      - -0.589
      - rwl1 1.117, sae 1.748
+     - b2c030b
    * - raddr0_fall
      - 1.013
      - -0.829
      - 0.604
      - -0.508
      - rwl0 1.116, sae 1.748
+     - b2c030b
+   * - raddr1_rise
+     - 1.334
+     - -1.077
+     - 0.685
+     - -0.589
+     - rwl2 1.117, sae 1.748
+     - 569d255
+   * - raddr1_fall
+     - 0.998
+     - -0.829
+     - 0.604
+     - -0.508
+     - rwl0 1.116, sae 1.748
+     - 569d255
+   * - raddr2_rise
+     - 1.320
+     - -1.077
+     - 0.685
+     - -0.589
+     - rwl4 1.119, sae 1.749
+     - 569d255
+   * - raddr2_fall
+     - 0.969
+     - -0.829
+     - 0.589
+     - -0.508
+     - rwl0 1.117, sae 1.749
+     - 569d255
+   * - raddr3_rise
+     - 1.290
+     - -1.077
+     - 0.685
+     - -0.589
+     - rwl8 1.118, sae 1.749
+     - 569d255
+   * - raddr3_fall
+     - 0.954
+     - -0.829
+     - 0.589
+     - -0.508
+     - rwl0 1.116, sae 1.749
+     - 569d255
    * - waddr0_rise
      - 1.276
      - -1.077
      - 0.670
      - -0.589
      - wwl1 1.214
+     - b2c030b
    * - waddr0_fall
      - 0.940
      - -0.829
      - 0.575
      - -0.508
      - wwl0 1.214
-   * - wdata_rise
+     - b2c030b
+   * - waddr1_rise
+     - 1.276
+     - -1.077
+     - 0.670
+     - -0.589
+     - wwl2 1.214
+     - 569d255
+   * - waddr1_fall
+     - 0.925
+     - -0.829
+     - 0.575
+     - -0.508
+     - wwl0 1.214
+     - 569d255
+   * - waddr2_rise
+     - 1.246
+     - -1.077
+     - 0.655
+     - -0.589
+     - wwl4 1.216
+     - 569d255
+   * - waddr2_fall
+     - 0.896
+     - -0.829
+     - 0.560
+     - -0.508
+     - wwl0 1.216
+     - 569d255
+   * - waddr3_rise
+     - 1.232
+     - -1.077
+     - 0.655
+     - -0.589
+     - wwl8 1.216
+     - 569d255
+   * - waddr3_fall
+     - 0.896
+     - -0.829
+     - 0.560
+     - -0.508
+     - wwl0 1.215
+     - 569d255
+   * - wdata0_rise
      - 1.100
      - -1.077
      - 0.597
      - -0.589
      - wwl5 1.214, xcol0.xcell5_q 1.480
-   * - wdata_fall
+     - 569d255
+   * - wdata0_fall
      - 0.852
      - -0.829
      - 0.531
      - -0.508
      - wwl5 1.214, xcol0.xcell5_q 1.371
+     - 569d255
+   * - wdata8_rise
+     - 1.100
+     - -1.077
+     - 0.597
+     - -0.589
+     - wwl5 1.214, xcol8.xcell5_q 1.480
+     - 569d255
+   * - wdata8_fall
+     - 0.852
+     - -0.829
+     - 0.531
+     - -0.508
+     - wwl5 1.214, xcol8.xcell5_q 1.371
+     - 569d255
+   * - wdata15_rise
+     - 1.100
+     - -1.077
+     - 0.597
+     - -0.589
+     - wwl5 1.214, xcol15.xcell5_q 1.480
+     - 569d255
+   * - wdata15_fall
+     - 0.852
+     - -0.829
+     - 0.531
+     - -0.508
+     - wwl5 1.214, xcol15.xcell5_q 1.371
+     - 569d255
    * - we_rise
      - 1.364
      - -1.195
      - 0.699
      - -0.647
      - wwl5 1.213
+     - b2c030b
    * - we_fall
      - 0.998
      - -0.976
      - 0.590
      - -0.567
      - none
+     - b2c030b
    * - re_rise
      - 1.466
      - -1.195
      - 0.758
      - -0.647
      - rwl5 1.116, sae 1.749
+     - b2c030b
    * - re_fall
      - 1.042
      - -0.976
      - 0.590
      - -0.567
      - none
+     - b2c030b
    * - sleep_entry
-     - 1.891
-     - -1.707
-     - 0.963
-     - -0.882
+     - 1.613
+     - -1.429
+     - 0.685
+     - -0.604
      - seq_clk 0.313, xseq.awake 0.783, xseq.state_2 0.789, xseq.state_4 0.792
+     - 569d255
    * - sleep_wake
-     - 1.731
-     - -1.679
-     - 0.985
-     - -0.948
+     - 1.408
+     - -1.342
+     - 0.706
+     - -0.669
      - seq_clk 0.313, asleep_s 0.776, weak_on_s 0.767, xseq.state_0 0.785, xseq.state_3 0.775
+     - 569d255
 
-A falling input passes the delay cells faster than a rising one, so rising inputs set the setup and falling inputs set the hold. The AND with READY delays WE and RE by about 0.1 ns at ss_cold, which adds to their setup and takes from their hold.
+The latest bit of each bus was found from these cases. Address bits 0 and 1 drive the low predecoder (and3_2 gates with the port's enable) and bits 2 and 3 the high predecoder (and2_2 gates), so bits 2 and 3 settle first and need up to 0.044 ns less setup at ss_cold. Bits 0 and 1 reach different inputs of the same and3_2 gates and need the same setup on the search grid, except RADDR at ff_hot, where bit 0 needs one step (0.015 ns) more. Bit 0 is therefore the latest of RADDR, and bits 0 and 1 tie for WADDR, whose figure covers both. Hold is the same for every bit of a port.
+
+Every WDATA bit has the same cells and loads in the netlist: its own three delay cells, a dlxtn_1 on the common LCLK, its own rf_write_driver and its own instance of the extracted column, on write wordlines that are one node across all 16 columns, because the extraction is capacitance only and the wire loads are lumped. The decks of two bits therefore differ only in their net names, and bits 0, 8 and 15 gave the same figures to 0.1 ps, so no bit is later than another. Once the array is drawn with its wordline resistance, the column farthest from the wordline drivers will be the latest and needs its own case.
+
+SLEEP's hold delay lost its dlygate4sd3_1 between the two netlists. That took 0.278 ns off its setup at ss_cold (1.891 ns with three cells) and 0.279 ns at ff_hot (0.985 ns), and its hold moved from -1.679 to -1.342 ns at ss_cold and from -0.882 to -0.604 ns at ff_hot. Row hold_skew still loses no bit at ff_hot and fs_hot on the new netlist. SLEEP's setup at ss_cold remains above the 1 ns of the plan's port table.
+
+A falling input passes the delay cells faster than a rising one, so rising inputs set the setup and falling inputs set the hold. SLEEP at ff_hot is the exception, where the wake needs 0.021 ns more setup than the entry and the entry sets the hold. The AND with READY delays WE and RE by about 0.1 ns at ss_cold, which adds to their setup and takes from their hold.
 
 Earlier run on commit 7e1f68e
 -----------------------------
 
 
-This run timed every address bit, on the netlist of commit 7e1f68e, before CLK was gated with ACTIVE at the pin. That gate delays LCLK and WL_EN, so these figures no longer hold for the macro. They show that the four address bits of a port differ by at most 0.06 ns, which is why the run on the current netlist times bit 0 alone.
+This run timed every address bit, on the netlist of commit 7e1f68e, before CLK was gated with ACTIVE at the pin. That gate delays LCLK and WL_EN, so these figures no longer hold for the macro. They showed that the four address bits of a port differ by at most 0.06 ns.
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +583,18 @@ A falling input passes the delay cells faster than a rising one, so it needs 0.2
 Runs
 ----
 
-The figures of the current netlist come from one run at each corner, on 2026-12-26, with the netlists of commit b2c030b, the sequencer's cell netlist in build/rtl as ``make all`` leaves it, ngspice 45 and three workers each. The bench was that of ``benches/input_timing.toml`` with ``--bits 0``, as it now stands there:
+The runs on the netlist of commit 569d255 were made on 2026-12-26, one at a time, with the sequencer's cell netlist in build/rtl as ``make all`` leaves it, ngspice 45 and at most three workers. Each bench of ``benches/input_timing.toml`` was run at one corner per command:
+
+.. code-block:: sh
+
+   signoff sim benches/input_timing.toml input_timing_sleep --corner ss_cold
+   signoff sim benches/input_timing.toml input_timing_sleep --corner ff_hot
+   signoff sim benches/input_timing.toml input_timing_other_bits --corner ss_cold
+   signoff sim benches/input_timing.toml input_timing_other_bits --corner ff_hot
+   signoff sim benches/input_timing.toml input_timing_data_bits --corner ss_cold
+   signoff sim benches/input_timing.toml input_timing_data_bits --corner ff_hot
+
+The runs on the netlist of commit b2c030b were made on 2026-12-26 with the bench ``input_timing`` (``--bits 0``, every input), both corners at the same time:
 
 .. code-block:: sh
 
@@ -458,22 +603,57 @@ The figures of the current netlist come from one run at each corner, on 2026-12-
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 34 14 22 22 22
 
    * - Run
+     - Netlist
      - ngspice runs
      - Wall time (min)
      - Core time (min)
+   * - ``input_timing_sleep``, ss_cold
+     - 569d255
+     - 40
+     - 3.5
+     - 6.0
+   * - ``input_timing_sleep``, ff_hot
+     - 569d255
+     - 40
+     - 3.2
+     - 5.3
+   * - ``input_timing_other_bits``, ss_cold
+     - 569d255
+     - 240
+     - 31.1
+     - 91.9
+   * - ``input_timing_other_bits``, ff_hot
+     - 569d255
+     - 240
+     - 28.4
+     - 79.4
+   * - ``input_timing_data_bits``, ss_cold
+     - 569d255
+     - 120
+     - 12.7
+     - 36.4
+   * - ``input_timing_data_bits``, ff_hot
+     - 569d255
+     - 120
+     - 12.0
+     - 35.7
    * - ``input_timing``, ss_cold
+     - b2c030b
      - 240
      - 28.3
      - 76.0
    * - ``input_timing``, ff_hot
+     - b2c030b
      - 240
      - 26.7
      - 69.1
 
-The two corners ran at the same time. A netlist that changes the clock path to LCLK or WL_EN, or any cell of an input path, needs new runs.
+A netlist that changes the clock path to LCLK or WL_EN, or any cell of an input path, needs new runs. A change to the SAE chain needs RE timed again, because RE gates SAE and its criterion includes SAE, which bench ``input_timing_re`` does alone (``--corner ss_cold``, then ``--corner ff_hot``). The RADDR cases check SAE too, although RADDR does not reach it.
+
+The deck of case sleep_entry with the old value kept was also run once outside the bench, with its header set to ss, 1.62 V and -40 C and with the model check of ngspice on, which the bench turns off. With the two cells of commit 569d255 it ran to its end. With the three cells of commit b2c030b it stopped in the model check of the dlygate4sd3_1's pfet_01v8_hvt (Dsub and Pclm out of range).
 
 The earlier run on commit 7e1f68e, on 2026-12-25, timed bits 0 and 2 of both address ports and every other input with ``--bits 0,2``, then bits 1 and 3 with a second bench, then named ``input_timing_odd`` with ``--bits 1,3``, on a copy of that commit's netlist:
 
@@ -488,7 +668,7 @@ It took 960 ngspice runs and at most 286 core-minutes over both corners.
 Not measured
 ------------
 
-- WDATA bits 1 to 15, which have the same cells and wire loads as bit 0 in the netlist, address bits 1 to 3 on the current netlist, and address changes of more than one bit at a time.
+- WDATA bits other than 0, 8 and 15, which have the same cells and loads (Results), and address changes of more than one bit at a time.
 - The corners tt, sf_cold and fs_hot, and mismatch.
 - The loads that the deck leaves out: the other 15 columns' cells on the words that a case cannot select, their precharge devices on PCH_B and their sense latches on SAE (SAE is loaded by column 0 alone, so its delay is short), the periphery's share of the VSS_P current, and in the SLEEP deck the gated domain behind GCLK and LCLK and the loads of the sequencer's output buffers.
 - A wrong wordline pulse at the falling edge, when a held value reaches the opening latches while WL_EN falls. The window ends at the CLK fall at the pin, so this race is not part of setup or hold.

@@ -23,8 +23,8 @@ module rf16x16_model #(
     parameter real T_HOLD_WE = -0.567,
     parameter real T_SETUP_RE = 1.466,
     parameter real T_HOLD_RE = -0.567,
-    parameter real T_SETUP_SLEEP = 1.891,
-    parameter real T_HOLD_SLEEP = -0.882,
+    parameter real T_SETUP_SLEEP = 1.613,
+    parameter real T_HOLD_SLEEP = -0.604,
 
     parameter int N_WEAK = 1
 ) (

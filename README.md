@@ -104,7 +104,7 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
-Every synchronous input, SLEEP included, passes three kit delay cells ahead of its latch, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at bit 0 of each bus, on the netlist of commit b2c030b (Input setup and hold, "Results"). A negative hold means that the input may change before the rise.
+Every latched input passes three kit delay cells ahead of its latch, and SLEEP passes two (the dlygate4sd3_1 is left out) ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255 (SLEEP, address bits 1 to 3, WDATA) and b2c030b (address bit 0, WE, RE), which give the same decks for every input but SLEEP (Input setup and hold, "Results"). A negative hold means that the input may change before the rise.
 
 | Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ Every synchronous input, SLEEP included, passes three kit delay cells ahead of i
 | WDATA | 1.100 | -0.829 | 0.597 | -0.508 |
 | WE | 1.364 | -0.976 | 0.699 | -0.567 |
 | RE | 1.466 | -0.976 | 0.758 | -0.567 |
-| SLEEP | 1.891 | -1.679 | 0.985 | -0.882 |
+| SLEEP | 1.613 | -1.342 | 0.706 | -0.604 |
 
 ## Sleep sequence
 
