@@ -195,15 +195,15 @@ Timing
 Read access
 ~~~~~~~~~~~
 
-Read access runs from the CLK rise at the pin (50 % of VDD) to the last RDATA bit settled at 50 % of VDD into the bench load of a sky130_fd_sc_hd__inv_2. The limit is 4.0 ns at ss, 1.62 V, -40 C.
+Read access runs from the CLK rise at the pin (50 % of VDD) to the last RDATA bit settled at 50 % of VDD into the bench load of a sky130_fd_sc_hd__inv_2, the worst over every bit of five reads. Each read changes every address bit and flips every RDATA bit: words 15, 0, 5, 10 and 5 in turn after a read of word 0, so rows 0 and 15 at the ends of the column and of the decoder and rows 5 and 10, whose address bits move the other way round, are all read, with a write in most cycles. The limit is 4.0 ns at ss, 1.62 V, -40 C.
 
 The timed model writes read access as the sum of the stages of the read path, each a block simulation at the same corner:
 
     t_access = max(t_clock_wordline + C_RBL x dV / I_read, t_sense_enable) + t_latch + t_output
 
-t_clock_wordline runs from CLK to the read wordline at 50 %. The bitline term is the time that the read current takes to pull RBL down by dV = 0.4 x VDD, where the latch sees a read-0 as far from VREF (0.8 x VDD) as a read-1. I_read is the current of a selected cell that stores 0 with RBL held at the middle of that swing, and C_RBL is a 20 uA test current times the time that it takes to pull an idle, precharged RBL through the same swing. t_sense_enable runs from CLK to SAE from the standard-cell delay chain, whose delay is set by read-0 at ff_hot. The latch decides at the later of the developed bitline and SAE. At every corner of the CI run SAE comes later, so the delay chain sets the read access and the bitline term sets how much time the bitline has to spare. t_latch runs from SAE to DOUT with RBL held at a read-1 level (VDD) and at a read-0 level (0.6 x VDD), whichever decides later, and t_output is the isolation AND into the bench load.
+t_clock_wordline runs from CLK to the read wordline at 50 %. The bitline term is the time that the read current takes to pull RBL down by dV = 0.4 x VDD, where the latch sees a read-0 as far from VREF (0.8 x VDD) as a read-1. I_read is the current of a selected cell that stores 0 with RBL held at the middle of that swing, and C_RBL is a 20 uA test current times the time that it takes to pull an idle, precharged RBL through the same swing. t_sense_enable runs from CLK to SAE, which the replica read row fires. The latch decides at the later of the developed bitline and SAE. At every corner SAE comes later, so the replica sets the read access and the bitline term sets how much time the bitline has to spare. t_latch runs from SAE to DOUT with RBL held at a read-1 level (VDD) and at a read-0 level (0.6 x VDD), whichever decides later, and t_output is the isolation AND into the bench load.
 
-The terms and both read accesses at each corner come from bench model in the CI run of commit 17c71d1 (see `Electrical characteristics`_). The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim, which writes two checkerboard words and reads them in turn, so every bit rises at one read and falls at the other. The model runs in Icarus with the block figures as its parameters.
+The terms and both read accesses at each corner come from bench model in the CI run of commit 17c71d1 (see `Electrical characteristics`_). The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim of bench read's program, so every bit rises and falls. The model runs in Icarus with the block figures as its parameters.
 
 .. list-table::
    :header-rows: 1

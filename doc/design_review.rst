@@ -122,7 +122,7 @@ The netlists, benches and waveforms of the first landing were read again, and th
      - tests/test_sequencer.py runs an Icarus table of every output at every edge for entries of one, two, three and six edges, and fails on the old sequencer. Bench wake withdraws two entries after one and two edges at ss_cold (row wake_abort).
    * - T2. The next value reaches an input latch about 0.46 ns after CLK at ff 100 C and the latch closes about 0.20 ns after it, so 0.26 ns of macro clock lag takes the next cycle's inputs.
      - serious
-     - Every synchronous input, SLEEP included, passes a clkdlybuf4s50_1 and a dlygate4sd3_1 (about 0.75 ns at ff 100 C) ahead of its latch. The latch and periphery clocks branch off ahead of the sequencer's clock gate.
+     - Every latched input passes a clkdlybuf4s50_1, a dlygate4sd3_1 and a second clkdlybuf4s50_1 (about 1.1 ns at ff 100 C) ahead of its latch, and SLEEP the two clkdlybuf4s50_1 (W8). The latch and periphery clocks branch off ahead of the sequencer's clock gate.
      - Bench hold_skew drives the macro clock through two kit delay cells behind the bench flip-flops, checks that the lag is at least 0.5 ns and counts the bits lost at ff_hot and fs_hot (row hold_skew). Row read_access at ss_cold.
    * - T3. The power program wrote 0xAAAA in every cycle and read a word that no longer changed, so neither WBL nor RDATA toggled in the window, and d_cosim drew no current for the sequencer.
      - serious
@@ -146,7 +146,7 @@ The netlists, benches and waveforms of the first landing were read again, and th
      - tests/test_sim_args.py runs ``make corner`` for every process and corner name, a wrong name and out-of-range supplies and temperatures.
    * - U1. SLEEP had no hold allowance, so a late SLEEP could pass a runt pulse through the new clock gate, and a sequencer that sees SLEEP an edge early refuses the access offered with it.
      - serious
-     - SLEEP passes the same two delay cells as the other inputs before the sequencer and the gate's enable.
+     - SLEEP passes two clkdlybuf4s50_1 before the sequencer and the gate's enable, one cell fewer than the latched inputs (W8).
      - Bench hold_skew offers a read and a write with SLEEP at s and reads both back (row hold_skew).
    * - U2. A clock gate ahead of the latch clock would add about 0.10 ns to every hold path.
      - serious
@@ -184,7 +184,7 @@ The change that gates CLK with ACTIVE by an always-on and2_1 at the pin, and tak
      - Covered by
    * - V1. The plan asks SLEEP to be stable 1 ns before the rise, but its measured setup is 1.891 ns at ss_cold (1.742 ns before the change, because SEQ_CLK now leaves the pin about 0.15 ns earlier). A core that changes SLEEP 1 ns before s is seen one edge late, and one that then stops CLK after s+2 leaves the macro half asleep.
      - serious
-     - The datasheet gives SLEEP's measured setup, 1.891 ns at ss_cold and 0.985 ns at ff_hot, which a core that launches SLEEP from a flip-flop on the macro's clock meets with about 8 ns to spare. A shorter hold delay on SLEEP alone, which the earlier SEQ_CLK allows, was not tried, and the item is listed in signoff/pending.
+     - The datasheet gives SLEEP's measured setup. Its hold delay has since lost the dlygate4sd3_1 (W8), which brought the setup to 1.613 ns at ss_cold and 0.706 ns at ff_hot, and the item stays in signoff/pending.
      - The setup and hold runs of the input path (Input setup and hold, "Results").
    * - V2. The CLK pin now presents the and2_1 input and the dlclkp_1 clock pin, about 5.6 fF at tt by the kit's Liberty against 2.1 fF for the clkbuf_4 before, and the core's clock driver charges it from its own supply, so row sleep_clocked leaves out about 1.0 uA at 100 MHz.
      - minor
@@ -218,8 +218,8 @@ The netlists, decks and waveforms of the CI run of commit 04aaa0f were read agai
      - Row read_margin with both margins printed. Device sizing, "Sense enable and reference". The margin runs of 10 samples at ss_cold, sf_cold and fs_hot in the crossing runs.
    * - W8. SLEEP needed 1.891 ns of setup at ss_cold behind three delay cells, against the plan's 1 ns, and the input timing was measured at bit 0 of each bus only.
      - serious
-     - SLEEP_FIX
-     - SLEEP_COVER
+     - SLEEP's hold delay lost its dlygate4sd3_1, which brought its setup to 1.613 ns at ss_cold and 0.706 ns at ff_hot with hold_skew met. With one clkdlybuf4s50_1 alone, hold_skew lost 16 bits at ff_hot, so the item stays in signoff/pending. The latest bit of each bus was measured at both corners: RADDR bit 0 (1.334 ns at ss_cold), WADDR bits 0 and 1 (1.276 ns) and every WDATA bit alike (1.100 ns).
+     - The setup and hold runs of the input path at ss_cold and ff_hot (Input setup and hold, "Results"). Row hold_skew.
    * - W9. CI took 221.2 to 284.8 CPU-minutes on the same benches, against a budget of 200, and six whole-macro runs side by side held 22.8 GB of 23.
      - serious
      - BUDGET_FIX

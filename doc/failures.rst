@@ -113,3 +113,8 @@ Planted faults that the faster read path no longer failed
 
 After the read path gained about 1 ns at ss_cold, neither circuit fault moved read_access over its limit. Bench read at ss_cold gave 3.884 ns with SAE's gate on the end of the write-pulse chain (sae_late_tap, moved to the new sense chain) and 3.539 ns with GCLK's gate placed as and2_0 (gclk_weak_gate), on copies of commit f79ddd8. Two other slips replace them. In wordline_weak_pullup the wordline driver's series pull-ups are drawn at 0.42 um instead of 3 um. On a copy of commit f79ddd8 at ss_cold it moved the model's clock-to-wordline term from 1.185 to 2.694 ns and its clock-to-SAE term from 1.539 to 1.770 ns, the model bench's transistor read lost 48 bits, and bench read lost a read-0, because SAE, timed by the lightly loaded replica row, fires before the real wordlines are up. In replica_stores_one the replica's read stacks store 1, so SAE never fires and no read completes.
 
+
+SLEEP's setup over the plan's 1 ns
+----------------------------------
+
+Behind the three delay cells of the latched inputs, SLEEP needed 1.891 ns of setup at ss_cold against the 1 ns of the plan's port table. Two attempts were run. Without the dlygate4sd3_1, SLEEP passes two clkdlybuf4s50_1 and needs 1.613 ns at ss_cold and 0.706 ns at ff_hot, with its hold at -1.342 and -0.604 ns, and bench hold_skew lost no bit at ff_hot or fs_hot (Input setup and hold, "Results"). This is the design now, and it also takes the dlygate's pfet_01v8_hvt, which ngspice accepts at ss, -40 C only with its model check off, out of the always-on domain. With one clkdlybuf4s50_1 alone, on a copy of commit f28b0d5, bench hold_skew at ff_hot lost 16 bits with the macro clock 0.592 ns behind the flip-flops. The window between SLEEP's setup at ss_cold and its hold at ff_hot is set by kit cells whose delay differs by a factor of about two between the two corners, so a setup of 1 ns at ss_cold leaves too little hold at ff_hot for the 0.5 ns of clock lag. The item stays in signoff/pending with 1.613 ns.

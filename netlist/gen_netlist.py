@@ -96,7 +96,8 @@ def sense_chain(enables, clamp="CLAMP"):
         "* bitline of their own, so SAE follows the wordline and the read current over corners",
         "* SAE is ANDed with GCLK and the latched RE to keep the sense latches in reset",
         "* in cycles without a read and in the low phase",
-        kit_split("sae_row", "nand3_1", ["RE_Q", "VDD", f"RWL_EN{enables - 1}"], "REP_WL_B"),
+        "* the replica row runs in every cycle, which keeps it off RE_Q and its setup",
+        kit_split("sae_row", "nand3_1", ["VDD", "VDD", f"RWL_EN{enables - 1}"], "REP_WL_B"),
         f"xsae_wl REP_WL_B {clamp} REP_WL VDD VSS rf_wordline",
         "xsae_replica REP_WL PCH_B REP_BL VDD VSS rf_replica",
     ]
