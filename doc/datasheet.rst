@@ -300,9 +300,9 @@ Setup and hold are given at the pins, with CLK and the input taken at 50 % of VD
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
    * - RADDR
-     - 1.334
+     - 1.320
      - -0.829
-     - 0.699
+     - 0.685
      - -0.508
    * - WADDR
      - 1.276
@@ -320,9 +320,9 @@ Setup and hold are given at the pins, with CLK and the input taken at 50 % of VD
      - 0.699
      - -0.567
    * - RE
-     - 1.466
+     - 1.554
      - -0.976
-     - 0.758
+     - 0.802
      - -0.567
    * - SLEEP
      - 1.613

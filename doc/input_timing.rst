@@ -64,10 +64,11 @@ Each case starts with its two reference runs, the new value launched at the edge
 Results
 -------
 
-These are the figures for the datasheet and for the setup and hold checks of the timed model. Each is the worst of the cases of its input, over every address bit, WDATA bits 0, 8 and 15 and both directions. They come from runs on two netlists, which give the same deck for every input except SLEEP:
+These are the figures for the datasheet and for the setup and hold checks of the timed model. Each is the worst of the cases of its input, over every address bit, WDATA bits 0, 8 and 15 and both directions. They come from runs on three netlists:
 
-- SLEEP, address bits 1 to 3 and WDATA bits 0, 8 and 15 were run on 2026-12-26 on the netlist of commit 569d255 (``netlist/rf16x16.spice`` with SHA-1 c0eed8ce), in which SLEEP's hold delay has two cells.
-- Address bit 0, WE and RE were run on 2026-12-26 on the netlist of commit b2c030b (SHA-1 69eb6dc9, unchanged up to commit 04aaa0f), in which SLEEP still had three cells. The decks of these cases are the same line for line on both netlists, and WDATA bit 0, which was run on both, gave the same figures.
+- SLEEP, WADDR bits 1 to 3, RADDR bits 2 and 3 and WDATA bits 0, 8 and 15 were run on 2026-12-26 on the netlist of commit 569d255 (``netlist/rf16x16.spice`` with SHA-1 c0eed8ce), in which SLEEP's hold delay has two cells.
+- WADDR bit 0 and WE were run on 2026-12-26 on the netlist of commit b2c030b (SHA-1 69eb6dc9, unchanged up to commit 04aaa0f), in which SLEEP still had three cells. The decks of these cases are the same line for line on both netlists, and WDATA bit 0, which was run on both, gave the same figures.
+- RADDR bits 0 and 1 and RE were run again on 2026-12-26 on the netlist of commit 59dee1a (SHA-1 20d1d370), after SAE moved to the replica read row, which changes the decks of the read port (``input_timing_raddr`` and ``input_timing_re``). RADDR bits 2 and 3 were not run again, and on the earlier netlist they needed 0.014 and 0.044 ns less setup than bit 0 at ss_cold. The write port and SLEEP were not run on this netlist either. Their decks now carry the new sense chain as a load on GCLK, so their figures are from the two earlier netlists.
 
 .. list-table:: Setup and hold at the pins
    :header-rows: 1
@@ -79,9 +80,9 @@ These are the figures for the datasheet and for the setup and hold checks of the
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
    * - RADDR
-     - 1.334
+     - 1.320
      - -0.829
-     - 0.699
+     - 0.685
      - -0.508
    * - WADDR
      - 1.276
@@ -99,9 +100,9 @@ These are the figures for the datasheet and for the setup and hold checks of the
      - 0.699
      - -0.567
    * - RE
-     - 1.466
+     - 1.554
      - -0.976
-     - 0.758
+     - 0.802
      - -0.567
    * - SLEEP
      - 1.613
@@ -121,33 +122,33 @@ These are the figures for the datasheet and for the setup and hold checks of the
      - Reference delays, ss_cold (ns)
      - Netlist
    * - raddr0_rise
-     - 1.334
-     - -1.077
-     - 0.699
-     - -0.589
-     - rwl1 1.117, sae 1.748
-     - b2c030b
-   * - raddr0_fall
-     - 1.013
-     - -0.829
-     - 0.604
-     - -0.508
-     - rwl0 1.116, sae 1.748
-     - b2c030b
-   * - raddr1_rise
-     - 1.334
+     - 1.320
      - -1.077
      - 0.685
      - -0.589
-     - rwl2 1.117, sae 1.748
-     - 569d255
-   * - raddr1_fall
-     - 0.998
+     - rwl1 1.139, sae 1.437
+     - 59dee1a
+   * - raddr0_fall
+     - 0.984
      - -0.829
      - 0.604
      - -0.508
-     - rwl0 1.116, sae 1.748
-     - 569d255
+     - rwl0 1.138, sae 1.437
+     - 59dee1a
+   * - raddr1_rise
+     - 1.305
+     - -1.077
+     - 0.685
+     - -0.589
+     - rwl2 1.139, sae 1.437
+     - 59dee1a
+   * - raddr1_fall
+     - 0.984
+     - -0.829
+     - 0.589
+     - -0.508
+     - rwl0 1.138, sae 1.437
+     - 59dee1a
    * - raddr2_rise
      - 1.320
      - -1.077
@@ -289,19 +290,19 @@ These are the figures for the datasheet and for the setup and hold checks of the
      - none
      - b2c030b
    * - re_rise
-     - 1.466
+     - 1.554
      - -1.195
-     - 0.758
-     - -0.647
-     - rwl5 1.116, sae 1.749
-     - b2c030b
+     - 0.802
+     - -0.648
+     - rwl5 1.139, sae 1.438
+     - 59dee1a
    * - re_fall
-     - 1.042
+     - 1.057
      - -0.976
-     - 0.590
+     - 0.604
      - -0.567
      - none
-     - b2c030b
+     - 59dee1a
    * - sleep_entry
      - 1.613
      - -1.429

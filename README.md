@@ -108,11 +108,11 @@ Every latched input passes three kit delay cells ahead of its latch, and SLEEP p
 
 | Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
 |---|---|---|---|---|
-| RADDR | 1.334 | -0.829 | 0.699 | -0.508 |
+| RADDR | 1.320 | -0.829 | 0.685 | -0.508 |
 | WADDR | 1.276 | -0.829 | 0.670 | -0.508 |
 | WDATA | 1.100 | -0.829 | 0.597 | -0.508 |
 | WE | 1.364 | -0.976 | 0.699 | -0.567 |
-| RE | 1.466 | -0.976 | 0.758 | -0.567 |
+| RE | 1.554 | -0.976 | 0.802 | -0.567 |
 | SLEEP | 1.613 | -1.342 | 0.706 | -0.604 |
 
 ## Sleep sequence
