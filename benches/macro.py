@@ -116,7 +116,7 @@ def main():
         name="wake",
         program=second,
         stop_ns=edge_ns(len(second) - 1) + PERIOD_NS / 2,
-        nodesets=storage.voltages,
+        holds=storage.sleep_holds(),
         sleep_point=True,
         # VSS_P settles through leakage alone, which the default gmin of 1e-12 would swamp
         options="method=gear xtrtol=7 gmin=1e-15",

@@ -7,7 +7,7 @@ import pathlib
 import re
 import subprocess
 
-from stimulus import BITS, PERIOD_NS, WORDS, edge_ns, vector_text
+from stimulus import BITS, HELD_FLOPS, PERIOD_NS, WORDS, edge_ns, sleep_holds, vector_text
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # rf_column comes from $SIGNOFF_NETLIST, extracted from its layout
@@ -17,9 +17,9 @@ SEQUENCER_IMAGE = "build/rtl/rf_sleep_sequencer_cosim.so"
 SAMPLE_BEFORE_EDGE_NS = 0.3
 RDATA_NETS = [f"rdata{bit}" for bit in range(BITS)]
 
-# storage loops that the sleep point starts from, the sense and SR latches on VSS_P
+# storage loops that the sleep point starts from, the cells and the SR latches on VSS_P
 CELL_SIDES = ["q", "qb"]
-SENSE_NODES = ["set_b", "reset_b", "q", "q_b"]
+SENSE_NODES = ["q", "q_b"]
 
 FAILURES = [
     "Transient op started",
@@ -89,6 +89,16 @@ class Storage:
         if q < 0.3 * vdd and qb > 0.7 * vdd:
             return 0
         return None
+
+    def sleep_holds(self):
+        """Holds of the sleep point after this entry: the cells at their stored voltages, so
+        that a bit lost on entry stays lost, and each SR latch on its higher side."""
+        cells = {node: f"{self.voltages[node]:.5f}" for node in cell_nodes()}
+        latch_sides = []
+        for column in range(BITS):
+            q, q_b = (self.voltages[column_net(column, "xsense", side)] for side in SENSE_NODES)
+            latch_sides.append("q" if q >= q_b else "q_b")
+        return sleep_holds(cells, latch_sides, HELD_FLOPS + ["sleep"])
 
 
 def count_storage_lost(storage, pattern, vdd):
@@ -223,7 +233,7 @@ class MacroRun:
     program: list
     stop_ns: float
     clock_stop_edge: int | None = None
-    nodesets: dict | None = None
+    holds: list | None = None
     save_storage: bool = False
     sleep_point: bool = False
     step_ps: float = 250.0
@@ -247,13 +257,8 @@ class MacroRun:
             f"vclk clk_src 0 pwl({clock_pwl(last_edge, self.stop_ns)})",
             ".options klu " + (self.options or "method=gear xtrtol=7"),
         ]
-        if self.nodesets:
-            # gmin stepping drops nodesets and can leave a cell at its metastable point,
-            # so the cells are held with .ic through the operating point and released after it
-            cells = set(cell_nodes())
-            for node, voltage in sorted(self.nodesets.items()):
-                kind = ".ic" if node in cells else ".nodeset"
-                lines.append(f"{kind} v({node})={voltage:.5f}")
+        if self.holds:
+            lines += self.holds
         saved = [f"v({name})" for name in RDATA_NETS] + ["v(xdut.vssp)"] + [f"v({name})" for name in self.probes]
         measures = []
         if self.sleep_point:

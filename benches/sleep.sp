@@ -4,13 +4,17 @@ rf16x16 sleep current from the settled sleep point, clock stopped
 .include netlist/rf_column.spice
 .include netlist/rf16x16.spice
 .include benches/rf_fixture.spice
-.include build/vectors/checkerboard_cells.spice
+.include build/vectors/sleep_point.spice
 
 * the sequencer is its synthesized netlist at transistor level, because d_cosim draws no current
 .model rf_stimulus d_source(input_file="$ROOT/build/vectors/sleep.vec")
 
 * clock stopped low
 vclk clk_src 0 0
+
+* SLEEP's flip-flop starts low like the others and stays low with the clock stopped, so the
+* sequencer stays asleep from its reset
+.ic v(xff_sleep.a_891_413#)=0
 
 * gmin of 1e-15 instead of 1e-12, which alone would add some 7 nA across the junctions
 * and would hold VSS_P below its settled level

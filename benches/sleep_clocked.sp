@@ -4,7 +4,7 @@ rf16x16 sleep current from the settled sleep point, clock running at 100 MHz
 .include netlist/rf_column.spice
 .include netlist/rf16x16.spice
 .include benches/rf_fixture.spice
-.include build/vectors/checkerboard_cells.spice
+.include build/vectors/sleep_point.spice
 
 * the sequencer is its synthesized netlist at transistor level, because d_cosim draws no current
 .model rf_stimulus d_source(input_file="$ROOT/build/vectors/sleep.vec")

@@ -4,7 +4,7 @@ rf16x16 sleep current by block, clock stopped
 .include netlist/rf_column.spice
 .include build/split/rf16x16_split.spice
 .include benches/rf_fixture.spice
-.include build/vectors/checkerboard_cells.spice
+.include build/vectors/sleep_point.spice
 
 * the macro is the copy typed out by benches/sleep_split.py, with the sequencer and the
 * always-on cells on supplies of their own
@@ -12,6 +12,7 @@ rf16x16 sleep current by block, clock stopped
 vseq vdd_seq 0 {vdd}
 vaon vdd_aon 0 {vdd}
 vclk clk_src 0 0
+.ic v(xff_sleep.a_891_413#)=0
 
 .options klu method=gear xtrtol=7 gmin=1e-15
 .tran 10n 200n 0 20n

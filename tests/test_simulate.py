@@ -1,7 +1,9 @@
+import re
+
 import pytest
 
 import simulate
-from stimulus import BITS, Cycle, edge_ns
+from stimulus import BITS, PINS, Cycle, edge_ns
 
 VDD = 1.8
 
@@ -102,3 +104,51 @@ def test_measures():
     assert found == {"storage0": 1.79, "storage1": 0.002}
     with pytest.raises(simulate.SimulationError):
         simulate.parse_measures("storage0 = 1.79\n", ["storage0", "storage1"])
+
+
+def held_levels(lines):
+    """Held node to level, from hold lines; each must conduct at time zero only."""
+    levels = {}
+    for line in lines:
+        match = re.fullmatch(r"(bhold\d+) (\S+) 0 i=time > 0 \? 0 : v\((\S+)\) - \((\S+)\)", line)
+        assert match and match.group(2) == match.group(3), line
+        levels[match.group(2)] = match.group(4)
+    assert len({line.split()[0] for line in lines}) == len(lines)
+    return levels
+
+
+def entry_storage():
+    voltages = {}
+    for column in range(BITS):
+        for word in range(16):
+            voltages[simulate.cell_node(column, word, "q")] = VDD if word == column else 0.0
+            voltages[simulate.cell_node(column, word, "qb")] = 0.0 if word == column else VDD
+        # the SR latches of even columns hold Q high, the odd ones Q_B
+        high, low = ("q", "q_b") if column % 2 == 0 else ("q_b", "q")
+        voltages[simulate.column_net(column, "xsense", high)] = VDD
+        voltages[simulate.column_net(column, "xsense", low)] = 0.02
+    return voltages
+
+
+def test_sleep_holds_after_an_entry():
+    voltages = entry_storage()
+    voltages[simulate.cell_node(5, 9, "q")] = 0.91
+    voltages[simulate.cell_node(5, 9, "qb")] = 0.88
+    levels = held_levels(simulate.Storage(voltages).sleep_holds())
+    assert levels[simulate.cell_node(3, 3, "q")] == "1.80000"
+    assert levels[simulate.cell_node(3, 3, "qb")] == "0.00000"
+    # a cell that lost its level on entry is held where it was
+    assert (levels[simulate.cell_node(5, 9, "q")], levels[simulate.cell_node(5, 9, "qb")]) == ("0.91000", "0.88000")
+    assert levels["xdut.xcol0.xsense_q"] == "{vdd}" and "xdut.xcol0.xsense_q_b" not in levels
+    assert levels["xdut.xcol1.xsense_q_b"] == "{vdd}" and "xdut.xcol1.xsense_q" not in levels
+    flops = {node for node in levels if node.startswith("xff_")}
+    assert flops == {f"xff_{pin}.a_891_413#" for pin in PINS if pin != "rst_n"}
+    assert all(levels[node] == "0" for node in flops)
+    assert len(levels) == 2 * 16 * BITS + BITS + len(flops)
+
+
+def test_sleep_holds_need_every_storage_node():
+    voltages = entry_storage()
+    del voltages[simulate.column_net(7, "xsense", "q_b")]
+    with pytest.raises(KeyError):
+        simulate.Storage(voltages).sleep_holds()
