@@ -30,6 +30,10 @@ ENTRY_WRITE_WORD = 3
 READY_LOW_WORDS = (6, 9)
 TAIL_NS = 15.0
 
+# the bench reads only bits, each 0.3 ns before an edge, so its time step may follow twice
+# the default truncation error
+OPTIONS = "method=gear xtrtol=14"
+
 
 def entry_pattern():
     """What the array holds after the entry: the inverse, with the word written at edge s restored."""
@@ -105,6 +109,7 @@ def main():
         clock_stop_edge=stop_edge,
         stop_ns=edge_ns(stop_edge) + TAIL_NS,
         save_storage=True,
+        options=OPTIONS,
     )
     first_result = first_run.run()
     storage = first_result.storage
@@ -119,7 +124,7 @@ def main():
         holds=storage.sleep_holds(),
         sleep_point=True,
         # VSS_P settles through leakage alone, which the default gmin of 1e-12 would swamp
-        options="method=gear xtrtol=7 gmin=1e-15",
+        options=f"{OPTIONS} gmin=1e-15",
     )
     second_result = second_run.run()
 
