@@ -6,10 +6,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# A whole-macro ngspice run holds about 3.4 GB, because every kit device instance
-# carries its own copy of the model cards, so signoff gets no more cores than the
-# memory holds runs.
-RUN_GB := 3.5
+# A whole-macro ngspice run peaks at 3.94 GiB resident (bench sleep with the sequencer at
+# transistor level, 3.65 GiB for bench macro), because every kit device instance carries its
+# own copy of the model cards, so signoff gets no more cores than the memory holds runs of
+# 4.2 GiB beside 2 GiB for everything else.
+RUN_GB := 4.2
 CPUS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; \
   allowed = sorted(os.sched_getaffinity(0)); count = max(1, min(len(allowed), int((memory - 2) // $(RUN_GB)))); \
   print(','.join(str(cpu) for cpu in allowed[:count]))")
