@@ -11,7 +11,7 @@ The first whole-macro run at tt read every word one cycle early, and the write-o
 Cells at their metastable point in the sleep point
 --------------------------------------------------
 
-The wake phase of the macro bench at tt lost 128 bits although the entry had lost none. The sleep point was taken with nodesets on the cells, but ngspice's dynamic gmin stepping discards nodesets, and with the periphery floating many cells settled with Q and QB both near 0.83 V. They resolved at random on the first wordline activity. The cells are now held with .ic through the operating point and released for the transient, which keeps the entry's voltages without forcing the gated domain. The sense and SR latches, which sit on VSS_P and hold nothing across sleep, keep nodesets.
+The wake phase of the macro bench at tt lost 128 bits although the entry had lost none. The sleep point was taken with nodesets on the cells, but ngspice's dynamic gmin stepping discards nodesets, and with the periphery floating many cells settled with Q and QB both near 0.83 V. They resolved at random on the first wordline activity. The cells are now held through the operating point and released for the transient, which keeps the entry's voltages without forcing the gated domain. How they are held, and the latches beside them, is described under "CI over its CPU budget".
 
 Sense reference moved by the latches' kick
 ------------------------------------------
@@ -31,7 +31,7 @@ A plain deck with .meas lines and a .control block that also said run was simula
 Whole-macro runs out of memory in CI
 ------------------------------------
 
-The first whole CI run lost the macro bench at tt, ff_hot and fs_hot, whose ngspice processes the kernel killed for memory while other benches ran beside them. A whole-macro ngspice run holds about 3.4 GB, because every kit device instance carries its own copy of the kit's model cards, and signoff starts one run on every core. make check now gives signoff only as many cores as the memory holds whole-macro runs (six on a machine with 24 GB), through taskset.
+The first whole CI run lost the macro bench at tt, ff_hot and fs_hot, whose ngspice processes the kernel killed for memory while other benches ran beside them. A whole-macro ngspice run holds about 3.4 GB, because every kit device instance carries its own copy of the kit's model cards, and signoff starts one run on every core. make check now gives signoff only as many cores as the memory holds whole-macro runs, through taskset (five on a machine with 23.5 GiB, by the measured size given under "CI over its CPU budget").
 
 Read-0 margin search that found no decision
 -------------------------------------------
@@ -92,3 +92,177 @@ CI over its CPU budget
 ----------------------
 
 The first whole CI run with the model bench, the sequencer's benches and flow and the fourth planted fault, on commit b2c030b with signoff on five cores, took 247.9 CPU-minutes against the project's budget of 220. By the times of its run folders the macro bench took 130 minutes over its five corners, the model bench 32, the wake bench 19, the margin bench 19 and the sleep bench 11. Most of a whole-macro run that starts from stored cells goes into its operating point: the read deck at ss_cold took 3.4 minutes for its operating point with the 512 cell nodes held by .ic and 0.4 minutes without them. Three changes were made. The read bench and the model's transistor read now write their two words instead of holding the cells through the operating point, the power-up program has one reset cycle instead of two and a cycle asleep, and the model's block deck loads its fourteen other columns with schematic devices and extracted wiring instead of sixteen extracted columns. On commit 17c71d1 the model bench fell to 17.8 minutes and each read run to about 3 minutes, but the whole run took 262.3 CPU-minutes on six cores, because the macro, wake, sleep and margin benches took 10 to 50 % longer than in the run before. A third run with signoff on three cores (commit 8ef5442) took the same time for each macro corner it finished (25.5 against 26.0 minutes at tt), so the spread is not the number of runs at once, and it was stopped. A run of commit e2af3e6 on six cores, with the same circuits and benches, gave the same figures in 221.2 CPU-minutes. What made the run of 17c71d1 take 41 CPU-minutes more was not found. The budget is still not met. The operating points of the sleep-point benches (the macro's wake phase, bench wake and bench sleep), each of several minutes with the cells held by .ic at gmin 1e-15, are the next place to look.
+
+A whole CI run of commit 04aaa0f on six cores took 284.8 CPU-minutes and 3193 s. The benches of that commit were then timed on a machine with 23.5 GiB that carried other work, with at most two of their runs side by side, each by ``signoff sim`` at one or two corners under ``/usr/bin/time -v`` and with ``rusage all`` added after each ngspice run to split the operating point from the transient. The operating points that start from held cells cost far more than the read deck had shown (table below). Their Newton iterations took 0.7 to 0.8 s each, against 0.02 s in the transient that follows, because ngspice applies an .ic by clearing the row of its node and finds that row's entries by scanning every column of the matrix (28638 equations), for each of the 512 held nodes at every iteration.
+
+The sleep point is now held by one behavioural current source of 1 S for each held node, which conducts only at time zero (``i=time > 0 ? 0 : v(node) - level``) and lets go at the first time step, as an .ic does. The operating point of bench wake at ss_cold now takes 3.9 s and that of the wake phase of bench macro at fs_hot 6.5 s. A different hold sends the gmin stepping along another path, and the old path had not settled every latch. In the wake phase of bench macro at tt, in bench sleep at tt and in bench sleep_clocked at tt, all sixteen sense SR latches sat at their metastable point (1.718 V on both sides, 1.535 V with CLK running). In bench wake the stepping had left them holding ones at ss_cold and ff_hot and zeros at ff_hot and -40 C. Every latch of the sleep point is therefore held now: both sides of each cell as before, the SR latch of each column at VDD on one side, and the slave latch of each bench flip-flop low. Bench macro holds the side of each SR latch that was high at the end of its entry, and the plain decks hold ones.
+
+Bench macro also lets its time step follow twice the default truncation error (trtol 14 instead of 7), because it counts bits 0.3 ns before each edge and measures nothing else in its transients. In bench read at ss_cold the same setting cut the transient by 18 % and moved the read access by 19 ps, so the benches that measure a time keep the default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Bench
+     - Corner
+     - 04aaa0f (CPU-min)
+     - Of which operating point
+     - Now (CPU-min)
+   * - macro
+     - tt
+     - 24.3
+     - 6.0
+     - 15.3
+   * - macro
+     - fs_hot
+     - 30.1
+     - 10.9
+     - 15.3
+   * - wake
+     - ss_cold
+     - 7.9
+     - 4.0
+     - 4.2
+   * - wake
+     - ff_hot at -40 C
+     - 12.4
+     - 8.0
+     - 4.8
+   * - sleep
+     - tt
+     - 7.2
+     - 6.8
+     - 0.6
+   * - sleep
+     - ff_hot
+     - 3.3
+     - 2.9
+     - 0.5
+   * - sleep_clocked
+     - tt
+     - 4.3
+     - 2.8
+     - 1.5
+   * - power
+     - tt
+     - 5.0
+     - 0.1
+     - unchanged
+   * - hold_skew
+     - ff_hot
+     - 4.1
+     - 0.1
+     - unchanged
+   * - read
+     - ss_cold
+     - 2.7
+     - 0.1
+     - unchanged
+   * - model
+     - tt
+     - 3.0
+     - 0.1
+     - unchanged
+   * - margin
+     - ff_hot, one sample
+     - 0.65
+     - 0.03
+     - unchanged
+   * - column (column configuration)
+     - tt
+     - 0.5
+     -
+     - unchanged
+   * - flow
+     -
+     - 1.5
+     -
+     - unchanged
+
+Each figure is the user and system time of one ``signoff sim`` of the bench at that corner. The wake phase of bench macro at fs_hot, which the kernel killed for memory taken by other work in the first attempt, was run again alone from the same entry, and the two phases are added. Bench wake at ss_cold, run twice by signoff, is the time of one of the two runs. The figures of each bench changed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 30 18 18
+
+   * - Bench
+     - Corner
+     - Figure
+     - 04aaa0f
+     - Now
+   * - macro
+     - tt
+     - bits lost, entry, hold
+     - 0, 0, 0
+     - 0, 0, 0
+   * - macro
+     - tt
+     - VSS_P at the sleep point
+     - 1.4120 V
+     - 1.4206 V
+   * - macro
+     - fs_hot
+     - bits lost, entry, hold
+     - 0, 0, 0
+     - 0, 0, 0
+   * - macro
+     - fs_hot
+     - VSS_P at the sleep point
+     - 1.5694 V
+     - 1.5694 V
+   * - wake
+     - ss_cold
+     - wake, withdrawn entries
+     - 33.325, 23.359, 23.319 ns
+     - 33.325, 23.357, 23.309 ns
+   * - wake
+     - ss_cold
+     - VSS_P, peak current
+     - 0.6602 V, 1.727 mA
+     - 0.6601 V, 1.727 mA
+   * - wake
+     - ff_hot
+     - wake, withdrawn entries
+     - 31.629, 21.673, 21.701 ns
+     - 31.629, 21.673, 21.700 ns
+   * - wake
+     - ff_hot
+     - VSS_P, peak current
+     - 1.6085 V, 2.419 mA
+     - 1.6088 V, 2.419 mA
+   * - wake
+     - ff_hot at -40 C
+     - wake, withdrawn entries
+     - 31.495, 21.523, 21.531 ns
+     - 31.551, 21.523, 21.531 ns
+   * - wake
+     - ff_hot at -40 C
+     - VSS_P, peak current
+     - 1.3952 V, 2.601 mA
+     - 1.3570 V, 4.674 mA
+   * - sleep
+     - tt
+     - sleep current, VSS_P
+     - 4.336 nA, 1.4120 V
+     - 4.325 nA, 1.4166 V
+   * - sleep
+     - ff_hot
+     - sleep current, VSS_P
+     - 1904.7 nA, 1.6085 V
+     - 1904.1 nA, 1.6087 V
+   * - sleep_clocked
+     - tt
+     - sleep current, VSS_P
+     - 709.61 nA, 1.1204 V
+     - 709.43 nA, 1.0240 V
+   * - sleep_clocked
+     - ff_hot
+     - sleep current, VSS_P
+     - 2889.5 nA, 1.6051 V
+     - 2888.2 nA, 1.6054 V
+
+The figures of bench macro at tt and fs_hot are the same with trtol at 7 and at 14. The figures that moved, moved with the latches. With ones held in the sense latches, bench wake at ff_hot and -40 C draws 4.674 mA from the supply 4.6 ns before its first access, when RDATA_EN rises and the sixteen RDATA outputs charge their loads at once. The same deck with the SR latches held on their other side gave every figure of 04aaa0f again (2.601 mA, 31.495 ns, VSS_P at 1.3954 V). A read of 0xFFFF before sleep leaves the same ones in the latches, so the stretch row wake_peak_current now covers that case, and it is met by 0.33 mA. In bench sleep at tt, in bench sleep_clocked at tt and in the wake phase of bench macro at tt, VSS_P moved by 4.6, -96 and 8.6 mV once no latch conducted through its metastable point, and the sleep currents moved by 0.25 % or less. Bench sleep_split, outside CI, takes the same holds and was not run again.
+
+In the CI run of 04aaa0f six whole-macro runs side by side held 3.8 GB each. The largest single run measured here peaked at 3.94 GiB resident (benches sleep, sleep_clocked and power, whose sequencer is at transistor level), and bench macro at 3.65 GiB. make check now reckons 4.2 GiB a run beside 2 GiB for everything else, which gives signoff five cores on 23.5 GiB, and two cores on a two-core machine with at least 10.4 GiB.
+
+Added over the benches and corners of CI, with bench macro at its three other corners taken as the mean of tt and fs_hot, hold_skew at fs_hot as at ff_hot, 30 margin samples at the cost of one, three runs of bench read (its own and one for each planted circuit fault), and the model bench at the 17.8 minutes of the run of 17c71d1, the whole CI comes to about 234 CPU-minutes before these changes and 151 after them on the machine that measured them. The same ratio takes the whole run of 04aaa0f from 284.8 to about 184 CPU-minutes. No whole CI run was made with the changes, so the row stays in signoff/pending. The margin bench (about 19.5 CPU-minutes, eleven transients a sample) and bench macro (about 77) are now the largest items.

@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 17c71d1 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 2969 s of wall time and 262.3 CPU-minutes (259.6 min user, 2.7 min system), with signoff on six cores. A later run of the same circuits and benches on commit e2af3e6, gave the same figures in 2487 s and 221.2 CPU-minutes. Both are over the project's budget of 220 CPU-minutes. Where that time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"); the overrun is listed in signoff/pending. Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 17c71d1 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 2969 s of wall time and 262.3 CPU-minutes (259.6 min user, 2.7 min system), with signoff on six cores. A later run of the same circuits and benches on commit e2af3e6, gave the same figures in 2487 s and 221.2 CPU-minutes. Both are over the project's budget of 200 CPU-minutes. Where that time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"); the overrun is listed in signoff/pending. Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
