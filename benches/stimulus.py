@@ -207,8 +207,9 @@ HELD_FLOPS = [pin for pin in PINS if pin not in ("rst_n", "sleep")]
 def sleep_holds(cells, latch_sides, flops=HELD_FLOPS):
     """Lines that hold every latch of a sleep point through its operating point, under the
     extracted column's net names: each cell node in `cells` at its level, the SR latch of each
-    sense amplifier at VDD on the side that `latch_sides` names, and the slave latch of each
-    bench flip-flop low.
+    sense amplifier at VDD on the side that `latch_sides` names, the slave latch of each
+    bench flip-flop low, and each column's sampled reference at VREF, which only the leakage
+    of its open switch sets and which dynamic gmin stepping does not find.
 
     ngspice's gmin stepping starts from zero and drops nodesets, so a latch that nothing holds
     settles wherever the stepping leaves it, often at its metastable point. A hold is a
@@ -218,6 +219,7 @@ def sleep_holds(cells, latch_sides, flops=HELD_FLOPS):
     levels = dict(cells)
     levels.update({f"xdut.xcol{column}.xsense_{side}": "{vdd}" for column, side in enumerate(latch_sides)})
     levels.update({f"xff_{pin}.a_891_413#": "0" for pin in flops})
+    levels.update({f"xdut.xcol{column}.vref_l": "{0.8*vdd}" for column in range(len(latch_sides))})
     return [
         f"bhold{index} {node} 0 i=time > 0 ? 0 : v({node}) - ({level})"
         for index, (node, level) in enumerate(levels.items())

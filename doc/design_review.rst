@@ -73,7 +73,7 @@ Minor findings
    * - R12. Faults that rerun whole-macro rows at every corner cost 75 core-minutes.
      - minor
      - Circuit faults aim at read_access, the margin bench is one column with a secant search, and long benches set minutes.
-     - The CI log's total time, recorded in the README. Both circuit faults (sae_late_tap, gclk_weak_gate) rerun read_access at ss_cold alone.
+     - The CI log's total time, recorded in the README. Both circuit faults (replica_stores_one, wordline_weak_pullup) rerun read_access at ss_cold alone.
    * - R13. The SR latches lose their state in sleep, and RST_N asserted while awake breaks the clamp-first order.
      - minor
      - RDATA is low while READY is low and undefined until the first read after a wake. RST_N is for power-up and sleep only.
@@ -222,7 +222,7 @@ The netlists, decks and waveforms of the CI run of commit 04aaa0f were read agai
      - The setup and hold runs of the input path at ss_cold and ff_hot (Input setup and hold, "Results"). Row hold_skew.
    * - W9. CI took 221.2 to 284.8 CPU-minutes on the same benches, against a budget of 200, and six whole-macro runs side by side held 22.8 GB of 23.
      - serious
-     - BUDGET_FIX
+     - The sleep point is held by sources of 1 S that conduct only at time zero instead of .ic lines, which ngspice applied by scanning the whole matrix for every held node at every Newton step, and every latch of it is held, so its operating point takes seconds. Bench macro steps on twice the default truncation error, because it counts bits only, which left its figures unchanged at tt and fs_hot. The Makefile reckons 4.2 GiB a run from the measured peak of 3.94 GiB, which gives signoff five cores on this machine.
      - The CI run's wall and CPU time in the README.
    * - W10. The sense cell worked the kick on an 18 fF bitline where the extracted C_RBL is 26 to 28 fF, gave the pair's 32 mV of 3 sigma offset as the latch's, and this review's T2 and U1 counted two delay cells ahead of each input where the netlist has three.
      - minor

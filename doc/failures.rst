@@ -16,7 +16,7 @@ The wake phase of the macro bench at tt lost 128 bits although the entry had los
 Sense reference moved by the latches' kick
 ------------------------------------------
 
-Each StrongARM latch draws 2 to 3 fC from VREF when SAE rises. Sixteen latches on the first 200 fF of decoupling would step VREF by about 0.25 V, far more than the read-1 margin can spare. The decoupling is now a 30 um by 30 um MIM capacitor of about 1.8 pF.
+Each StrongARM latch draws 2 to 3 fC from VREF when SAE rises. Sixteen latches on the first 200 fF of decoupling would step VREF by about 0.25 V, far more than the read-1 margin can spare. The decoupling is now a 30 um by 30 um MIM capacitor of about 1.8 pF. Each column now samples VREF onto a node of its own (rf_reference), so the kick lands there, and VREF only recharges those nodes in the low phase.
 
 Bitline kickback above its aim
 ------------------------------

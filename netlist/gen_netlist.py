@@ -221,7 +221,7 @@ def top():
     lines += decoder("r", "RE_Q", "RA", [f"RWL_EN{index}" for index in range(enables)], "RWL")
 
     lines += [
-        "* sense reference decoupling of 1.8 pF, which holds the kick of 16 latches near 20 mV",
+        "* sense reference decoupling of 1.8 pF, which holds VREF while 16 columns sample it in the low phase",
         "xvref_cap VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
         "xwire_control PCH_B SAE VREF VSS rf_wire_control",
         "",

@@ -141,4 +141,5 @@ def test_sleep_point_holds_the_checkerboard():
     assert all(levels[f"xdut.xcol{column}.xsense_q"] == "{vdd}" for column in range(16))
     # SLEEP's flip-flop is left to each deck
     assert "xff_sleep.a_891_413#" not in levels and levels["xff_we.a_891_413#"] == "0"
-    assert len(levels) == len(lines) - 1 == 2 * 256 + 16 + 26
+    assert levels["xdut.xcol7.vref_l"] == "{0.8*vdd}"
+    assert len(levels) == len(lines) - 1 == 2 * 256 + 16 + 26 + 16

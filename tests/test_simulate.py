@@ -144,7 +144,8 @@ def test_sleep_holds_after_an_entry():
     flops = {node for node in levels if node.startswith("xff_")}
     assert flops == {f"xff_{pin}.a_891_413#" for pin in PINS if pin != "rst_n"}
     assert all(levels[node] == "0" for node in flops)
-    assert len(levels) == 2 * 16 * BITS + BITS + len(flops)
+    assert all(levels[f"xdut.xcol{column}.vref_l"] == "{0.8*vdd}" for column in range(BITS))
+    assert len(levels) == 2 * 16 * BITS + BITS + len(flops) + BITS
 
 
 def test_sleep_holds_need_every_storage_node():
