@@ -57,9 +57,10 @@ xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 * The decision is v(reset_b) - v(set_b) of the measured latch 1 ns after SAE crosses vdd/2, which
 * leaves the latch time to resolve at ss, -40 C with the passives low.
 * It is positive for a 1 (RBL above VREF), and away from the trip point it saturates at about
-* VDD. Each read starts right at the nominal VREF, steps away from it past the RBL level at
-* SAE until the decision flips, then halves the bracket to 4 mV. Read-0 may go down to 0 V;
-* a read-0 still right there is printed with read0_bounded and counts the whole nominal VREF.
+* VDD. Each read starts right at the nominal VREF and steps away from it until the decision
+* flips, read-1 past the RBL level at SAE and read-0 straight to 0 V, then halves the bracket
+* to 4 mV. A read-0 still right at 0 V is printed with read0_bounded and counts the whole
+* nominal VREF.
 * Loop state lives in the const plot, because every tran makes a new current plot.
 .control
 set noaskquit
@@ -94,6 +95,10 @@ while m_read < 2
   let m_good = m_nominal
   let m_bad = -1
   let m_widen = 0
+  * read-0 tries 0 V first, where it is right at every corner with the replica's timing
+  if m_read = 0
+    let m_widen = 2
+  end
   let m_bounded = 0
   let m_level = m_nominal
   let m_pass = 0

@@ -283,7 +283,7 @@ The terms and both read accesses at each corner come from bench model in the CI 
 
 The largest difference, 4.3 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. The bitline has developed 0.6 to 1.4 ns before SAE rises at every corner. Bench read, which the read_access row judges, runs the same program at ss_cold and gave 3.667 ns.
 
-The planted circuit fault wordline_weak_pullup draws the wordline driver's two series pull-ups at 0.42 um instead of 3 um. In a run of bench model at ss_cold on a copy of commit f79ddd8 with that fault applied (``signoff sim signoff/regfile.toml model --corner ss_cold``, outside CI), the model's CLK to RWL term moved from 1.185 to 2.694 ns and its CLK to SAE term from 1.539 to 1.770 ns, and the transistor read lost 48 bits, because SAE from the lightly loaded replica row fires before the real wordlines are up. Bench read at ss_cold lost a read-0 in the same way, so row read_access gives no figure and fails.
+The planted circuit fault read_enable_late connects the buffers of the read wordline enables to the end of the write-pulse chain instead of GCLK. In a run of bench model at ss_cold on a copy of commit a0c254e with that fault applied (``signoff sim signoff/regfile.toml model --corner ss_cold``, outside CI), the model's CLK to RWL term moved from 1.185 to 2.723 ns and its CLK to SAE term from 1.539 to 3.069 ns, and the model gave 4.102 ns against 4.302 ns on transistors (4.65 %). Bench read at ss_cold gave 4.302 ns, over the limit of 4.0 ns.
 
 Setup and hold
 ~~~~~~~~~~~~~~

@@ -73,7 +73,7 @@ Minor findings
    * - R12. Faults that rerun whole-macro rows at every corner cost 75 core-minutes.
      - minor
      - Circuit faults aim at read_access, the margin bench is one column with a secant search, and long benches set minutes.
-     - The CI log's total time, recorded in the README. Both circuit faults (replica_stores_one, wordline_weak_pullup) rerun read_access at ss_cold alone.
+     - The CI log's total time, recorded in the README. Both circuit faults (read_enable_late, replica_late_enable) rerun read_access at ss_cold alone.
    * - R13. The SR latches lose their state in sleep, and RST_N asserted while awake breaks the clamp-first order.
      - minor
      - RDATA is low while READY is low and undefined until the first read after a wake. RST_N is for power-up and sleep only.

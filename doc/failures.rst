@@ -285,8 +285,7 @@ With the reference capacitor drawn at 2/0.15 um, bench read at ss_cold gave 3.32
 Planted faults that the faster read path no longer failed
 ----------------------------------------------------------
 
-After the read path gained about 1 ns at ss_cold, neither circuit fault moved read_access over its limit. Bench read at ss_cold gave 3.884 ns with SAE's gate on the end of the write-pulse chain (sae_late_tap, moved to the new sense chain) and 3.539 ns with GCLK's gate placed as and2_0 (gclk_weak_gate), on copies of commit f79ddd8. Two other slips replace them. In wordline_weak_pullup the wordline driver's series pull-ups are drawn at 0.42 um instead of 3 um. On a copy of commit f79ddd8 at ss_cold it moved the model's clock-to-wordline term from 1.185 to 2.694 ns and its clock-to-SAE term from 1.539 to 1.770 ns, the model bench's transistor read lost 48 bits, and bench read lost a read-0, because SAE, timed by the lightly loaded replica row, fires before the real wordlines are up. In replica_stores_one the replica's read stacks store 1, so SAE never fires and no read completes.
-
+After the read path gained about 1 ns at ss_cold, neither circuit fault moved read_access over its limit. Bench read at ss_cold gave 3.884 ns with SAE's gate on the end of the write-pulse chain (sae_late_tap, moved to the new sense chain) and 3.539 ns with GCLK's gate placed as and2_0 (gclk_weak_gate), on copies of the netlists of commit f79ddd8. A slower SAE driver did not serve either: two clkinv_1 gave 3.427 ns, and one clkinv_1 left SAE short of 90 % within the high phase, so bench read stops without a figure. Two faults that break every read instead (the replica's stacks storing 1, and the wordline driver's pull-ups at 0.42 um) were tried next, but signoff counts a fault as caught only where the row goes from a figure that passes to one that fails, and a read that never completes gives no figure. On copies of commit a0c254e, two slips of a clock net remain, each a wiring error that a designer could make. In read_enable_late the buffers of the read wordline enables take the end of the write-pulse chain instead of GCLK, which gave 4.302 ns in bench read at ss_cold, and in bench model it moved the CLK to RWL term from 1.185 to 2.723 ns and the CLK to SAE term from 1.539 to 3.069 ns (model 4.102 ns, 4.65 % from the transistors). In replica_late_enable the replica row takes the end of the write-pulse chain instead of RWL_EN1, which gave 4.053 ns. The second is caught by 53 ps only.
 
 SLEEP's setup over the plan's 1 ns
 ----------------------------------
