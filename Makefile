@@ -49,6 +49,7 @@ generated:
 	cmp build/generated/rf_sense_path.spice netlist/rf_sense_path.spice
 	cmp build/generated/rf_fixture.spice benches/rf_fixture.spice
 	cmp build/generated/rf_fixture_lag.spice benches/rf_fixture_lag.spice
+	cmp build/generated/rf_fixture_setup.spice benches/rf_fixture_setup.spice
 	cmp build/generated/rf_column_loads.spice benches/rf_column_loads.spice
 
 # process names (ss) select the locked corner of that process (ss_cold); VDD= and TEMP= move it

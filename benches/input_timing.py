@@ -143,7 +143,7 @@ def outputs(words):
 # the periphery clock's gate at the CLK pin, in netlists that have one
 PIN_CLOCK_GATE = ["xaon_clk_gate"]
 CLOCK = ["xaon_clk", "xaon_gate", "xaon_gate_latch", "xwire_clock", "xaon_seq_enable", "xaon_seq_gate", "xaon_sleep"]
-SEQUENCER_BUFFERS = ["xaon_clamp", "xaon_main", "xaon_weak", "xaon_active", "xaon_ready", "xaon_ready_out", "xaon_rdata_en"]
+SEQUENCER_BUFFERS = ["xaon_clamp", "xaon_main", "xaon_weak", "xaon_active", "xaon_ready", "xaon_ready_out"]
 PERIPHERY = [
     "xfooter", "xwire_ground", "xclk_pch", "xclk_ren0", "xwire_ren0", "xclk_ren1", "xwire_ren1",
     "xsae_b", "xdly0", "xdly1", "xdly2", "xdly3", "xwen0", "xwire_wen0", "xwen1", "xwire_wen1",

@@ -11,6 +11,9 @@ rf16x16 read margin at the sense instant, one column with its control path
 * word 0 stores 0 for read-0 and word 1 stores 1 for read-1
 * the other 14 words store 0, which makes their read stacks leak onto RBL in read-1
 .param vref_level={0.8*vdd}
+* the switch of rf_reference stops passing VREF onto VREF_L below about 0.5 V, so read-0 stops there
+.param vref_floor=0.5
+.csparam vref_floor={vref_floor}
 .param select0=1
 .param select1=0
 
@@ -55,18 +58,23 @@ xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 .options klu method=gear
 
 * The decision is v(reset_b) - v(set_b) of the measured latch 1 ns after SAE crosses vdd/2, which
-* leaves the latch time to resolve at ss, -40 C with the passives low.
-* It is positive for a 1 (RBL above VREF), and away from the trip point it saturates at about
-* VDD. Each read starts right at the nominal VREF and steps away from it until the decision
-* flips, read-1 past the RBL level at SAE and read-0 straight to 0 V, then halves the bracket
-* to 4 mV. A read-0 still right at 0 V is printed with read0_bounded and counts the whole
-* nominal VREF.
+* leaves the latch time to resolve at ss, -40 C with the passives low. It is positive for a 1
+* (RBL above VREF) and saturates at about VDD away from the trip point. A read counts as right
+* only once the latch has split by VDD/2 the right way, because near VREF_L's floor a read-0 can
+* keep the right sign for a nanosecond without deciding.
+* Read-1 runs first. From the nominal VREF it tries two levels just under the RBL level at SAE,
+* where its trip lies, then widens past it until the decision flips, and halves the bracket to
+* 4 mV. Read-0 then tries vref_floor, and a read-0 still right there is printed as that bound.
+* Otherwise it halves between the floor and the nominal VREF, to 4 mV or until the level where
+* it is still right lies further from the nominal VREF than read-1's trip, which then sets the
+* sample's margin, and read-0 is printed as that lower bound with read0_upper_mv beside it.
 * Loop state lives in the const plot, because every tran makes a new current plot.
 .control
 set noaskquit
-save v(sae) v(rbl) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
+save v(sae) v(rbl) v(xcol.vref_l) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
 let m_supply = @vdd[dc]
 let m_nominal = @vref[dc]
+let m_floor = vref_floor
 let m_half = m_supply / 2
 let m_tenth = m_supply / 10
 let m_kick = -1
@@ -74,31 +82,35 @@ let m_failed = 0
 let m_runs = 0
 let m_trip0 = 0
 let m_trip1 = 0
+let m_read1 = 0
 let m_bounded0 = 0
+let m_upper0 = 0
+let m_rbl0 = -1
+let m_rbl1 = -1
+let m_local0 = -1
+let m_local1 = -1
 * The first run looks for SAE over the whole high phase from the clock edge at 1.5 ns. Later
 * runs stop 1.1 ns after the SAE instant that it found, which the slow corners push out.
 let m_stop = 6.5e-9
 let m_found = 0
-let m_read = 0
-while m_read < 2
-  if m_read = 0
-    alterparam select0=1
-    alterparam select1=0
-    let m_sign = -1
-  else
+let m_order = 0
+while m_order < 2
+  if m_order = 0
+    let m_read = 1
     alterparam select0=0
     alterparam select1=1
     let m_sign = 1
+  else
+    let m_read = 0
+    alterparam select0=1
+    alterparam select1=0
+    let m_sign = -1
   end
 
   * m_good holds a VREF where the read is right, m_bad one where it is wrong (-1: none yet)
   let m_good = m_nominal
   let m_bad = -1
   let m_widen = 0
-  * read-0 tries 0 V first, where it is right at every corner with the replica's timing
-  if m_read = 0
-    let m_widen = 2
-  end
   let m_bounded = 0
   let m_level = m_nominal
   let m_pass = 0
@@ -109,16 +121,19 @@ while m_read < 2
     let m_sense = -1
     let m_decision = 99
     let m_bitline = 99
+    let m_reference = 99
     meas tran m_sense when v(sae)=$&m_half rise=1
     if m_sense < 0
       set m_result = "99"
       set m_rbl = "99"
+      set m_vref_l = "99"
       set m_instant = "-1"
     else
       let m_instant = m_sense + 1n
       let m_split = v(xcol.xsense_reset_b) - v(xcol.xsense_set_b)
       meas tran m_decision find m_split at=$&m_instant
       meas tran m_bitline find v(rbl) at=$&m_sense
+      meas tran m_reference find v(xcol.vref_l) at=$&m_sense
       * the kick: RBL from SAE at 10 % to its lowest before the decision is read
       let m_start = -1
       let m_before = 99
@@ -128,6 +143,7 @@ while m_read < 2
       meas tran m_lowest min v(rbl) from=$&m_start to=$&m_instant
       set m_result = "$&m_decision"
       set m_rbl = "$&m_bitline"
+      set m_vref_l = "$&m_reference"
       set m_instant = "$&m_sense"
       set m_top = "$&m_before"
       set m_bottom = "$&m_lowest"
@@ -153,7 +169,7 @@ while m_read < 2
     end
 
     let m_right = 0
-    if m_decision * m_sign > 0
+    if m_decision * m_sign > m_half
       let m_right = 1
     end
     if m_pass = 0
@@ -163,7 +179,12 @@ while m_read < 2
         break
       end
       let m_center = $m_rbl
-      if m_read = 1
+      if m_read = 0
+        let m_rbl0 = $m_rbl
+        let m_local0 = $m_vref_l
+      else
+        let m_rbl1 = $m_rbl
+        let m_local1 = $m_vref_l
         let m_kick = ($m_top - $m_bottom) * 1000
       end
     else
@@ -174,46 +195,44 @@ while m_read < 2
       end
     end
 
-    * widen past the RBL level at SAE until the decision flips, then halve
+    * widen until the decision flips, then halve
     if m_bad < 0
       if m_read = 1
-        if m_widen = 2
+        if m_widen = 4
           echo margin: read-1 stays right 0.5 V above its RBL level
           let m_failed = 1
           break
         end
-      else
+        let m_level = m_center - 0.07
+        if m_widen = 1
+          let m_level = m_center - 0.01
+        end
+        if m_widen = 2
+          let m_level = m_center + 0.12
+        end
         if m_widen = 3
-          let m_bounded = 1
-          break
+          let m_level = m_center + 0.5
         end
-      end
-      let m_level = m_center + m_sign * 0.12
-      if m_widen = 1
-        let m_level = m_center + m_sign * 0.5
-      end
-      if m_widen = 2
-        let m_level = 0
-      end
-      if m_read = 0
-        if m_level > m_good - 4e-3
-          let m_level = m_good - 0.12
-        end
-        if m_level < 0
-          let m_level = 0
-        end
-        if m_level = 0
-          let m_widen = 2
-        end
-      else
         if m_level < m_good + 4e-3
           let m_level = m_good + 0.12
         end
+      else
+        if m_widen = 1
+          let m_bounded = 1
+          break
+        end
+        let m_level = m_floor
       end
       let m_widen = m_widen + 1
     else
       if abs(m_good - m_bad) < 4e-3
         break
+      end
+      if m_read = 0
+        if (m_nominal - m_good) * 1000 > m_read1
+          let m_bounded = 1
+          break
+        end
       end
       let m_level = (m_good + m_bad) / 2
     end
@@ -230,23 +249,32 @@ while m_read < 2
     end
   end
   if m_read = 0
-    let m_trip0 = 0
-    if m_bounded = 0
-      let m_trip0 = (m_good + m_bad) / 2
+    let m_trip0 = (m_good + m_bad) / 2
+    let m_upper0 = m_nominal * 1000
+    if m_bad > 0
+      let m_upper0 = (m_nominal - m_bad) * 1000
+    end
+    if m_bounded = 1
+      let m_trip0 = m_good
     end
     let m_bounded0 = m_bounded
   else
     let m_trip1 = (m_good + m_bad) / 2
+    let m_read1 = (m_trip1 - m_nominal) * 1000
   end
-  let m_read = m_read + 1
+  let m_order = m_order + 1
 end
 
 let m_read0 = (m_nominal - m_trip0) * 1000
-let m_read1 = (m_trip1 - m_nominal) * 1000
 if m_failed = 0
   echo "read0_margin_mv = $&m_read0"
   echo "read0_bounded = $&m_bounded0"
+  echo "read0_upper_mv = $&m_upper0"
   echo "read1_margin_mv = $&m_read1"
+  echo "read0_rbl_v = $&m_rbl0"
+  echo "read0_vref_l_v = $&m_local0"
+  echo "read1_rbl_v = $&m_rbl1"
+  echo "read1_vref_l_v = $&m_local1"
   echo "rbl_kick_mv = $&m_kick"
   echo "search_runs = $&m_runs"
   if m_read0 < m_read1

@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import post  # noqa: E402
 import simulate  # noqa: E402
 from simulate import SimulationError  # noqa: E402
-from stimulus import BITS, CHECKERBOARD, READS, WORDS, column_loads_text, read_program  # noqa: E402
+from stimulus import BITS, CHECKERBOARD, WORDS, column_loads_text, measured_reads, read_program  # noqa: E402
 
 ROOT = simulate.ROOT
 MODEL_SOURCES = ["benches/tb_model_access.sv", "model/rf16x16_model.sv", "rtl/rf_sleep_sequencer.sv"]
@@ -300,7 +300,9 @@ def run_model(folder, terms):
 
 
 def macro_access(env):
-    program = read_program()
+    # the reads of bench read without its two rewritten words, which the model does not tell
+    # apart, to keep the five corners' transistor reads short
+    program = read_program(rewritten=False)
     run = simulate.MacroRun(
         env, name="macro_read", program=program, stop_ns=simulate.edge_ns(len(program) - 1), probes=("clk",),
     )
@@ -311,7 +313,7 @@ def macro_access(env):
     outputs = simulate.parse_wrdata((env.folder / "macro_read_rdata.txt").read_text(), simulate.RDATA_NETS)
     if clock[0] != outputs[0]:
         raise SimulationError("the probe and RDATA files have different time points")
-    return post.read_access([outputs[0], clock[1]] + outputs[1:], env.vdd, READS)
+    return post.read_access([outputs[0], clock[1]] + outputs[1:], env.vdd, measured_reads(program))
 
 
 def error_pct(model_ns, transistor_ns):

@@ -10,13 +10,21 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from simulate import RDATA_NETS, SimulationError, count_word_lost, parse_wrdata, sample  # noqa: E402
-from stimulus import BITS, PERIOD_NS, READ_EDGES, READS, edge_ns, hold_program, power_program, releases, wake_program  # noqa: E402
+from stimulus import (  # noqa: E402
+    BITS, PERIOD_NS, READ_EDGES, READS, edge_ns, hold_program, power_program, read_program, releases, wake_program,
+)
 
 SAMPLE_BEFORE_EDGE_NS = 0.3
 LEAST_LAG_NS = 0.5
 LAG = re.compile(r"^lag_ns\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 READ_PATH = ["clk", "xdut.rwl0", "xdut.rwl15", "xdut.rbl0", "xdut.sae", "xdut.xcol0.xsense_set_b",
              "xdut.xcol0.xsense_reset_b", "xdut.dout0", "rdata0"]
+READ_RBL = ["clk", "xdut.sae"] + [f"xdut.rbl{bit}" for bit in range(BITS)]
+READ0_FALL = 0.6
+SETUP_PINS = ["clk", "re"] + [f"raddr{bit}" for bit in range(4)]
+# setup at ss_cold in the README's Ports table, and how far bench read_setup may land from it
+DATASHEET_SETUP_NS = {"raddr": 1.320, "re": 1.554}
+SETUP_TOLERANCE_NS = 0.020
 
 
 def crossings(times, values, threshold):
@@ -99,6 +107,52 @@ def sense_timing(columns, vdd, edges=READ_EDGES):
     return rise, decision, output
 
 
+def read0_slack(columns, vdd, reads=READS):
+    """Smallest time over the reads from the last read-0 RBL at 0.6 VDD to SAE at VDD/2, with
+    the column and the edge that set it."""
+    times = [time * 1e9 for time in columns[0]]
+    clock, sae, lines = columns[1], columns[2], columns[3:]
+    worst = None
+    for edge, word in reads.items():
+        start = clock_edge(times, clock, vdd, edge)
+        end = start + PERIOD_NS / 2
+        fired = first_crossing(times, sae, 0.5 * vdd, start, end, rising=True)
+        fallen = {bit: first_crossing(times, lines[bit], READ0_FALL * vdd, start, end, rising=False)
+                  for bit in range(BITS) if not (word >> bit) & 1}
+        if not fallen:
+            raise SimulationError(f"the read at edge {edge} has no read-0 column")
+        column = max(fallen, key=fallen.get)
+        slack = fired - fallen[column]
+        if worst is None or slack < worst[0]:
+            worst = (slack, column, edge)
+    if worst is None:
+        raise SimulationError("no read to time")
+    return worst
+
+
+def pin_setup(columns, vdd, levels):
+    """Smallest time from a pin's crossing of VDD/2 to the CLK rise at the macro that samples
+    the new level, over the edges where the program changes the pin, with the pin and the edge.
+    `levels` holds each pin's level at every program edge, in the order of the columns."""
+    times = [time * 1e9 for time in columns[0]]
+    clock, pins = columns[1], columns[2:]
+    if len(pins) != len(levels):
+        raise SimulationError(f"{len(pins)} pin waveforms for {len(levels)} pins")
+    worst = None
+    for pin, (wave, level) in enumerate(zip(pins, levels)):
+        for edge in range(1, len(level)):
+            if level[edge] == level[edge - 1]:
+                continue
+            launched = clock_edge(times, clock, vdd, edge - 1)
+            sampled = clock_edge(times, clock, vdd, edge)
+            changed = first_crossing(times, wave, 0.5 * vdd, launched, sampled, rising=bool(level[edge]))
+            if worst is None or sampled - changed < worst[0]:
+                worst = (sampled - changed, pin, edge)
+    if worst is None:
+        raise SimulationError("the program never changes the pins")
+    return worst
+
+
 def release_times(times, sleep_pin, vdd, program):
     """SLEEP's falling crossing at the macro after each release edge of the program."""
     falls = [at for at, direction in crossings(times, sleep_pin, vdd / 2) if direction < 0]
@@ -132,6 +186,22 @@ def wake(columns, vdd, program):
     return delays, peak_ma, footer_ma
 
 
+def peak_instant(columns, vdd, program):
+    """Where the supply peak of the first wake falls: its time after the CLK rise at w, and the
+    footer's current at that instant, which tells the discharge of VSS_P from the switching
+    that follows the clamps' release."""
+    times = [time * 1e9 for time in columns[0]]
+    clock, supply, footer = columns[1], columns[3], columns[4]
+    release, (edge, access) = release_times(times, columns[2], vdd, program)[0], releases(program)[0]
+    wake_edge = clock_edge(times, clock, vdd, edge + 1)
+    first = clock_edge(times, clock, vdd, access)
+    window = [index for index, time in enumerate(times) if release <= time <= first]
+    if not window:
+        raise SimulationError("no current samples in the wake window")
+    peak = max(window, key=lambda index: -supply[index])
+    return times[peak] - wake_edge, abs(footer[peak]) * 1e3
+
+
 def summarize_wake(delays):
     """The wake from the sleep point, and the worst of the withdrawn entries after it."""
     return delays[0], max(delays[1:])
@@ -154,7 +224,7 @@ def program_lost(columns, program, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "hold", "wake", "power"])
+    parser.add_argument("bench", choices=["read", "read_setup", "hold", "wake", "power"])
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -166,6 +236,31 @@ def main():
         print(f"sae_rise_ns = {rise:.4f}")
         print(f"sense_decision_ns = {decision:.4f}")
         print(f"sense_output_ns = {output:.4f}")
+        slack, column, edge = read0_slack(parse_wrdata((folder / "read_rbl.txt").read_text(), READ_RBL), vdd)
+        print(f"read0_slack_ns = {slack:.4f}")
+        print(f"read0_slack_column = {column}")
+        print(f"read0_slack_edge = {edge}")
+    elif args.bench == "read_setup":
+        program = read_program()
+        pins = parse_wrdata((folder / "setup_pins.txt").read_text(), SETUP_PINS)
+        found = {
+            "re": pin_setup(pins[:3], vdd, [[cycle.re for cycle in program]]),
+            "raddr": pin_setup(pins[:2] + pins[3:], vdd, [[(cycle.raddr >> bit) & 1 for cycle in program] for bit in range(4)]),
+        }
+        for name, (setup, pin, edge) in found.items():
+            print(f"{name}_setup_ns = {setup:.4f}")
+            print(f"{name}_setup_edge = {edge}")
+        print(f"raddr_setup_bit = {found['raddr'][1]}")
+        columns = parse_wrdata((folder / "read_waves.txt").read_text(), ["clk"] + RDATA_NETS)
+        lost = program_lost(columns, program, vdd)
+        print(f"bits_lost = {lost}")
+        for name, (setup, _, _) in found.items():
+            if abs(setup - DATASHEET_SETUP_NS[name]) > SETUP_TOLERANCE_NS:
+                raise SimulationError(f"{name} setup of {setup:.4f} ns lands off the datasheet's {DATASHEET_SETUP_NS[name]} ns; "
+                                      "give the corner's raddr_late and re_late with --at")
+        if lost:
+            raise SimulationError(f"{lost} bits lost with RADDR and RE at their datasheet setup")
+        print(f"access_ns = {read_access(columns, vdd):.4f}")
     elif args.bench == "hold":
         match = LAG.search((folder / "run.log").read_text(errors="replace"))
         if not match:
@@ -192,6 +287,9 @@ def main():
             print(f"abort{index}_ns = {delay:.3f}")
         print(f"peak_ma = {peak_ma:.3f}")
         print(f"footer_peak_ma = {footer_ma:.3f}")
+        peak_after_ns, footer_at_peak_ma = peak_instant(columns, vdd, wake_program())
+        print(f"peak_after_w_ns = {peak_after_ns:.3f}")
+        print(f"footer_at_peak_ma = {footer_at_peak_ma:.3f}")
 
 if __name__ == "__main__":
     try:

@@ -97,7 +97,7 @@ Ports
    * - RDATA[15:0]
      - output
      - always on
-     - Valid t_access after the rise that accepts a read and held until the next read. Low while RDATA_EN is low (asleep). Undefined after a wake until the first read.
+     - Valid t_access after the rise that accepts a read and held until the next read. Low from the falling edge after s+1 of a sleep entry, and after a wake or an entry turned back at s+2 until the sense instant of the first read (`RDATA after a wake`_).
    * - SLEEP
      - input
      - always on
@@ -182,12 +182,17 @@ Sleep sequence
    MAIN_ON  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 
    The CLK column left blank may hold any number of stopped cycles. The read accepted at s is
-   delivered up to the fall after s+1, RDATA is low while RDATA_EN is low and undefined after the
-   wake until the first read, which is accepted at w+2.
+   delivered up to the fall after s+1, and RDATA stays low from then until the sense instant of
+   the first read after the wake, which is accepted at w+2.
 
-An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. The SR latches stayed powered, so RDATA shows the word read at s again. A wake, once started, runs to its end and samples SLEEP again at its first accepted edge.
+An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. RDATA stays low from the fall after s+1 until the first read after the turn-back. A wake, once started, runs to its end and samples SLEEP again at its first accepted edge.
 
-RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. While the sequencer sleeps with SLEEP high, an always-on clock gate (sky130_fd_sc_hd__dlclkp_1) stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates. RST_N asserted while awake switches CLAMP, MAIN_ON and WEAK_ON at once and can corrupt a word being written, so it is restricted to power-up and sleep. The sequencer's reset is released without a clock edge only while SLEEP is high, because the clock gate then holds the sequencer's clock stopped, so RST_N must be released with SLEEP high.
+RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1.
+
+RDATA after a wake
+~~~~~~~~~~~~~~~~~~
+
+The SR latches that hold each column's last result sit on VSS_P and lose their word in sleep, and settle to any state as VSS_P comes down. RDATA therefore passes an always-on valid flag, three nand2_1 on VSS, which RDATA_EN clears while it is low and the first SAE after it sets. From the rise of RDATA_EN until the first read, RDATA is low, whatever the sense latches hold. The flag rises with that read's SAE, about one decision time before the sense latches take the new word, so a bit that reads 0 can show the latch's old state as a pulse within the read's access time. In bench wake at ff, 1.98 V, -40 C on the working tree of commit 764062e with the valid flag, with every SR latch held at one through the sleep point, RDATA0 stayed at 0.0 V from the release to the first read and then rose to VDD for 0.25 ns, 1.0 to 1.25 ns after the rise at w+2, before it settled at 0. Like any read, the first read's data are valid t_access after its rise. The same holds after an entry that turns back at s+2. An entry that turns back at s+1 never lowers RDATA_EN, so RDATA keeps the word read at s. While the sequencer sleeps with SLEEP high, an always-on clock gate (sky130_fd_sc_hd__dlclkp_1) stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates. RST_N asserted while awake switches CLAMP, MAIN_ON and WEAK_ON at once and can corrupt a word being written, so it is restricted to power-up and sleep. The sequencer's reset is released without a clock edge only while SLEEP is high, because the clock gate then holds the sequencer's clock stopped, so RST_N must be released with SLEEP high.
 
 Timing
 ------

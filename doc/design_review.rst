@@ -232,3 +232,37 @@ The netlists, decks and waveforms of the CI run of commit 04aaa0f were read agai
      - serious
      - Bench read writes words 0, 15, 5 and 10 and reads 0, 15, 0, 5, 10 and 5. Each read after the first changes every address bit and flips every RDATA bit, between the rows at the two ends of the column and of the decoder and between 5 and 10, whose bits move the other way round, with a write in most cycles. Row read_access takes the worst of the five.
      - Row read_access, and the timed model's transistor read, which runs the same program.
+
+Review of the replica-timed read path
+-------------------------------------
+
+After SAE moved to a replica read row and each column took a sampled reference, the changed sense path was read again from the specification, the plan and the netlists, and the CI run of commit 764062e was repeated on a clean clone. No read was wrong at any corner or crossing that was run. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1. The replica wordline carried four access gates and no wire, so SAE followed the driver alone and led a real row. In bench read at ss_cold a read-0 RBL had fallen by 0.4 VDD only 30 to 65 ps before SAE crossed VDD/2, and a weak wordline driver lost 48 bits while SAE moved 0.23 ns.
+     - serious
+     - The replica wordline carries sixteen access gates and the wire of sixteen columns from the column's extraction, with its read stacks at the far end. Read access at ss_cold rose from 2.678 to 2.954 ns, and bench read prints the read-0 slack of the column whose RBL falls last. Bench read also reads rows 15 and 0 in the cycle after each was written with its inverse.
+     - Row read_access and read0_slack_ns of bench read. Bench read_setup at ss_cold and sf_cold with RADDR and RE at their setup (Crossing runs, "Reads at the setup limit").
+   * - X2. With the sampled reference, read-0's search tried 0 V, where both pair devices are off, and printed the whole nominal VREF as its margin. The records said that a read-0 RBL reached VSS before SAE, where it sits at 0.6 to 0.9 V at ff_hot.
+     - minor
+     - A read counts as right only once the latch has split by VDD/2. Read-0 is searched down to 0.5 V, the lowest VREF that the reference switch passes, and is printed as a trip point or, where read-1's trip is nearer the nominal VREF, as a lower bound with its upper end. Bench margin prints RBL and VREF_L at SAE for both reads. The sizing record and the crossing runs were corrected.
+     - Row read_margin, with read0_margin_mv, read0_bounded, read0_upper_mv and the RBL and VREF_L levels of each sample. Nominal runs at ss_cold and sf_cold in the sizing record.
+   * - X3. rf_column_loads gave each of the other fifteen columns 0.87 fF of SAE, PCH_B and VREF wire, against 8.455 fF of SAE wire a column in the extraction. The sizing record had the replica's nand3_1 take RE_Q, and rf_reference said that its switch and the precharge float their nodes alike.
+     - minor
+     - rf_column_loads takes each column's wire from the extraction. The sizing record and rf_reference were corrected. The README's results come from the CI run of the commit that changes them.
+     - Bench margin and bench column with the new loads, tests/test_column_loads.py, and the README.
+   * - X4. The plan's 1 ns of SLEEP setup cannot be met beside the 0.5 ns hold allowance, because kit delay cells differ by about two times from ss_cold to ff_hot.
+     - minor
+     - The port table asks for at most 2 ns of SLEEP setup at ss_cold, which the measured 1.613 ns meets. The item left signoff/pending with its three attempts in the design failures.
+     - The input timing runs (Input setup and hold, "Results") and row hold_skew.
+   * - X5. The wake's supply peak of 4.677 mA at ff, -40 C came 0.3 ns after RDATA_EN rose, because every SR latch of the sleep point held a one and sixteen RDATA outputs charged at once. After a real wake RDATA showed whatever the latches settled to.
+     - serious
+     - An always-on valid flag, three nand2_1 that RDATA_EN clears and the first SAE after it sets, keeps RDATA low from the wake to the first read. The peak fell to 2.449 mA, at the falling edge where CLAMP falls and ACTIVE, READY and RDATA_EN rise.
+     - Row wake_peak_current with peak_after_w_ns and footer_at_peak_ma, rows wake_time, wake_abort and rdata_hold, and the sequencer testbench, whose table expects RDATA low after a wake and after a turn-back at s+2 until the first read.

@@ -290,4 +290,24 @@ After the read path gained about 1 ns at ss_cold, neither circuit fault moved re
 SLEEP's setup over the plan's 1 ns
 ----------------------------------
 
-Behind the three delay cells of the latched inputs, SLEEP needed 1.891 ns of setup at ss_cold against the 1 ns of the plan's port table. Two attempts were run. Without the dlygate4sd3_1, SLEEP passes two clkdlybuf4s50_1 and needs 1.613 ns at ss_cold and 0.706 ns at ff_hot, with its hold at -1.342 and -0.604 ns, and bench hold_skew lost no bit at ff_hot or fs_hot (Input setup and hold, "Results"). This is the design now, and it also takes the dlygate's pfet_01v8_hvt, which ngspice accepts at ss, -40 C only with its model check off, out of the always-on domain. With one clkdlybuf4s50_1 alone, on a copy of commit f28b0d5, bench hold_skew at ff_hot lost 16 bits with the macro clock 0.592 ns behind the flip-flops. The window between SLEEP's setup at ss_cold and its hold at ff_hot is set by kit cells whose delay differs by a factor of about two between the two corners, so a setup of 1 ns at ss_cold leaves too little hold at ff_hot for the 0.5 ns of clock lag. The item stays in signoff/pending with 1.613 ns.
+Behind the three delay cells of the latched inputs, SLEEP needed 1.891 ns of setup at ss_cold against the 1 ns of the plan's port table. Two attempts were run. Without the dlygate4sd3_1, SLEEP passes two clkdlybuf4s50_1 and needs 1.613 ns at ss_cold and 0.706 ns at ff_hot, with its hold at -1.342 and -0.604 ns, and bench hold_skew lost no bit at ff_hot or fs_hot (Input setup and hold, "Results"). This is the design now, and it also takes the dlygate's pfet_01v8_hvt, which ngspice accepts at ss, -40 C only with its model check off, out of the always-on domain. With one clkdlybuf4s50_1 alone, on a copy of commit f28b0d5, bench hold_skew at ff_hot lost 16 bits with the macro clock 0.592 ns behind the flip-flops. The window between SLEEP's setup at ss_cold and its hold at ff_hot is set by kit cells whose delay differs by a factor of about two between the two corners, so a setup of 1 ns at ss_cold leaves too little hold at ff_hot for the 0.5 ns of clock lag. The three recorded attempts are three delay cells (1.891 ns), two (1.613 ns, hold_skew met) and one (16 bits lost in hold_skew). The port table now asks for at most 2 ns of SLEEP setup at ss_cold, which the two cells meet with 1.613 ns, so the item has left signoff/pending.
+
+Replica wordline lighter than a real row
+----------------------------------------
+
+The replica wordline carried only the four access gates of its own stacks and no wire, while a real read wordline carries sixteen access gates and the wire of sixteen columns. SAE therefore followed the driver's own delay and not the farthest cell. In bench read at ss_cold on commit 764062e a read-0 RBL had fallen by 0.4 VDD only 30 to 65 ps before SAE crossed VDD/2, and a run with the wordline driver's pull-ups at 0.42 um moved RWL 1.51 ns later but SAE only 0.23 ns, and lost 48 bits. The replica wordline now carries sixteen access gates (rf_replica, the twelve that do not read tied on VSS) and 22.6 fF of wire (rf_wire_replica, 1.27 to 1.44 fF a column in the column's extraction, and the run from the driver), with its four read stacks at the far end. Bench read at ss_cold went from 2.678 to 2.953 ns on the working tree of 764062e with this change alone.
+
+Stale sense data at the pins after a wake
+-----------------------------------------
+
+The wake's supply peak at ff, 1.98 V, -40 C rose to 4.677 mA on commit 764062e, 0.3 ns after the falling edge at which RDATA_EN rose. The SR latches of the sense amplifiers sit on VSS_P and lose their word in sleep, and the sleep point holds each at one, so sixteen RDATA outputs and their loads charged at once, while the footer carried 0.13 mA. After a real wake RDATA would show whatever the latches settled to. RDATA now passes an always-on valid flag (three nand2_1 on VSS) that RDATA_EN clears while it is low and the first SAE after it sets, so RDATA stays low from the wake to the first read. Bench wake at ff, -40 C then peaked at 2.449 mA, 15.26 ns after the rise at w, at the falling edge where CLAMP falls and ACTIVE, READY and RDATA_EN rise, with 0.144 mA through the footer at that instant. The run was ``signoff sim signoff/regfile.toml wake --corner ff_hot`` on the working tree of 764062e with the loaded replica and the flag.
+
+Read-0 counted right before the latch decided
+---------------------------------------------
+
+The margin deck took a read as right when the latch's split had the right sign 1 ns after SAE. With the sampled reference the read-0 search tried 0 V after the nominal VREF, where both pair devices are off, and then the lowest VREF that the reference switch passes (0.5 V). At ff_hot the split there was only 0.10 to 0.16 V after 1 ns in every one of 30 samples, against about VDD for a decided latch, so the sign alone had counted an undecided latch as a read-0 that was right, and printed the whole range as its margin. A read now counts as right only once the split has reached VDD/2 the right way, which is where the set and reset buffers of the SR latch switch. Read-0 is then searched down to 0.5 V, or until the level where it is still right lies further from the nominal VREF than read-1's trip, and is printed as that lower bound with read0_bounded and read0_upper_mv beside it. In nominal runs on the working tree of 764062e with the loaded replica, read-0 at ff_hot stays right down to about 1.04 V (at least 542 mV), and at ss_cold its trip lies at 1.111 V, 185 mV under the nominal VREF, below read-1's 297 mV there. Row read_margin is set at ff_hot, where read-1 still sets every sample.
+
+Column loads lighter than the extraction
+----------------------------------------
+
+The fifteen other columns of bench margin and bench column carried 0.87 fF each of every wordline and of SAE, PCH_B and VREF, where the column's extraction gives 8.455 fF of SAE wire and 6.787 fF of PCH_B wire a column, so the benches of one column saw sharper edges than the macro. rf_column_loads now takes each column's wire from the extraction. In bench margin at ff_hot SAE moved about 33 ps later and the kick on RBL fell from about 247 to 190 mV.

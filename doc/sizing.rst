@@ -324,7 +324,7 @@ The pair is L = 0.3 um at W = 1.5 um, in the cell and in the drawn column, where
 Sense enable and reference
 --------------------------
 
-SAE is timed by a replica read row. A nand3_1 on RWL_EN1 and the latched RE drives an rf_wordline NOR2 onto the replica wordline, whose four read stacks of the cell (rf_replica, each storing 0) discharge a replica bitline of a few femtofarads. An inv_2 turns the falling replica bitline into a rising tap, and a nand3_4 of GCLK, the tap and RE_Q drives two clkinv_16 in parallel onto SAE. The replica path follows the wordline driver and the read stack from corner to corner, where a chain of kit delay cells from GCLK does not. Each column's StrongARM compares RBL with VREF_L, a node of its own that rf_reference samples from VREF through a pfet switch while PCH_B is low and holds on a 2/0.7 um nfet capacitor in the high phase. The pair's kick then reaches both gates.
+SAE is timed by a replica read row. A nand3_1 on RWL_EN1, whose other two inputs are tied to VDD because the replica row runs in every cycle, drives an rf_wordline NOR2 onto the replica wordline. That wordline carries the load of a real row, sixteen access gates and the wire of sixteen columns, and at its far end four read stacks of the cell (rf_replica, each storing 0) discharge a replica bitline of a few femtofarads. An inv_2 turns the falling replica bitline into a rising tap, and a nand3_4 of GCLK, the tap and RE_Q drives two clkinv_16 in parallel onto SAE. The replica path follows the wordline driver and the read stack from corner to corner, where a chain of kit delay cells from GCLK does not. Each column's StrongARM compares RBL with VREF_L, a node of its own that rf_reference samples from VREF through a pfet switch while PCH_B is low and holds on a 2/0.7 um nfet capacitor in the high phase. The pair's kick then reaches both gates.
 
 Every figure in the tables below is one nominal run (no mismatch) of bench margin or bench read, ``signoff sim signoff/regfile.toml margin --corner C --samples 0`` or ``signoff sim signoff/regfile.toml read --corner ss_cold``, on the extracted column. A margin printed as 1584 (ff_hot) or 1296 (ss_cold and sf_cold) means that read-0 was still right with VREF at 0 V, so its margin is the whole nominal VREF. Read access is the worst of the five reads of bench read at ss_cold.
 

@@ -53,6 +53,7 @@ module rf16x16_model #(
 
     logic [15:0] words [16];
     logic [15:0] sensed;
+    logic valid;
     int violations = 0;
 
     // sequencer behind its always-on clock gate, a latch open while CLK is low
@@ -76,7 +77,11 @@ module rf16x16_model #(
     );
 
     assign READY = ready;
-    assign RDATA = rdata_en ? sensed : 16'h0000;
+    // RDATA stays low after RDATA_EN rises until the first read's sense instant, because
+    // the sense latches lose their word in sleep
+    assign RDATA = (rdata_en && valid) ? sensed : 16'h0000;
+
+    always @(rdata_en) if (rdata_en !== 1'b1) valid = 1'b0;
 
     // setup and hold
     realtime clock_rise = -1.0e9;
@@ -208,6 +213,7 @@ module rf16x16_model #(
     task automatic resolve(input int which);
         #(T_SENSE);
         if (which != read_count) return;
+        if (rdata_en === 1'b1) valid = 1'b1;
         sensed = 'x;
         #(T_ACCESS - T_SENSE);
         if (which != read_count) return;
@@ -220,6 +226,7 @@ module rf16x16_model #(
 
     initial begin
         sensed = 'x;
+        valid = 1'b0;
         for (int word = 0; word < 16; word++) words[word] = 'x;
     end
 

@@ -8,6 +8,12 @@
 cwl WL VSS 1f
 .ends rf_wire_row
 
+* replica wordline across the sixteen columns, 1.27 to 1.44 fF a column in the column's
+* extraction, and the run from its driver
+.subckt rf_wire_replica WL VSS
+cwl WL VSS 22.6f
+.ends rf_wire_replica
+
 * control nets from the periphery to the array edge, about 10 um each
 .subckt rf_wire_control PCH_B SAE VREF VSS
 cpch PCH_B VSS 2f

@@ -1,3 +1,6 @@
+import pathlib
+import re
+
 import pytest
 
 import post
@@ -101,6 +104,29 @@ def test_wake_and_aborts_in_both_orders():
         assert footer_ma == pytest.approx(7.0, rel=0.02)
 
 
+def test_wake_peak_instant():
+    columns = wake_columns([32.0, 22.0, 24.5], 3.0, 7.0)
+    after_ns, footer_ma = post.peak_instant(columns, VDD, stimulus.wake_program())
+    # the peak sits 12.0 ns after the release, which is 0.3 ns after the edge before w, and
+    # the synthetic clock crosses VDD/2 0.05 ns after its edge
+    assert after_ns == pytest.approx(12.3 - stimulus.PERIOD_NS - 0.05, abs=0.02)
+    assert footer_ma == pytest.approx(0.0, abs=1e-6)
+
+    # a footer current under the peak is read at the peak, not at its own maximum
+    first = edge_ns(stimulus.releases(stimulus.wake_program())[0][0]) + 0.3
+    columns[4] = ramp([(0.0, 0.0), (first + 11.5, 0.0), (first + 12.0, 1.5e-3), (first + 12.5, 0.0), (1000.0, 0.0)],
+                      [time * 1e9 for time in columns[0]])
+    _, footer_ma = post.peak_instant(columns, VDD, stimulus.wake_program())
+    assert footer_ma == pytest.approx(1.5, rel=0.02)
+
+
+def test_wake_peak_instant_without_release_fails():
+    columns = wake_columns([32.0, 22.0, 24.5], 3.0, 7.0)
+    columns[2] = [VDD] * len(columns[0])
+    with pytest.raises(SimulationError):
+        post.peak_instant(columns, VDD, stimulus.wake_program())
+
+
 def test_wake_read_that_comes_back_wrong_fails():
     columns = wake_columns([32.0, 22.0, 24.5], 3.0, 7.0)
     columns[5 + 3] = [VDD - value for value in columns[5 + 3]]
@@ -163,3 +189,126 @@ def test_sense_timing_without_decision_fails():
     columns[6] = [VDD] * len(columns[0])
     with pytest.raises(SimulationError):
         post.sense_timing(columns, VDD, SENSE_EDGES)
+
+
+SLACK_EDGES = (READ_EDGES[0], READ_EDGES[1])
+
+
+def rbl_columns(words, falls, fires):
+    """Bench read's RBL probes for two reads: each read-0 column's RBL crosses 0.6 VDD falls[i]
+    after its edge (a column missing from falls[i] at 1.0 ns), SAE crosses VDD/2 fires[i] after
+    it, and read-1 columns stay at VDD unless falls[i] names them too."""
+    times = [step * 0.002 for step in range(int(edge_ns(SLACK_EDGES[1] + 1) / 0.002) + 1)]
+    sae_points = [(0.0, 0.0)]
+    rbl_points = [[(0.0, VDD)] for _ in range(BITS)]
+    for edge, word, fall, fire in zip(SLACK_EDGES, words, falls, fires):
+        start, end = edge_ns(edge), edge_ns(edge) + 5.0
+        sae_points += [(start + fire - 0.05, 0.0), (start + fire + 0.05, VDD), (end, VDD), (end + 0.1, 0.0)]
+        for bit in range(BITS):
+            if bit in fall or not (word >> bit) & 1:
+                crossed = start + fall.get(bit, 1.0)
+                # VDD to 0 over 0.5 ns passes 0.6 VDD after 0.2 ns
+                rbl_points[bit] += [(crossed - 0.2, VDD), (crossed + 0.3, 0.0), (end, 0.0), (end + 0.1, VDD)]
+    columns = [[time * 1e-9 for time in times], clock(times), ramp(sae_points + [(1000.0, 0.0)], times)]
+    columns += [ramp(points + [(1000.0, VDD)], times) for points in rbl_points]
+    return columns
+
+
+def test_read0_slack_takes_the_column_that_falls_last():
+    words = (0xFFFF & ~(1 << 2) & ~(1 << 9), 0x0000)
+    for late, early in ((9, 2), (2, 9)):
+        falls = ({late: 1.5, early: 1.2}, {})
+        # a read-1 column that falls still later is no read-0
+        falls[0][4] = 2.0
+        slack, column, edge = post.read0_slack(rbl_columns(words, falls, (2.3, 2.5)), VDD, dict(zip(SLACK_EDGES, words)))
+        assert slack == pytest.approx(0.8, abs=0.01)
+        assert (column, edge) == (late, SLACK_EDGES[0])
+
+
+def test_read0_slack_is_the_smallest_over_the_reads_in_both_orders():
+    words = (0x0F0F, 0xF0F0)
+    reads = dict(zip(SLACK_EDGES, words))
+    for fires, worst in (((2.0, 2.6), 0), ((2.6, 2.0), 1)):
+        falls = ({5: 1.1}, {11: 1.3})
+        slack, column, edge = post.read0_slack(rbl_columns(words, falls, fires), VDD, reads)
+        assert slack == pytest.approx((0.9, 0.7)[worst], abs=0.01)
+        assert (column, edge) == ((5, 11)[worst], SLACK_EDGES[worst])
+
+
+def test_read0_slack_without_a_falling_rbl_fails():
+    words = (0x0000, 0x0000)
+    columns = rbl_columns(words, ({}, {}), (2.0, 2.0))
+    columns[3 + 7] = [VDD] * len(columns[0])
+    with pytest.raises(SimulationError):
+        post.read0_slack(columns, VDD, dict(zip(SLACK_EDGES, words)))
+
+
+def test_read0_slack_without_sae_fails():
+    words = (0x0000, 0x0000)
+    columns = rbl_columns(words, ({}, {}), (2.0, 2.0))
+    columns[2] = [0.0] * len(columns[0])
+    with pytest.raises(SimulationError):
+        post.read0_slack(columns, VDD, dict(zip(SLACK_EDGES, words)))
+
+
+def test_rbl_file_without_a_column_fails():
+    names = post.READ_RBL[:-1]
+    text = "time " + " ".join(f"v({name})" for name in names) + "\n"
+    text += "\n".join(" ".join(["0.0"] * (len(names) + 1)) for _ in range(3)) + "\n"
+    with pytest.raises(SimulationError):
+        post.parse_wrdata(text, post.READ_RBL)
+
+
+def pin_columns(changes, edges=8):
+    """Pin waveforms that take each level of `changes` (pin -> {edge: (level, setup)}) `setup`
+    before the clock of that edge crosses VDD/2, 0.05 ns into its rise, starting low."""
+    times = [step * 0.002 for step in range(int(edge_ns(edges) / 0.002) + 1)]
+    columns = [[time * 1e-9 for time in times], clock(times)]
+    levels = []
+    for pin in sorted(changes):
+        points, level, by_edge = [(0.0, 0.0)], 0, []
+        for edge in range(edges):
+            if edge in changes[pin]:
+                new, setup = changes[pin][edge]
+                at = edge_ns(edge) + 0.05 - setup
+                points += [(at - 0.05, level * VDD), (at + 0.05, new * VDD)]
+                level = new
+            by_edge.append(level)
+        columns.append(ramp(points + [(1000.0, level * VDD)], times))
+        levels.append(by_edge)
+    return columns, levels
+
+
+def test_pin_setup_known_answer_in_both_orders():
+    for first, second, worst in ((1.30, 1.45, (0, 3)), (1.45, 1.30, (1, 5))):
+        changes = {0: {3: (1, first), 6: (0, 1.60)}, 1: {5: (1, second)}}
+        columns, levels = pin_columns(changes)
+        setup, pin, edge = post.pin_setup(columns, VDD, levels)
+        assert setup == pytest.approx(1.30, abs=0.005)
+        assert (pin, edge) == worst
+
+
+def test_pin_setup_of_a_falling_pin():
+    columns, levels = pin_columns({0: {2: (1, 1.8), 4: (0, 1.25)}})
+    assert post.pin_setup(columns, VDD, levels)[:2] == (pytest.approx(1.25, abs=0.005), 0)
+
+
+def test_pin_that_does_not_change_fails():
+    columns, levels = pin_columns({0: {3: (1, 1.3)}, 1: {5: (1, 1.4)}})
+    columns[3] = [0.0] * len(columns[0])
+    with pytest.raises(SimulationError):
+        post.pin_setup(columns, VDD, levels)
+
+
+def test_pin_that_changes_the_wrong_way_fails():
+    columns, levels = pin_columns({0: {3: (1, 1.3)}})
+    columns[2] = [VDD - value for value in columns[2]]
+    with pytest.raises(SimulationError):
+        post.pin_setup(columns, VDD, levels)
+
+
+def test_datasheet_setup_is_the_readme_figure():
+    readme = (pathlib.Path(__file__).resolve().parent.parent / "README.md").read_text()
+    for name, setup in post.DATASHEET_SETUP_NS.items():
+        row = re.search(rf"(?m)^\| {name.upper()} \| ([0-9.]+) \|", readme)
+        assert row and float(row.group(1)) == setup

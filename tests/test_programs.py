@@ -143,3 +143,63 @@ def test_sleep_point_holds_the_checkerboard():
     assert "xff_sleep.a_891_413#" not in levels and levels["xff_we.a_891_413#"] == "0"
     assert levels["xdut.xcol7.vref_l"] == "{0.8*vdd}"
     assert len(levels) == len(lines) - 1 == 2 * 256 + 16 + 26 + 16
+
+
+
+def rewritten_reads(program):
+    """(edge, word, content before its last write, word read) for each read of a word that held
+    a known value and was written again in the cycle before."""
+    memory = [None] * 16
+    before = memory
+    found = []
+    for edge, cycle in enumerate(program):
+        if cycle.re and edge >= 1 and program[edge - 1].we and program[edge - 1].waddr == cycle.raddr:
+            if before[cycle.raddr] is not None:
+                found.append((edge, cycle.raddr, before[cycle.raddr], memory[cycle.raddr]))
+        before = list(memory)
+        if cycle.we:
+            memory[cycle.waddr] = cycle.wdata
+    return found
+
+
+def test_read_program_reads_agree_with_a_plain_register_file():
+    program = stimulus.read_program()
+    wrong, _ = replay(program, [None] * 16)
+    assert wrong == []
+    assert stimulus.READS == {edge: program[edge].expect for edge in stimulus.READ_EDGES}
+
+
+def test_read_program_toggles_every_rdata_bit_from_one_measured_read_to_the_next():
+    program = stimulus.read_program()
+    reads = [edge for edge, cycle in enumerate(program) if cycle.expect is not None]
+    # the first read after the wake has no known RDATA before it
+    assert stimulus.READ_EDGES == tuple(reads[1:])
+    counts = stimulus.toggles(program)
+    assert [counts[edge][1] for edge in stimulus.READ_EDGES] == [16] * len(stimulus.READ_EDGES)
+
+
+def test_rewritten_end_rows_read_back_every_bit_changed():
+    program = stimulus.read_program()
+    found = rewritten_reads(program)
+    assert sorted(word for _, word, _, _ in found) == [0, 15]
+    for edge, word, before, read in found:
+        assert edge in stimulus.READ_EDGES
+        assert read == program[edge].expect
+        assert before ^ read == 0xFFFF, f"word {word} at edge {edge}"
+
+
+def test_rewritten_read_check_fails_on_a_write_that_keeps_a_bit():
+    program = stimulus.read_program()
+    edge = rewritten_reads(program)[0][0]
+    program[edge - 1].wdata ^= 0x0100
+    assert any(before ^ read != 0xFFFF for _, _, before, read in rewritten_reads(program))
+
+
+def test_model_read_leaves_out_the_rewritten_words():
+    full = stimulus.measured_reads(stimulus.read_program())
+    short = stimulus.measured_reads(stimulus.read_program(rewritten=False))
+    assert list(short) == [5, 6, 7, 8, 9]
+    assert all(full[edge] == word for edge, word in short.items())
+    assert len(full) == len(short) + len(stimulus.READ_REWRITTEN)
+    with pytest.raises(ValueError):
+        stimulus.measured_reads([stimulus.Cycle()])

@@ -97,7 +97,7 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | CLK | input | always on | Rising-edge clock, 100 MHz, duty cycle 45 to 55 %. It must keep running through the rise at s+2 of a sleep entry and may stop low only after that rise. The sleep current limit holds with CLK stopped. |
 | WE, WADDR[3:0], WDATA[15:0] | input | gated | Write port, sampled at the CLK rise |
 | RE, RADDR[3:0] | input | gated | Read port, sampled at the CLK rise |
-| RDATA[15:0] | output | always on | Valid t_access after the CLK rise of an accepted read and held until the next read. Low while the macro sleeps. Undefined after a wake until the first read. |
+| RDATA[15:0] | output | always on | Valid t_access after the CLK rise of an accepted read and held until the next read. Low from the falling edge after s+1 of a sleep entry, and after a wake or an entry turned back at s+2 until the sense instant of the first read, whose data it then takes like any read. |
 | SLEEP | input | always on | Sleep request, synchronous to CLK |
 | RST_N | input | always on | Sequencer reset, asserted asynchronously, for power-up or while asleep only; the reset state is asleep |
 | READY | output | always on | High at every CLK rise where an access is accepted |
