@@ -22,8 +22,11 @@ READ_PATH = ["clk", "xdut.rwl0", "xdut.rwl15", "xdut.rbl0", "xdut.sae", "xdut.xc
 READ_RBL = ["clk", "xdut.sae"] + [f"xdut.rbl{bit}" for bit in range(BITS)]
 READ0_FALL = 0.6
 SETUP_PINS = ["clk", "re"] + [f"raddr{bit}" for bit in range(4)]
-# setup at ss_cold in the README's Ports table, and how far bench read_setup may land from it
-DATASHEET_SETUP_NS = {"raddr": 1.320, "re": 1.554}
+# setup by corner in the README's Ports table, and how far bench read_setup may land from it
+DATASHEET_SETUP_NS = {
+    "ss_cold": {"raddr": 1.320, "re": 1.554},
+    "sf_cold": {"raddr": 1.756, "re": 1.873},
+}
 SETUP_TOLERANCE_NS = 0.020
 
 
@@ -254,9 +257,13 @@ def main():
         columns = parse_wrdata((folder / "read_waves.txt").read_text(), ["clk"] + RDATA_NETS)
         lost = program_lost(columns, program, vdd)
         print(f"bits_lost = {lost}")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in DATASHEET_SETUP_NS:
+            raise SimulationError(f"the datasheet gives no setup of RADDR and RE at corner '{corner}'")
         for name, (setup, _, _) in found.items():
-            if abs(setup - DATASHEET_SETUP_NS[name]) > SETUP_TOLERANCE_NS:
-                raise SimulationError(f"{name} setup of {setup:.4f} ns lands off the datasheet's {DATASHEET_SETUP_NS[name]} ns; "
+            target = DATASHEET_SETUP_NS[corner][name]
+            if abs(setup - target) > SETUP_TOLERANCE_NS:
+                raise SimulationError(f"{name} setup of {setup:.4f} ns lands off the datasheet's {target} ns; "
                                       "give the corner's raddr_late and re_late with --at")
         if lost:
             raise SimulationError(f"{lost} bits lost with RADDR and RE at their datasheet setup")

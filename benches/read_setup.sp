@@ -10,7 +10,7 @@ rf16x16 reads with RADDR and RE changing their datasheet setup before CLK
 
 * late clocks of RADDR and RE behind the bench clock, set for ss_cold
 * other corners give theirs with --at, because ngspice is not told the corner
-* (sf_cold: --at raddr_late=8.392e-9 --at re_late=8.215e-9)
+* (sf_cold: --at raddr_late=7.975e-9 --at re_late=7.889e-9)
 .param raddr_late=8.349n re_late=8.159n
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vclk_raddr clk_raddr_src 0 pulse(0 {vdd} {5n + raddr_late} 100p 100p 4.9n 10n)

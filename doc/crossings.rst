@@ -131,7 +131,7 @@ Bench margin was run with 10 mismatch samples at ss_cold, sf_cold and fs_hot, ou
      - 286.8
      - 220.4 to 223.5
 
-The replica fires SAE after RBL of a read-0 has reached VSS at every corner, so read-0 has the whole nominal VREF of margin, and read-1 sets the margin everywhere. A nominal run at tt on the same netlists gave 341.7 mV of read-1 and a kick of 216.5 mV.
+The deck of these runs counted a read as right by the sign of the latch's split 1 ns after SAE, and tried VREF = 0 V after the nominal VREF for read-0. A read-0 RBL has not reached VSS by SAE: on commit 3c2cb1e, whose replica wordline is loaded like a real row, bench margin gives RBL at SAE of 0.60 to 0.90 V at ff_hot over 30 samples, 0.14 V at ss_cold and 0.10 V at sf_cold. The read-0 column of the table above is therefore no margin. The deck now counts a read as right once the split has reached VDD/2 and searches read-0 no lower than 0.5 V (Design failures, "Read-0 counted right before the latch decided"), and the nominal figures of the sizing record replace it. A nominal run at tt on the same netlists gave 341.7 mV of read-1 and a kick of 216.5 mV.
 
 Mismatch of the drawn column
 ----------------------------
@@ -152,19 +152,19 @@ The deck that signoff wrote for bench sleep at tt in the CI run of commit 81916b
 Reads at the setup limit
 ------------------------
 
-Bench read_setup runs the program of bench read with RADDR and RE changing at the macro's pins by their datasheet setup before the CLK rise, 1.320 ns for RADDR and 1.554 ns for RE (README, "Ports"). It is a bench of benches/crossings_regfile.toml and runs outside CI. Its deck, benches/read_setup.sp, includes benches/rf_fixture_setup.spice, which ``fixture_text(setup=True)`` in benches/stimulus.py types out. Every other input keeps its flip-flop on the bench clock. RADDR and RE pass a second dfxtp_1 each, clocked by a copy of the bench clock that a pulse source delays by the deck's parameter raddr_late or re_late and a clkbuf_4 drives. The second flip-flop takes its D from the first rather than from the vectors, because the vectors change D half a cycle before each bench edge, which comes before the late edge.
+Bench read_setup runs the program of bench read with RADDR and RE changing at the macro's pins by their datasheet setup at the corner before the CLK rise (README, "Ports"). It is a bench of benches/crossings_regfile.toml and runs outside CI. Its deck, benches/read_setup.sp, includes benches/rf_fixture_setup.spice, which ``fixture_text(setup=True)`` in benches/stimulus.py types out. Every other input keeps its flip-flop on the bench clock. RADDR and RE pass a second dfxtp_1 each, clocked by a copy of the bench clock that a pulse source delays by the deck's parameter raddr_late or re_late and a clkbuf_4 drives. The second flip-flop takes its D from the first rather than from the vectors, because the vectors change D half a cycle before each bench edge, which comes before the late edge.
 
-The setup is taken at the pins, from the input's crossing of VDD/2 to the crossing of VDD/2 by CLK at the macro, and the smallest over the bits and over the edges where the program changes the input is printed with its edge. A later clock moves the pin edge by the same time, so each corner's delays were set from one run by the difference between its setup and the datasheet's. The deck holds the delays for ss_cold. ngspice is not told the corner, so the run at sf_cold gives its own delays with --at. The post fails when either setup lands more than 20 ps from the datasheet's figure. Within one run the setup of a bus moves by up to about 25 ps from edge to edge, so RADDR at sf_cold took a second correction.
+The setup is taken at the pins, from the input's crossing of VDD/2 to the crossing of VDD/2 by CLK at the macro, and the smallest over the bits and over the edges where the program changes the input is printed with its edge. A later clock moves the pin edge by the same time, so each corner's delays were set from one run by the difference between its setup and the datasheet's. The deck holds the delays for ss_cold. ngspice is not told the corner, so a run at sf_cold gives its own delays with --at. The post fails when either setup lands more than 20 ps from the datasheet's figure at the corner. Within one run the setup of a bus moves by up to about 25 ps from edge to edge.
 
-The runs used the working tree of 764062e with the replica wordline loaded like a real row. The second run below is sf_cold with the delays of ss_cold, and the last two are bench read for comparison:
+The first runs used the working tree of 764062e with the replica wordline loaded like a real row, when the datasheet gave the setup of ss_cold alone (1.320 ns for RADDR and 1.554 ns for RE). At sf_cold the macro then lost 72 bits in five wrong reads. RDATA stayed low after the read at edge 4, and each later read took the address with the bits that rose in that cycle still low, so most reads returned word 0. A run at sf_cold with the delays of ss_cold, which gave 1.389 ns of RADDR setup and 1.610 ns of RE setup, lost the same 72 bits. The deck that signoff wrote for that run was run again outside signoff, as ``ngspice -b run.sp`` with the read port's inner nets added to its save list. LCLK rises 0.55 ns after CLK. A rising RADDR0 takes 1.78 to 1.86 ns through the three hold-delay cells to RADDR0_H, and a falling one 1.53 to 1.57 ns. The rising RADDR0_H came 0.04 to 0.13 ns before the rise of LCLK and the rising RE_G 0.17 ns before it, too late for their dlxtn_1 latches, so RA_Q0 and RE_Q took the new level only in the next low phase of LCLK. The read port was then timed at sf_cold (Input setup and hold, "Read port at sf_cold"), which gave 1.756 ns for RADDR and 1.873 ns for RE, and the datasheet now gives those figures for sf_cold. The last run below, on commit 3c2cb1e with those figures, lost no bit.
 
 .. code-block:: sh
 
-   taskset -c 4,5 signoff sim benches/crossings_regfile.toml read_setup --corner ss_cold
-   taskset -c 4,5 signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold
-   taskset -c 4,5 signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold --at raddr_late=8.392e-9 --at re_late=8.215e-9
-   taskset -c 4,5 signoff sim signoff/regfile.toml read --corner ss_cold
-   taskset -c 4,5 signoff sim signoff/regfile.toml read --corner sf_cold
+   signoff sim benches/crossings_regfile.toml read_setup --corner ss_cold
+   signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold
+   signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold --at raddr_late=8.392e-9 --at re_late=8.215e-9
+   signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold --at raddr_late=7.975e-9 --at re_late=7.889e-9
+   signoff sim signoff/regfile.toml read --corner sf_cold
 
 .. list-table::
    :header-rows: 1
@@ -182,12 +182,22 @@ The runs used the working tree of 764062e with the replica wordline loaded like 
      - 0
      - 2.951
    * - sf_cold
+     - 8.349, 8.159
+     - 1.389
+     - 1.610
+     - 72
+     - not timed, five reads wrong
+   * - sf_cold
      - 8.392, 8.215
      - 1.339 (edge 5)
      - 1.547 (edge 4)
      - 72
      - not timed, five reads wrong
+   * - sf_cold
+     - 7.975, 7.889
+     - 1.746 (edge 8, bit 1)
+     - 1.879 (edge 4)
+     - 0
+     - 2.432
 
-At ss_cold every read was right, and the access matches bench read on the same tree (2.954 ns). At sf_cold the macro lost 72 bits in five wrong reads. RDATA stayed low after the read at edge 4, and each later read took the address with the bits that rose in that cycle still low, so most reads returned word 0. A run at sf_cold with the delays of ss_cold, which gave 1.389 ns of RADDR setup and 1.610 ns of RE setup, lost the same 72 bits. Bench read at sf_cold, whose flip-flops launch every input at the edge before, read every word with an access of 2.432 ns.
-
-The deck that signoff wrote for the sf_cold run in the table was run again outside signoff, as ``ngspice -b run.sp`` with the read port's inner nets added to its save list. LCLK rises 0.55 ns after CLK. A rising RADDR0 takes 1.78 to 1.86 ns through the three hold-delay cells to RADDR0_H, and a falling one 1.53 to 1.57 ns. The rising RADDR0_H came 0.04 to 0.13 ns before the rise of LCLK and the rising RE_G 0.17 ns before it, too late for their dlxtn_1 latches, so RA_Q0 and RE_Q took the new level only in the next low phase of LCLK. RADDR and RE therefore need more setup at sf_cold than the datasheet's ss_cold figures, more than 1.389 ns and 1.610 ns, and the datasheet gives no setup at sf_cold.
+At ss_cold every read was right, and the access matches bench read on the same tree (2.954 ns). Bench read at sf_cold, whose flip-flops launch every input at the edge before, read every word with an access of 2.432 ns, the same as the last run of the table.

@@ -25,7 +25,7 @@ Block diagram
       16 columns: 16 8T cells, RBL precharge, sampled VREF,       |
       StrongARM latch, SR latch; 16 write drivers on WBL, WBLB     |
            |                                                      |
-      RDATA isolation (always on) -> RDATA[15:0]                  |
+      RDATA valid flag and isolation (always on) -> RDATA[15:0]   |
       periphery on VSS_P -- footer: weak finger, main switch <----+ WEAK_ON, MAIN_ON
 
 The blocks are listed below. Own cells are hand-written SPICE subcircuits with junction areas on every device, and the logic blocks are sky130_fd_sc_hd cells at transistor level.
@@ -54,7 +54,7 @@ The blocks are listed below. Own cells are hand-written SPICE subcircuits with j
      - pfet_01v8 switch 1.0/0.15 um from VREF to VREF_L, gate PCH_B, and an nfet_01v8 capacitor 2/0.7 um that holds VREF_L through the high phase
    * - Sense timing replica
      - cells/rf_replica.spice
-     - four read stacks of the cell, each storing 0, on a replica bitline with the column's precharge device, driven by an rf_wordline from a nand3_1 on RWL_EN1
+     - four read stacks of the cell, each storing 0, on a replica bitline with the column's precharge device, at the far end of a replica wordline that carries sixteen access gates and the wire of sixteen columns like a real row, driven by an rf_wordline from a nand3_1 on RWL_EN1
    * - Footer
      - cells/rf_footer.spice
      - weak finger nfet_01v8 4/0.15 um, main switch 200/0.15 um in 40 fingers
@@ -66,7 +66,7 @@ The blocks are listed below. Own cells are hand-written SPICE subcircuits with j
      - 16 cells, the precharge, the sampled reference and the StrongARM latch, drawn in Magic from the kit's generators, 4.4 by 94.985 um
    * - Top level
      - netlist/rf16x16.spice
-     - decoders, latches, clock tree, sense-enable replica and driver, write-pulse chain, sequencer buffers, isolation, 16 columns and the footer (typed out by netlist/gen_netlist.py)
+     - decoders, latches, clock tree, sense-enable replica and driver, write-pulse chain, sequencer buffers, RDATA valid flag and isolation, 16 columns and the footer (typed out by netlist/gen_netlist.py)
    * - Sleep sequencer
      - rtl/rf_sleep_sequencer.sv
      - 13 flip-flops after synthesis on sky130_fd_sc_hd
@@ -192,7 +192,7 @@ RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered
 RDATA after a wake
 ~~~~~~~~~~~~~~~~~~
 
-The SR latches that hold each column's last result sit on VSS_P and lose their word in sleep, and settle to any state as VSS_P comes down. RDATA therefore passes an always-on valid flag, three nand2_1 on VSS, which RDATA_EN clears while it is low and the first SAE after it sets. From the rise of RDATA_EN until the first read, RDATA is low, whatever the sense latches hold. The flag rises with that read's SAE, about one decision time before the sense latches take the new word, so a bit that reads 0 can show the latch's old state as a pulse within the read's access time. In bench wake at ff, 1.98 V, -40 C on the working tree of commit 764062e with the valid flag, with every SR latch held at one through the sleep point, RDATA0 stayed at 0.0 V from the release to the first read and then rose to VDD for 0.25 ns, 1.0 to 1.25 ns after the rise at w+2, before it settled at 0. Like any read, the first read's data are valid t_access after its rise. The same holds after an entry that turns back at s+2. An entry that turns back at s+1 never lowers RDATA_EN, so RDATA keeps the word read at s. While the sequencer sleeps with SLEEP high, an always-on clock gate (sky130_fd_sc_hd__dlclkp_1) stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates. RST_N asserted while awake switches CLAMP, MAIN_ON and WEAK_ON at once and can corrupt a word being written, so it is restricted to power-up and sleep. The sequencer's reset is released without a clock edge only while SLEEP is high, because the clock gate then holds the sequencer's clock stopped, so RST_N must be released with SLEEP high.
+The SR latches that hold each column's last result sit on VSS_P and lose their word in sleep, and settle to any state as VSS_P comes down. RDATA therefore passes an always-on valid flag, three nand2_1 on VSS, which RDATA_EN clears while it is low and the first SAE after it sets. From the rise of RDATA_EN until the first read, RDATA is low, whatever the sense latches hold. The flag rises with that read's SAE, about one decision time before the sense latches take the new word, so a bit that reads 0 can show the latch's old state as a pulse within the read's access time. In bench wake at ff, 1.98 V, -40 C on the netlists of commit 3c2cb1e, with every SR latch held at one through the sleep point, RDATA0 stayed at 0.0 V from the release to the first read and then rose to VDD for 0.25 ns, 1.0 to 1.25 ns after the rise at w+2, before it settled at 0. Like any read, the first read's data are valid t_access after its rise. The same holds after an entry that turns back at s+2. An entry that turns back at s+1 never lowers RDATA_EN, so RDATA keeps the word read at s. While the sequencer sleeps with SLEEP high, an always-on clock gate (sky130_fd_sc_hd__dlclkp_1) stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates. RST_N asserted while awake switches CLAMP, MAIN_ON and WEAK_ON at once and can corrupt a word being written, so it is restricted to power-up and sleep. The sequencer's reset is released without a clock edge only while SLEEP is high, because the clock gate then holds the sequencer's clock stopped, so RST_N must be released with SLEEP high.
 
 Timing
 ------
@@ -200,7 +200,7 @@ Timing
 Read access
 ~~~~~~~~~~~
 
-Read access runs from the CLK rise at the pin (50 % of VDD) to the last RDATA bit settled at 50 % of VDD into the bench load of a sky130_fd_sc_hd__inv_2, the worst over every bit of five reads. Each read changes every address bit and flips every RDATA bit: words 15, 0, 5, 10 and 5 in turn after a read of word 0, so rows 0 and 15 at the ends of the column and of the decoder and rows 5 and 10, whose address bits move the other way round, are all read, with a write in most cycles. The limit is 4.0 ns at ss, 1.62 V, -40 C.
+Read access runs from the CLK rise at the pin (50 % of VDD) to the last RDATA bit settled at 50 % of VDD into the bench load of a sky130_fd_sc_hd__inv_2, the worst over every bit of seven reads. Each read changes every address bit and flips every RDATA bit: words 15, 0, 5, 10 and 5 in turn after a read of word 0, so rows 0 and 15 at the ends of the column and of the decoder and rows 5 and 10, whose address bits move the other way round, are all read, with a write in most cycles. Then words 15 and 0 are each read in the cycle after a write of their inverse, which flips every bit of the word just before its read. The limit is 4.0 ns at ss, 1.62 V, -40 C.
 
 The timed model writes read access as the sum of the stages of the read path, each a block simulation at the same corner:
 
@@ -208,7 +208,7 @@ The timed model writes read access as the sum of the stages of the read path, ea
 
 t_clock_wordline runs from CLK to the read wordline at 50 %. The bitline term is the time that the read current takes to pull RBL down by dV = 0.4 x VDD, where the latch sees a read-0 as far from VREF (0.8 x VDD) as a read-1. I_read is the current of a selected cell that stores 0 with RBL held at the middle of that swing, and C_RBL is a 20 uA test current times the time that it takes to pull an idle, precharged RBL through the same swing. t_sense_enable runs from CLK to SAE, which the replica read row fires. The latch decides at the later of the developed bitline and SAE. At every corner SAE comes later, so the replica sets the read access and the bitline term sets how much time the bitline has to spare. t_latch runs from SAE to DOUT with RBL held at a read-1 level (VDD) and at a read-0 level (0.6 x VDD), whichever decides later, and t_output is the isolation AND into the bench load.
 
-The terms and both read accesses at each corner come from bench model in the CI run of commit 17c71d1 (see `Electrical characteristics`_). The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim of bench read's program, so every bit rises and falls. The model runs in Icarus with the block figures as its parameters.
+The terms and both read accesses at each corner come from bench model in the CI run of commit 17c71d1 (see `Electrical characteristics`_). The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim of bench read's program without its two rewritten words, so every bit rises and falls. The model runs in Icarus with the block figures as its parameters.
 
 .. list-table::
    :header-rows: 1
@@ -293,45 +293,59 @@ The planted circuit fault read_enable_late connects the buffers of the read word
 Setup and hold
 ~~~~~~~~~~~~~~
 
-Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI, on 2026-12-26, on decks of each input path with their real loads (transistors, extracted column), in both directions of the input and at the latest bit of each bus. That is bit 0 of RADDR, bits 0 and 1 of WADDR, which need the same setup, and any bit of WDATA, whose bits have the same cells and loads (bits 0, 8 and 15 were timed). SLEEP, the address bits 1 to 3 and WDATA were run on the netlist of commit 569d255, in which SLEEP's hold delay has two cells. Address bit 0, WE and RE were run on that of commit b2c030b, which gives the same decks for these inputs. The testbench and each case are described in the document Input setup and hold. The figures are the setup and hold checks of the timed model, which takes the worst of the two corners and checks a negative hold as zero.
+Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI, on 2026-12-26, on decks of each input path with their real loads (transistors, extracted column), in both directions of the input and at the latest bit of each bus. That is bit 0 of RADDR, bits 0 and 1 of WADDR, which need the same setup, and any bit of WDATA, whose bits have the same cells and loads (bits 0, 8 and 15 were timed). SLEEP, the address bits 1 to 3 and WDATA were run on the netlist of commit 569d255, in which SLEEP's hold delay has two cells. Address bit 0, WE and RE were run on that of commit b2c030b, which gives the same decks for these inputs. The testbench and each case are described in the document Input setup and hold. RADDR and RE were also run at sf_cold on the netlist of commit 3c2cb1e, where a rising input takes longer through its hold delay and both need more setup than at ss_cold. The write port and SLEEP were not run at sf_cold. The figures are the setup and hold checks of the timed model, which takes the worst of the corners and checks a negative hold as zero.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Input
      - Setup, ss_cold (ns)
      - Hold, ss_cold (ns)
+     - Setup, sf_cold (ns)
+     - Hold, sf_cold (ns)
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
    * - RADDR
      - 1.320
      - -0.829
+     - 1.756
+     - -1.113
      - 0.685
      - -0.508
    * - WADDR
      - 1.276
      - -0.829
+     - not measured
+     - not measured
      - 0.670
      - -0.508
    * - WDATA
      - 1.100
      - -0.829
+     - not measured
+     - not measured
      - 0.597
      - -0.508
    * - WE
      - 1.364
      - -0.976
+     - not measured
+     - not measured
      - 0.699
      - -0.567
    * - RE
      - 1.554
      - -0.976
+     - 1.873
+     - -1.244
      - 0.802
      - -0.567
    * - SLEEP
      - 1.613
      - -1.342
+     - not measured
+     - not measured
      - 0.706
      - -0.604
 
@@ -522,7 +536,7 @@ Not measured
 
 The following were not measured, or were measured only as stated:
 
-- The setup and hold figures were measured once outside CI at ss_cold and ff_hot, not at the other corners.
+- The setup and hold figures were measured once outside CI at ss_cold and ff_hot, and for RADDR and RE also at sf_cold, not at the other corners. The write port and SLEEP may need more setup at sf_cold than the table gives, as the read port does.
 - The sleep current by block was simulated on commit 041258c, before the and2_1 at the clock pin was added. That gate is always on and adds its own leakage, which the split does not hold.
 - The kick of the StrongARM pair on a floating RBL was measured on the first schematic column only (144 mV at ss_cold to 260 mV at ff_hot), not on the drawn column. The read margin row is measured with it.
 - The noise of the sense latch is not simulated, because ngspice's devices are silent in transient. The read margin holds the latch's mismatch offset only.

@@ -295,17 +295,17 @@ Behind the three delay cells of the latched inputs, SLEEP needed 1.891 ns of set
 Replica wordline lighter than a real row
 ----------------------------------------
 
-The replica wordline carried only the four access gates of its own stacks and no wire, while a real read wordline carries sixteen access gates and the wire of sixteen columns. SAE therefore followed the driver's own delay and not the farthest cell. In bench read at ss_cold on commit 764062e a read-0 RBL had fallen by 0.4 VDD only 30 to 65 ps before SAE crossed VDD/2, and a run with the wordline driver's pull-ups at 0.42 um moved RWL 1.51 ns later but SAE only 0.23 ns, and lost 48 bits. The replica wordline now carries sixteen access gates (rf_replica, the twelve that do not read tied on VSS) and 22.6 fF of wire (rf_wire_replica, 1.27 to 1.44 fF a column in the column's extraction, and the run from the driver), with its four read stacks at the far end. Bench read at ss_cold went from 2.678 to 2.953 ns on the working tree of 764062e with this change alone.
+The replica wordline carried only the four access gates of its own stacks and no wire, while a real read wordline carries sixteen access gates and the wire of sixteen columns. SAE therefore followed the driver's own delay and not the farthest cell. In bench read at ss_cold on commit 764062e a read-0 RBL had fallen by 0.4 VDD only 30 to 65 ps before SAE crossed VDD/2, and a run with the wordline driver's pull-ups at 0.42 um moved RWL 1.51 ns later but SAE only 0.23 ns, and lost 48 bits. The replica wordline now carries sixteen access gates (rf_replica, the twelve that do not read tied on VSS) and 22.6 fF of wire (rf_wire_replica, 1.27 to 1.44 fF a column in the column's extraction, and the run from the driver), with its four read stacks at the far end. Bench read at ss_cold went from 2.678 to 2.953 ns on the same reads (netlists of commit 3c2cb1e).
 
 Stale sense data at the pins after a wake
 -----------------------------------------
 
-The wake's supply peak at ff, 1.98 V, -40 C rose to 4.677 mA on commit 764062e, 0.3 ns after the falling edge at which RDATA_EN rose. The SR latches of the sense amplifiers sit on VSS_P and lose their word in sleep, and the sleep point holds each at one, so sixteen RDATA outputs and their loads charged at once, while the footer carried 0.13 mA. After a real wake RDATA would show whatever the latches settled to. RDATA now passes an always-on valid flag (three nand2_1 on VSS) that RDATA_EN clears while it is low and the first SAE after it sets, so RDATA stays low from the wake to the first read. Bench wake at ff, -40 C then peaked at 2.449 mA, 15.26 ns after the rise at w, at the falling edge where CLAMP falls and ACTIVE, READY and RDATA_EN rise, with 0.144 mA through the footer at that instant. The run was ``signoff sim signoff/regfile.toml wake --corner ff_hot`` on the working tree of 764062e with the loaded replica and the flag.
+The wake's supply peak at ff, 1.98 V, -40 C rose to 4.677 mA on commit 764062e, 0.3 ns after the falling edge at which RDATA_EN rose. The SR latches of the sense amplifiers sit on VSS_P and lose their word in sleep, and the sleep point holds each at one, so sixteen RDATA outputs and their loads charged at once, while the footer carried 0.13 mA. After a real wake RDATA would show whatever the latches settled to. RDATA now passes an always-on valid flag (three nand2_1 on VSS) that RDATA_EN clears while it is low and the first SAE after it sets, so RDATA stays low from the wake to the first read. Bench wake at ff, -40 C then peaked at 2.449 mA, 15.26 ns after the rise at w, at the falling edge where CLAMP falls and ACTIVE, READY and RDATA_EN rise, with 0.144 mA through the footer at that instant. The run was ``signoff sim signoff/regfile.toml wake --corner ff_hot`` on the netlists of commit 3c2cb1e.
 
 Read-0 counted right before the latch decided
 ---------------------------------------------
 
-The margin deck took a read as right when the latch's split had the right sign 1 ns after SAE. With the sampled reference the read-0 search tried 0 V after the nominal VREF, where both pair devices are off, and then the lowest VREF that the reference switch passes (0.5 V). At ff_hot the split there was only 0.10 to 0.16 V after 1 ns in every one of 30 samples, against about VDD for a decided latch, so the sign alone had counted an undecided latch as a read-0 that was right, and printed the whole range as its margin. A read now counts as right only once the split has reached VDD/2 the right way, which is where the set and reset buffers of the SR latch switch. Read-0 is then searched down to 0.5 V, or until the level where it is still right lies further from the nominal VREF than read-1's trip, and is printed as that lower bound with read0_bounded and read0_upper_mv beside it. In nominal runs on the working tree of 764062e with the loaded replica, read-0 at ff_hot stays right down to about 1.04 V (at least 542 mV), and at ss_cold its trip lies at 1.111 V, 185 mV under the nominal VREF, below read-1's 297 mV there. Row read_margin is set at ff_hot, where read-1 still sets every sample.
+The margin deck took a read as right when the latch's split had the right sign 1 ns after SAE. With the sampled reference the read-0 search tried 0 V after the nominal VREF, where both pair devices are off, and then the lowest VREF that the reference switch passes (0.5 V). At ff_hot the split there was only 0.10 to 0.16 V after 1 ns in every one of 30 samples, against about VDD for a decided latch, so the sign alone had counted an undecided latch as a read-0 that was right, and printed the whole range as its margin. A read now counts as right only once the split has reached VDD/2 the right way, which is where the set and reset buffers of the SR latch switch. Read-0 is then searched down to 0.5 V, or until the level where it is still right lies further from the nominal VREF than read-1's trip, and is printed as that lower bound with read0_bounded and read0_upper_mv beside it. In nominal runs on commit 3c2cb1e, read-0 at ff_hot stays right down to about 1.04 V (at least 542 mV), and at ss_cold its trip lies at 1.111 V, 185 mV under the nominal VREF, below read-1's 297 mV there. Row read_margin is set at ff_hot, where read-1 still sets every sample.
 
 Column loads lighter than the extraction
 ----------------------------------------

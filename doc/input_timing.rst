@@ -326,6 +326,38 @@ SLEEP's hold delay lost its dlygate4sd3_1 between the two netlists. That took 0.
 
 A falling input passes the delay cells faster than a rising one, so rising inputs set the setup and falling inputs set the hold. SLEEP at ff_hot is the exception, where the wake needs 0.021 ns more setup than the entry and the entry sets the hold. The AND with READY delays WE and RE by about 0.1 ns at ss_cold, which adds to their setup and takes from their hold.
 
+Read port at sf_cold
+--------------------
+
+Bench read_setup, which runs the program of bench read with RADDR and RE changing at their ss_cold setup before the CLK rise, lost 72 bits at sf_cold (Crossing runs, "Reads at the setup limit"). A rising input takes longer through the hold delay at sf_cold than at ss_cold, and its latch missed the rise of LCLK. The read port was therefore timed at sf_cold on the netlist of commit 3c2cb1e, with ``signoff sim benches/input_timing.toml input_timing_raddr --corner sf_cold`` (RADDR bits 0 and 1, 80 runs, 61.7 CPU-minutes) and ``input_timing_re`` (40 runs, 30.3 CPU-minutes). The write port and SLEEP were not timed at sf_cold.
+
+.. list-table:: Read port at sf_cold
+   :header-rows: 1
+
+   * - Case
+     - Setup (ns)
+     - Hold (ns)
+   * - raddr0_rise
+     - 1.756
+     - -1.514
+   * - raddr0_fall
+     - 1.238
+     - -1.113
+   * - raddr1_rise
+     - 1.712
+     - -1.514
+   * - raddr1_fall
+     - 1.223
+     - -1.113
+   * - re_rise
+     - 1.873
+     - -1.602
+   * - re_fall
+     - 1.355
+     - -1.244
+
+RADDR needs 1.756 ns and RE 1.873 ns of setup at sf_cold, 0.436 and 0.319 ns more than at ss_cold, and bit 0 is again the latest of RADDR. The datasheet gives these figures in a column of their own, and the timed model checks the worst of the three corners.
+
 Earlier run on commit 7e1f68e
 -----------------------------
 
@@ -670,7 +702,7 @@ Not measured
 ------------
 
 - WDATA bits other than 0, 8 and 15, which have the same cells and loads (Results), and address changes of more than one bit at a time.
-- The corners tt, sf_cold and fs_hot, and mismatch.
+- The corners tt and fs_hot, sf_cold for the write port and SLEEP, and mismatch.
 - The loads that the deck leaves out: the other 15 columns' cells on the words that a case cannot select, their precharge devices on PCH_B and their sense latches on SAE (SAE is loaded by column 0 alone, so its delay is short), the periphery's share of the VSS_P current, and in the SLEEP deck the gated domain behind GCLK and LCLK and the loads of the sequencer's output buffers.
 - A wrong wordline pulse at the falling edge, when a held value reaches the opening latches while WL_EN falls. The window ends at the CLK fall at the pin, so this race is not part of setup or hold.
 - RST_N, which is asynchronous.

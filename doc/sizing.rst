@@ -326,7 +326,7 @@ Sense enable and reference
 
 SAE is timed by a replica read row. A nand3_1 on RWL_EN1, whose other two inputs are tied to VDD because the replica row runs in every cycle, drives an rf_wordline NOR2 onto the replica wordline. That wordline carries the load of a real row, sixteen access gates and the wire of sixteen columns, and at its far end four read stacks of the cell (rf_replica, each storing 0) discharge a replica bitline of a few femtofarads. An inv_2 turns the falling replica bitline into a rising tap, and a nand3_4 of GCLK, the tap and RE_Q drives two clkinv_16 in parallel onto SAE. The replica path follows the wordline driver and the read stack from corner to corner, where a chain of kit delay cells from GCLK does not. Each column's StrongARM compares RBL with VREF_L, a node of its own that rf_reference samples from VREF through a pfet switch while PCH_B is low and holds on a 2/0.7 um nfet capacitor in the high phase. The pair's kick then reaches both gates.
 
-Every figure in the tables below is one nominal run (no mismatch) of bench margin or bench read, ``signoff sim signoff/regfile.toml margin --corner C --samples 0`` or ``signoff sim signoff/regfile.toml read --corner ss_cold``, on the extracted column. A margin printed as 1584 (ff_hot) or 1296 (ss_cold and sf_cold) means that read-0 was still right with VREF at 0 V, so its margin is the whole nominal VREF. Read access is the worst of the five reads of bench read at ss_cold.
+Every figure in the tables below is one nominal run (no mismatch) of bench margin or bench read, ``signoff sim signoff/regfile.toml margin --corner C --samples 0`` or ``signoff sim signoff/regfile.toml read --corner ss_cold``, on the extracted column. A margin printed as 1584 (ff_hot) or 1296 (ss_cold and sf_cold) means that the sign of the latch's split was still right with VREF at 0 V, which that deck printed as the whole nominal VREF. It is not a margin, because both pair devices are off there (`Replica wordline loaded like a real row`_). Read access is the worst of the five reads of bench read at ss_cold.
 
 The first set ran on commit 04aaa0f with the sense chain of commit 16edadc (a tap from GCLK, then a nand3_2 and one clkinv_16), before the column had a sampled reference. SAE is given from the CLK edge at ff_hot.
 
@@ -497,6 +497,47 @@ The replica then replaced the tap, on commit 7ec45ce, where the reference is dra
 
 A smaller reference capacitor takes more of the kick, which raises read-1, but it also pulls the reference gate down with RBL, so the latch decides more slowly. 2/0.7 um keeps read-1 above 300 mV at ff_hot and sf_cold and costs about 40 ps of access against 2/1.0 um. The 3 um tail saved 39 ps and loaded SAE, so the tail stays at 2 um. The second clkinv_16 brings SAE's edge under 0.3 ns at ss_cold for 22 ps of access.
 
-The margins at ff_hot do not balance within one step of the replica. Read-0 is right down to VREF = 0 V (below about 0.5 V the pfet switch no longer passes VREF, and RBL has reached VSS by then), while read-1 changes by a few millivolts over the whole range of SAE timing. Their crossing lies earlier than the replica can fire SAE, so the replica is taken at its earliest setting, without a delay cell beyond the one inverter that its polarity needs. The crossing with a tap from GCLK, one step after no tap, left 51 mV of read-0 at sf_cold.
+The margins at ff_hot do not balance within one step of the replica. The runs of the tables above counted read-0 as right down to VREF = 0 V by the sign of the latch's split alone, while read-1 changes by a few millivolts over the whole range of SAE timing. Their crossing lies earlier than the replica can fire SAE, so the replica is taken at its earliest setting, without a delay cell beyond the one inverter that its polarity needs. The crossing with a tap from GCLK, one step after no tap, left 51 mV of read-0 at sf_cold.
+
+Replica wordline loaded like a real row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica wordline first carried only the four access gates of its own stacks, so SAE followed the driver alone and led the farthest cell of a real row. It now carries sixteen access gates (the twelve that do not read are tied on VSS, which gives the channel charge of a cell reading 0) and 22.6 fF of wire (rf_wire_replica), the sixteen columns' 1.27 to 1.44 fF each in the column's extraction and the run from the driver, with its four read stacks at the far end. The table gives the read path at ss_cold from bench read and the margins from nominal runs of bench margin, before the change (commit 764062e, whose margin deck counted a read by the sign of the latch's split) and after it (commit 3c2cb1e, with the loaded replica, the valid flag on RDATA, the column loads from the extraction and the margin deck that counts a read once the split has reached VDD/2). Read-0's slack is the time from the last read-0 RBL at 0.6 VDD to SAE at VDD/2, over the reads of bench read.
+
+.. list-table:: Replica wordline, before and after, nominal runs
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Read access, ss_cold (ns)
+     - 2.678
+     - 2.953 on the reads of commit 764062e, 2.954 with the two rewritten rows
+   * - Read-0 slack, ss_cold (ns)
+     - 0.030 to 0.065 (column 0)
+     - 0.282 (column 0, edge 8)
+   * - Read-0 slack, sf_cold (ns)
+     -
+     - 0.254 (column 0, edge 8)
+   * - Read-1, ff_hot (mV)
+     - 353.0 (commit f79ddd8)
+     - 358.9
+   * - Read-0, ff_hot (mV)
+     - sign right at VREF = 0 V
+     - at least 542, at most 1084 (right at 1.042 V, not decided at 0.5 V)
+   * - Read-1 and read-0, ss_cold (mV)
+     - 
+     - 297.0 and 185.0
+   * - Read-1 and read-0, sf_cold (mV)
+     -
+     - 298.2 and 284.5
+   * - RBL and VREF_L at SAE, read-0, ff_hot (V)
+     -
+     - 0.741 and 1.565
+   * - RBL and VREF_L at SAE, read-1, ff_hot (V)
+     -
+     - 1.981 and 1.597
+
+The loaded wordline costs 0.275 ns of read access at ss_cold, and SAE now comes 0.25 to 0.28 ns after the last read-0 RBL has fallen by 0.4 VDD. At the slow corners read-0 is decided within 1 ns of SAE only with VREF above 1.111 V (ss_cold) and 1.012 V (sf_cold), because below them the reference side of the pair is too weak to split the latch in time, so read-0 sets the nominal margin there. At ff_hot read-1 sets it. The runs were ``signoff sim signoff/regfile.toml read --corner ss_cold`` and ``--corner sf_cold``, and ``signoff sim signoff/regfile.toml margin --corner ff_hot,sf_cold --samples 0`` and ``--corner ss_cold --samples 0``.
 
 With 30 mismatch samples at ff_hot (bench margin in the CI run), the design gives the read_margin figure of the README's results, set by read-1.

@@ -11,9 +11,9 @@ module rf16x16_model #(
     parameter real T_LATCH = 0.999,
     parameter real T_OUTPUT = 0.171,
 
-    // input setup and hold at the macro pins, ns, the worst of ss_cold and ff_hot
-    // a negative hold lets the input change before the rise, and is checked as zero
-    parameter real T_SETUP_RADDR = 1.320,
+    // input setup and hold at the macro pins, ns, the worst of ss_cold, sf_cold (RADDR and RE
+    // only) and ff_hot; a negative hold lets the input change before the rise, and is checked as zero
+    parameter real T_SETUP_RADDR = 1.756,
     parameter real T_HOLD_RADDR = -0.508,
     parameter real T_SETUP_WADDR = 1.276,
     parameter real T_HOLD_WADDR = -0.508,
@@ -21,7 +21,7 @@ module rf16x16_model #(
     parameter real T_HOLD_WDATA = -0.508,
     parameter real T_SETUP_WE = 1.364,
     parameter real T_HOLD_WE = -0.567,
-    parameter real T_SETUP_RE = 1.554,
+    parameter real T_SETUP_RE = 1.873,
     parameter real T_HOLD_RE = -0.567,
     parameter real T_SETUP_SLEEP = 1.613,
     parameter real T_HOLD_SLEEP = -0.604,

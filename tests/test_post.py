@@ -309,6 +309,10 @@ def test_pin_that_changes_the_wrong_way_fails():
 
 def test_datasheet_setup_is_the_readme_figure():
     readme = (pathlib.Path(__file__).resolve().parent.parent / "README.md").read_text()
-    for name, setup in post.DATASHEET_SETUP_NS.items():
-        row = re.search(rf"(?m)^\| {name.upper()} \| ([0-9.]+) \|", readme)
-        assert row and float(row.group(1)) == setup
+    header = re.search(r"(?m)^\| Input \|.*\|$", readme).group(0)
+    columns = [cell.strip() for cell in header.strip("|").split("|")]
+    for corner, figures in post.DATASHEET_SETUP_NS.items():
+        column = columns.index(f"Setup, {corner} (ns)")
+        for name, setup in figures.items():
+            row = re.search(rf"(?m)^\| {name.upper()} \|.*\|$", readme).group(0)
+            assert float(row.strip("|").split("|")[column]) == setup

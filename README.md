@@ -18,7 +18,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
    StrongARM latch against VREF, SR latch               |
    16 write drivers on WBL and WBLB                     |
         |                                               |
-   RDATA isolation (always on) -> RDATA[15:0]           |
+   RDATA valid flag and isolation (always on) -> RDATA  |
    periphery on VSS_P -- footer: weak finger, main switch -- VSS
 ```
 
@@ -104,16 +104,16 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
-Every latched input passes three kit delay cells ahead of its latch, and SLEEP passes two (the dlygate4sd3_1 is left out) ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255 (SLEEP, address bits 1 to 3, WDATA) and b2c030b (address bit 0, WE, RE), which give the same decks for every input but SLEEP (Input setup and hold, "Results"). A negative hold means that the input may change before the rise.
+Every latched input passes three kit delay cells ahead of its latch, and SLEEP passes two (the dlygate4sd3_1 is left out) ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255, b2c030b and 59dee1a at ss_cold and ff_hot, and on that of commit 3c2cb1e for RADDR and RE at sf_cold, where a rising input takes longer through its hold delay (Input setup and hold, "Results" and "Read port at sf_cold"). The write port and SLEEP were not timed at sf_cold. A negative hold means that the input may change before the rise.
 
-| Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
-|---|---|---|---|---|
-| RADDR | 1.320 | -0.829 | 0.685 | -0.508 |
-| WADDR | 1.276 | -0.829 | 0.670 | -0.508 |
-| WDATA | 1.100 | -0.829 | 0.597 | -0.508 |
-| WE | 1.364 | -0.976 | 0.699 | -0.567 |
-| RE | 1.554 | -0.976 | 0.802 | -0.567 |
-| SLEEP | 1.613 | -1.342 | 0.706 | -0.604 |
+| Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, sf_cold (ns) | Hold, sf_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
+|---|---|---|---|---|---|---|
+| RADDR | 1.320 | -0.829 | 1.756 | -1.113 | 0.685 | -0.508 |
+| WADDR | 1.276 | -0.829 | not measured | not measured | 0.670 | -0.508 |
+| WDATA | 1.100 | -0.829 | not measured | not measured | 0.597 | -0.508 |
+| WE | 1.364 | -0.976 | not measured | not measured | 0.699 | -0.567 |
+| RE | 1.554 | -0.976 | 1.873 | -1.244 | 0.802 | -0.567 |
+| SLEEP | 1.613 | -1.342 | not measured | not measured | 0.706 | -0.604 |
 
 ## Sleep sequence
 
