@@ -31,8 +31,9 @@ READY_LOW_WORDS = (6, 9)
 TAIL_NS = 15.0
 
 # the bench reads only bits, each 0.3 ns before an edge, so its time step may follow twice
-# the default truncation error
-OPTIONS = "method=gear xtrtol=14"
+# the default truncation error and twice the default relative tolerance, which cut a whole
+# macro run by about a third
+OPTIONS = "method=gear xtrtol=14 reltol=2e-3"
 
 
 def entry_pattern():

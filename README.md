@@ -24,31 +24,31 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 17c71d1 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 2969 s of wall time and 262.3 CPU-minutes (259.6 min user, 2.7 min system), with signoff on six cores. A later run of the same circuits and benches on commit e2af3e6, gave the same figures in 2487 s and 221.2 CPU-minutes. Both are over the project's budget of 200 CPU-minutes. Where that time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"); the overrun is listed in signoff/pending. Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit cc93435 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 3978 s of wall time and 297.0 CPU-minutes (293.9 min user, 3.2 min system), with signoff on five cores. That is over the project's budget of 200 CPU-minutes, which is listed in signoff/pending. On this machine bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on this commit, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 bits lost | 0, with 0 lost at the end of the entry | extracted column | met |
 | function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner | extracted column | met |
-| read_access | ss_cold | at most 4.0 ns | 3.667 ns | extracted column | met |
-| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 257.4 mV (277.1 to 346.2 mV by sample, set by read-1; read-0 is still right with VREF at VDD/2 in every sample, so its margin is at least 594 mV) | extracted column | met |
-| wake_time | ss_cold | at most 40 ns | 33.33 ns, from VSS_P at 0.660 V | extracted column | met |
-| sleep_current | tt | at most 100 nA | 4.34 nA with CLK stopped, VSS_P at 1.412 V | extracted column | met |
-| active_power | tt | at most 1.2 mW | 1.045 mW | extracted column | met |
-| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.601 mA at the supply (2.675 mA through the footer) | extracted column | met |
-| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1904.7 nA, VSS_P at 1.608 V | extracted column | met |
-| model_agreement | all five | at most 10 % | 2.24, 4.34, 1.39, 1.59 and 1.75 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
+| read_access | ss_cold | at most 4.0 ns | 2.954 ns, with SAE 0.282 ns after the last read-0 RBL has fallen by 0.4 VDD | extracted column | met |
+| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 284.9 mV (mean 364.5 mV, sigma 26.5 mV, 313.1 to 430.9 mV by sample, set by read-1; read-0 decided right with VREF at 1.042 V in every sample, so its margin is at least 542 mV) | extracted column | met |
+| wake_time | ss_cold | at most 40 ns | 32.638 ns, from VSS_P at 0.658 V | extracted column | met |
+| sleep_current | tt | at most 100 nA | 4.33 nA with CLK stopped, VSS_P at 1.417 V | extracted column | met |
+| active_power | tt | at most 1.2 mW | 1.136 mW | extracted column | met |
+| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.449 mA at the supply (2.679 mA through the footer), 15.28 ns after the rise at w, where CLAMP falls and ACTIVE, READY and RDATA_EN rise, with 0.144 mA through the footer | extracted column | met |
+| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1909.6 nA, VSS_P at 1.610 V | extracted column | met |
+| model_agreement | all five | at most 10 % | 2.58, 4.13, 1.11, 2.18 and 1.34 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
 | sequencer_bench | | 0 checks | 0 failed or unreached | model in Icarus | met |
 | sequencer_reset | | 0 outputs | 0 unknown | RTL in Icarus | met |
 | sequencer_route | | 0 violations | 0 | OpenROAD, sky130hd | met |
 | sequencer_setup_slack, sequencer_hold_slack | slow and fast libraries, 5 % derate | at least 0 ns | 0.072 ns setup, 0.327 ns hold | OpenROAD, sky130hd | met |
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
-| wake_abort (own row) | ss_cold | at most 40 ns | 23.36 ns (23.36 ns for SLEEP high one edge, 23.32 ns for two) | extracted column | met |
-| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.593 and 0.653 ns behind the flip-flops | extracted column | met |
-| sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.6 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
-| column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (154 devices, 42 ports) | extracted column | met |
+| wake_abort (own row) | ss_cold | at most 40 ns | 22.644 ns (22.644 ns for SLEEP high one edge, 22.641 ns for two) | extracted column | met |
+| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.593 and 0.652 ns behind the flip-flops | extracted column | met |
+| sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.5 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
+| column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
 
-The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds three project rows: the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, SLEEP's setup of 1.891 ns at ss_cold against the plan's 1 ns, and the CI run's CPU time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes SAE from the end of the write-pulse chain by read_access (4.284 ns), the circuit fault that places the always-on GCLK gate as and2_0 by read_access (4.267 ns), which also moves the model's clock terms, and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds two project rows: the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, and the CI run's CPU time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the end of the write-pulse chain by read_access (4.604 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the end of the write-pulse chain by read_access (4.310 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (42 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
