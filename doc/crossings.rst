@@ -156,7 +156,7 @@ Bench read_setup runs the program of bench read with RADDR and RE changing at th
 
 The setup is taken at the pins, from the input's crossing of VDD/2 to the crossing of VDD/2 by CLK at the macro, and the smallest over the bits and over the edges where the program changes the input is printed with its edge. A later clock moves the pin edge by the same time, so each corner's delays were set from one run by the difference between its setup and the datasheet's. The deck holds the delays for ss_cold. ngspice is not told the corner, so a run at sf_cold gives its own delays with --at. The post fails when either setup lands more than 20 ps from the datasheet's figure at the corner. Within one run the setup of a bus moves by up to about 25 ps from edge to edge.
 
-The first runs used the working tree of 764062e with the replica wordline loaded like a real row, when the datasheet gave the setup of ss_cold alone (1.320 ns for RADDR and 1.554 ns for RE). At sf_cold the macro then lost 72 bits in five wrong reads. RDATA stayed low after the read at edge 4, and each later read took the address with the bits that rose in that cycle still low, so most reads returned word 0. A run at sf_cold with the delays of ss_cold, which gave 1.389 ns of RADDR setup and 1.610 ns of RE setup, lost the same 72 bits. The deck that signoff wrote for that run was run again outside signoff, as ``ngspice -b run.sp`` with the read port's inner nets added to its save list. LCLK rises 0.55 ns after CLK. A rising RADDR0 takes 1.78 to 1.86 ns through the three hold-delay cells to RADDR0_H, and a falling one 1.53 to 1.57 ns. The rising RADDR0_H came 0.04 to 0.13 ns before the rise of LCLK and the rising RE_G 0.17 ns before it, too late for their dlxtn_1 latches, so RA_Q0 and RE_Q took the new level only in the next low phase of LCLK. The read port was then timed at sf_cold (Input setup and hold, "Read port at sf_cold"), which gave 1.756 ns for RADDR and 1.873 ns for RE, and the datasheet now gives those figures for sf_cold. The last run below, on commit 3c2cb1e with those figures, lost no bit.
+The first runs used the working tree of 764062e with the replica wordline loaded like a real row, when the datasheet gave the setup of ss_cold alone (1.320 ns for RADDR and 1.554 ns for RE). At sf_cold the macro then lost 72 bits in five wrong reads. RDATA stayed low after the read at edge 4, and each later read took the address with the bits that rose in that cycle still low, so most reads returned word 0. A run at sf_cold with the delays of ss_cold, which gave 1.389 ns of RADDR setup and 1.610 ns of RE setup, lost the same 72 bits. The deck that signoff wrote for that run was run again outside signoff, as ``ngspice -b run.sp`` with the read port's inner nets added to its save list. LCLK rises 0.55 ns after CLK. A rising RADDR0 takes 1.78 to 1.86 ns through the three hold-delay cells to RADDR0_H, and a falling one 1.53 to 1.57 ns. The rising RADDR0_H came 0.04 to 0.13 ns before the rise of LCLK and the rising RE_G 0.17 ns before it, too late for their dlxtn_1 latches, so RA_Q0 and RE_Q took the new level only in the next low phase of LCLK. The read port was then timed at sf_cold (Input setup and hold, "Read port at sf_cold"), which gave 1.756 ns for RADDR and 1.873 ns for RE, and the datasheet now gives those figures for sf_cold. The last run below, on the netlists of commit 3c2cb1e with the bench of commit cc93435 and those figures, lost no bit.
 
 .. code-block:: sh
 

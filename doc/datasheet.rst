@@ -101,7 +101,7 @@ Ports
    * - SLEEP
      - input
      - always on
-     - Sleep request, sampled at the rise of CLK (setup and hold under `Setup and hold`_)
+     - Sleep request, sampled at the rise of CLK, with at most 2 ns of setup at ss_cold (1.613 ns measured, under `Setup and hold`_)
    * - RST_N
      - input
      - always on
@@ -208,7 +208,7 @@ The timed model writes read access as the sum of the stages of the read path, ea
 
 t_clock_wordline runs from CLK to the read wordline at 50 %. The bitline term is the time that the read current takes to pull RBL down by dV = 0.4 x VDD, where the latch sees a read-0 as far from VREF (0.8 x VDD) as a read-1. I_read is the current of a selected cell that stores 0 with RBL held at the middle of that swing, and C_RBL is a 20 uA test current times the time that it takes to pull an idle, precharged RBL through the same swing. t_sense_enable runs from CLK to SAE, which the replica read row fires. The latch decides at the later of the developed bitline and SAE. At every corner SAE comes later, so the replica sets the read access and the bitline term sets how much time the bitline has to spare. t_latch runs from SAE to DOUT with RBL held at a read-1 level (VDD) and at a read-0 level (0.6 x VDD), whichever decides later, and t_output is the isolation AND into the bench load.
 
-The terms and both read accesses at each corner come from bench model in the CI run of commit 17c71d1 (see `Electrical characteristics`_). The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim of bench read's program without its two rewritten words, so every bit rises and falls. The model runs in Icarus with the block figures as its parameters.
+The terms and both read accesses at each corner come from bench model in the CI run named under `Electrical characteristics`_. The block decks use the extracted column for the two sensed columns and for C_RBL and I_read, and the schematic devices of the other fourteen columns with their extracted wiring. The transistor figure is a whole-macro run with the sequencer in d_cosim of bench read's program without its two rewritten words, so every bit rises and falls. The model runs in Icarus with the block figures as its parameters.
 
 .. list-table::
    :header-rows: 1
@@ -226,67 +226,67 @@ The terms and both read accesses at each corner come from bench model in the CI 
      - Transistors (ns)
      - Difference (%)
    * - tt
-     - 0.730
-     - 1.638
-     - 26.9
+     - 0.743
+     - 1.128
+     - 27.0
      - 166.3
      - 0.720
      - 0.117
-     - 0.572
+     - 0.551
      - 0.106
-     - 2.316
-     - 2.369
-     - 2.24
+     - 1.785
+     - 1.832
+     - 2.58
    * - ss_cold
-     - 1.162
-     - 2.338
-     - 27.5
+     - 1.185
+     - 1.797
+     - 27.6
      - 118.9
      - 0.648
      - 0.150
-     - 0.999
-     - 0.171
-     - 3.508
-     - 3.667
-     - 4.34
+     - 0.863
+     - 0.172
+     - 2.831
+     - 2.953
+     - 4.13
    * - ff_hot
-     - 0.577
-     - 1.303
-     - 26.2
+     - 0.588
+     - 0.885
+     - 26.3
      - 218.0
      - 0.792
-     - 0.095
-     - 0.403
+     - 0.096
+     - 0.410
      - 0.079
-     - 1.785
-     - 1.810
-     - 1.39
+     - 1.374
+     - 1.389
+     - 1.11
    * - sf_cold
-     - 1.006
-     - 2.523
+     - 1.027
+     - 1.518
      - 26.0
      - 167.8
      - 0.648
-     - 0.100
-     - 0.781
+     - 0.101
+     - 0.688
      - 0.166
-     - 3.470
-     - 3.526
-     - 1.59
+     - 2.372
+     - 2.425
+     - 2.18
    * - fs_hot
-     - 0.654
-     - 1.383
+     - 0.665
+     - 1.023
      - 27.8
      - 160.5
      - 0.792
      - 0.137
-     - 0.512
-     - 0.088
-     - 1.983
-     - 2.018
-     - 1.75
+     - 0.507
+     - 0.089
+     - 1.618
+     - 1.640
+     - 1.34
 
-The largest difference, 4.3 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. The bitline has developed 0.6 to 1.4 ns before SAE rises at every corner. Bench read, which the read_access row judges, runs the same program at ss_cold and gave 3.667 ns.
+The largest difference, 4.1 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. SAE comes after the developed bitline at every corner, 0.20 to 0.46 ns later, since the replica wordline carries the load of a real row. Bench read, which the read_access row judges, runs the same reads and the two rewritten words at ss_cold and gave 2.954 ns.
 
 The planted circuit fault read_enable_late connects the buffers of the read wordline enables to the end of the write-pulse chain instead of GCLK. In a run of bench model at ss_cold on a copy of commit a0c254e with that fault applied (``signoff sim signoff/regfile.toml model --corner ss_cold``, outside CI), the model's CLK to RWL term moved from 1.185 to 2.723 ns and its CLK to SAE term from 1.539 to 3.069 ns, and the model gave 4.102 ns against 4.302 ns on transistors (4.65 %). Bench read at ss_cold gave 4.302 ns, over the limit of 4.0 ns.
 
@@ -354,7 +354,7 @@ A core that launches every input from a flip-flop on the macro's clock meets the
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 17c71d1 made by ``mktemp -d`` with an empty HOME, on 2026-12-26, with signoff on six cores. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit bd4c8b2 made by ``mktemp -d`` with an empty HOME, on 2026-12-26, with signoff on five cores. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -367,15 +367,15 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Read access, clock to data valid
      - ss_cold
      - at most 4.0 ns
-     - 3.667 ns
+     - 2.954 ns, SAE 0.282 ns after the last read-0 RBL has fallen by 0.4 VDD
    * - Read access, whole macro (bench model)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     -
-     - 2.369, 3.667, 1.810, 3.526, 2.018 ns
+     - 
+     - 1.832, 2.953, 1.389, 2.425, 1.640 ns
    * - Timed model against the transistors
      - all five
      - at most 10 %
-     - 1.39 to 4.34 %
+     - 1.11 to 4.13 %
    * - Function, checkerboard and inverse written, read, slept and woken
      - all five
      - 0 bits lost
@@ -387,45 +387,45 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Read margin, worst of read-0 and read-1, less 3 sigma of offset
      - ff_hot, 30 samples
      - at least 100 mV
-     - 257.4 mV (mean 313.4 mV, sigma 18.7 mV, 277.1 to 346.2 mV by sample, set by read-1; read-0 still right with VREF at VDD/2, so at least 594 mV)
+     - 284.9 mV (mean 364.5 mV, sigma 26.5 mV, 313.1 to 430.9 mV by sample, set by read-1; read-0 decided right with VREF at 1.042 V in every sample, so at least 542 mV)
    * - Wake, SLEEP release to first correct read
      - ss_cold
      - at most 40 ns
-     - 33.33 ns, from VSS_P at 0.660 V
+     - 32.638 ns, from VSS_P at 0.658 V
    * - Entry withdrawn after one or two sampled edges, release to first correct read
      - ss_cold
      - at most 40 ns
-     - 23.36 and 23.32 ns
+     - 22.644 and 22.641 ns
    * - Peak supply current during wake (stretch)
      - ff_hot at -40 C
      - at most 5 mA
-     - 2.601 mA at the supply, 2.675 mA through the footer
+     - 2.449 mA at the supply, 15.28 ns after the rise at w (0.144 mA through the footer then), and 2.679 mA through the footer at its own peak
    * - Sleep current, CLK stopped
      - tt
      - at most 100 nA
-     - 4.34 nA, VSS_P at 1.412 V
+     - 4.33 nA, VSS_P at 1.417 V
    * - Sleep current, CLK stopped (stretch)
      - ff_hot
      - at most 2000 nA
-     - 1904.7 nA, VSS_P at 1.608 V
+     - 1909.6 nA, VSS_P at 1.610 V
    * - Sleep current, CLK running at 100 MHz (stretch, own row)
      - tt
      - at most 2000 nA
-     - 709.6 nA
+     - 709.5 nA
    * - Active power, one read and one write per cycle at 100 MHz
      - tt
      - at most 1.2 mW
-     - 1.045 mW
+     - 1.136 mW
    * - Bits lost with the macro clock 0.5 ns or more behind the core's flip-flops
      - ff_hot, fs_hot
      - 0 bits lost
-     - 0 at both, with the clock 0.593 and 0.653 ns behind
+     - 0 at both, with the clock 0.593 and 0.652 ns behind
    * - Read column alone (column configuration)
      - tt, ss_cold, ff_hot
      - 0 bits lost
      - 0 at each corner, DRC clean, LVS matched
 
-The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, SAE taken from the end of the write-pulse chain by read_access (4.284 ns), the weak GCLK gate by read_access (4.267 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (45 failed checks).
+The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, the read wordline enables taken from the end of the write-pulse chain by read_access (4.604 ns), the replica row enabled from the end of the write-pulse chain by read_access (4.310 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (42 failed checks).
 
 Sleep current by block
 ----------------------
@@ -463,7 +463,7 @@ The array dominates, so a lower sleep current at ff_hot needs longer cell device
 Sleep with CLK running
 ----------------------
 
-A core that keeps CLK running while the macro sleeps adds the switching of the gates that the clock still reaches. CLK is gated with ACTIVE by an always-on and2_1 at the pin, ahead of the clock buffer, and the sequencer's clock gate (dlclkp_1) takes CLK from the pin too, so in sleep only the inputs and first stages of those two gates switch. In the CI run named above the macro drew 709.6 nA at tt with CLK running at 100 MHz, against 4.34 nA with CLK stopped. That figure is the macro's own supply. The CLK pin, the and2_1 input and the dlclkp_1 clock pin, is about 5.6 fF at tt by the kit's Liberty, which the core's clock driver charges from its own supply, about 1.0 uA more at 100 MHz and 1.8 V. Before the gate at the pin was added, the same bench gave 3622 nA, with about 2.1 fF at the pin, and a clkbuf_1 in place of the clock buffer gave 2318 nA (Design failures, "Clock running in sleep above its stretch limit"). CLK must still run through the rise at s+2 of an entry.
+A core that keeps CLK running while the macro sleeps adds the switching of the gates that the clock still reaches. CLK is gated with ACTIVE by an always-on and2_1 at the pin, ahead of the clock buffer, and the sequencer's clock gate (dlclkp_1) takes CLK from the pin too, so in sleep only the inputs and first stages of those two gates switch. In the CI run named above the macro drew 709.5 nA at tt with CLK running at 100 MHz, against 4.33 nA with CLK stopped. That figure is the macro's own supply. The CLK pin, the and2_1 input and the dlclkp_1 clock pin, is about 5.6 fF at tt by the kit's Liberty, which the core's clock driver charges from its own supply, about 1.0 uA more at 100 MHz and 1.8 V. Before the gate at the pin was added, the same bench gave 3622 nA, with about 2.1 fF at the pin, and a clkbuf_1 in place of the clock buffer gave 2318 nA (Design failures, "Clock running in sleep above its stretch limit"). CLK must still run through the rise at s+2 of an entry.
 
 Devices of the read stack and the sense pair
 --------------------------------------------
@@ -504,12 +504,12 @@ The read stack's figures are the table of ``python3 char/characterize.py --devic
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, and are listed in the crossing document (Crossing runs). No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit.
+Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, and are listed in the crossing document (Crossing runs). No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit. Reads with RADDR and RE changing at their setup of the table above lost no bit at ss_cold and at sf_cold on the netlists of commit 3c2cb1e (Crossing runs, "Reads at the setup limit").
 
 Plots
 -----
 
-The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 17c71d1, and the column picture by ``make layout``.
+The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit bd4c8b2, and the column picture by ``make layout``.
 
 .. figure:: read_ss_cold.png
 
@@ -538,6 +538,6 @@ The following were not measured, or were measured only as stated:
 
 - The setup and hold figures were measured once outside CI at ss_cold and ff_hot, and for RADDR and RE also at sf_cold, not at the other corners. The write port and SLEEP may need more setup at sf_cold than the table gives, as the read port does.
 - The sleep current by block was simulated on commit 041258c, before the and2_1 at the clock pin was added. That gate is always on and adds its own leakage, which the split does not hold.
-- The kick of the StrongARM pair on a floating RBL was measured on the first schematic column only (144 mV at ss_cold to 260 mV at ff_hot), not on the drawn column. The read margin row is measured with it.
+- The kick of the StrongARM pair on a floating RBL is measured by bench margin on the drawn column (184 to 201 mV at ff_hot over 30 samples in the CI run), against an aim of 30 mV. The read margin row is measured with it.
 - The noise of the sense latch is not simulated, because ngspice's devices are silent in transient. The read margin holds the latch's mismatch offset only.
 - Only the read column is drawn. The rest of the macro is simulated from its schematic with estimated wire loads, so no area or pin placement is given for the whole macro.

@@ -267,6 +267,15 @@ In the CI run of 04aaa0f six whole-macro runs side by side held 3.8 GB each. The
 
 Added over the benches and corners of CI, with bench macro at its three other corners taken as the mean of tt and fs_hot, hold_skew at fs_hot as at ff_hot, 30 margin samples at the cost of one, three runs of bench read (its own and one for each planted circuit fault), and the model bench at the 17.8 minutes of the run of 17c71d1, the whole CI comes to about 234 CPU-minutes before these changes and 151 after them on the machine that measured them. The same ratio takes the whole run of 04aaa0f from 284.8 to about 184 CPU-minutes. No whole CI run was made with the changes, so the row stays in signoff/pending. The margin bench (about 19.5 CPU-minutes, eleven transients a sample) and bench macro (about 77) are now the largest items.
 
+The whole CI run of commit cc93435, the first with the loaded replica, the valid flag, the rewritten reads of bench read and the new margin search, took 297.0 CPU-minutes and 3978 s on five cores of this machine. Bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on cc93435 here, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. By the times of its run folders the macro bench took 143 CPU-minutes over its five corners (42 at sf_cold), the margin bench 52, the model bench about 32, the read bench and its two faults 19, the wake bench 14, bench hold_skew 13, the power bench 8 and the two sleep benches 5. Four changes were measured:
+
+- The margin search takes read-1 first from two levels just under its RBL level at SAE, and stops read-0 once the level where it is still right lies further from the nominal VREF than read-1's trip. It took 10.7 runs a sample in that run, against 12 before, for 51.6 CPU-minutes over 30 samples.
+- The model bench's transistor read leaves out the two rewritten words of bench read, which the model does not tell apart, so its program stays at eleven cycles at each of the five corners.
+- Bench hold_skew at ff_hot, run side by side as a proxy of the macro bench, took 338 s with the default tolerances, 288 s with twice the default truncation error and 226 s with twice the default relative tolerance as well, and lost no bit in each. The macro bench, which counts bits only and already stepped on twice the truncation error, now also runs at twice the default relative tolerance (reltol 2e-3). Bench hold_skew keeps the default, because it times a race.
+- A largest time step of 1 ns instead of 250 ps saved 2 % in bench hold_skew and was not adopted, because the steps are set by the truncation error, not by the cap.
+
+The CI run of commit bd4c8b2, with the macro bench at reltol 2e-3, gave the same figures for every row, the macro bench's sleep points included, in 253.5 CPU-minutes and 3515 s, with the macro bench at 105 CPU-minutes. That is still over the budget of 200 on this machine, so the item stays in signoff/pending. On a machine of two cores, 253.5 CPU-minutes take over two hours, beyond the 120 minutes that CI allows.
+
 Sharp sense enable that cost read-1 margin
 ------------------------------------------
 

@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit cc93435 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 3978 s of wall time and 297.0 CPU-minutes (293.9 min user, 3.2 min system), with signoff on five cores. That is over the project's budget of 200 CPU-minutes, which is listed in signoff/pending. On this machine bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on this commit, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit bd4c8b2 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 3515 s of wall time and 253.5 CPU-minutes (250.5 min user, 2.9 min system), with signoff on five cores. That is over the project's budget of 200 CPU-minutes, which is listed in signoff/pending. A run of commit cc93435 on the same machine, whose benches differ only in the macro bench's relative tolerance, gave the same figures in 297.0 CPU-minutes. On this machine bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on cc93435, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | WE, WADDR[3:0], WDATA[15:0] | input | gated | Write port, sampled at the CLK rise |
 | RE, RADDR[3:0] | input | gated | Read port, sampled at the CLK rise |
 | RDATA[15:0] | output | always on | Valid t_access after the CLK rise of an accepted read and held until the next read. Low from the falling edge after s+1 of a sleep entry, and after a wake or an entry turned back at s+2 until the sense instant of the first read, whose data it then takes like any read. |
-| SLEEP | input | always on | Sleep request, synchronous to CLK |
+| SLEEP | input | always on | Sleep request, synchronous to CLK, with at most 2 ns of setup at ss_cold (1.613 ns measured) and the same hold allowance as the other inputs |
 | RST_N | input | always on | Sequencer reset, asserted asynchronously, for power-up or while asleep only; the reset state is asleep |
 | READY | output | always on | High at every CLK rise where an access is accepted |
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
