@@ -320,3 +320,9 @@ Column loads lighter than the extraction
 ----------------------------------------
 
 The fifteen other columns of bench margin and bench column carried 0.87 fF each of every wordline and of SAE, PCH_B and VREF, where the column's extraction gives 8.455 fF of SAE wire and 6.787 fF of PCH_B wire a column, so the benches of one column saw sharper edges than the macro. rf_column_loads now takes each column's wire from the extraction. In bench margin at ff_hot SAE moved about 33 ps later and the kick on RBL fell from about 247 to 190 mV.
+
+Read port setup short at sf_cold
+--------------------------------
+
+The datasheet gave setup at ss_cold and ff_hot only. With RADDR and RE changing 1.320 and 1.554 ns before the rise, their ss_cold figures, bench read_setup at sf_cold lost 72 bits, because a rising input takes longer through the three hold-delay cells there and reached its dlxtn_1 latch as LCLK rose. The read port was timed at sf_cold, where RADDR needs 1.756 ns and RE 1.873 ns, and the datasheet, the README and the timed model now carry those figures. At them bench read_setup lost no bit (Crossing runs, "Reads at the setup limit").
+

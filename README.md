@@ -48,6 +48,8 @@ All figures in this table were made by one CI run, `bash .ci/run` on a clean clo
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.5 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
 
+Against the CI run of commit 764062e, read access rose from 2.678 to 2.954 ns and the wake from 32.378 to 32.638 ns, because the replica wordline now carries the load of a real row (Device sizing, "Replica wordline loaded like a real row"). The wake's peak fell from 4.677 to 2.449 mA, because RDATA stays low until the first read. The read margin moved from 276.8 to 284.9 mV with the column loads from the extraction and the search that counts a decided latch. Active power rose from 1.124 to 1.136 mW. The replica wordline's 35 fF or so, charged in every cycle, accounts for about 0.011 mW by C V^2 f, an estimate that no split by simulation has checked.
+
 The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds two project rows: the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, and the CI run's CPU time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the end of the write-pulse chain by read_access (4.604 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the end of the write-pulse chain by read_access (4.310 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (42 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
