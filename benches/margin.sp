@@ -14,6 +14,11 @@ rf16x16 read margin at the sense instant, one column with its control path
 * the switch of rf_reference stops passing VREF onto VREF_L below about 0.5 V, so read-0 stops there
 .param vref_floor=0.5
 .csparam vref_floor={vref_floor}
+* read-1's first probe under the RBL level at SAE, and its first step (the samples' spread at ff_hot)
+.param read1_guess=0.033
+.param read1_step=0.03
+.csparam read1_guess={read1_guess}
+.csparam read1_step={read1_step}
 .param select0=1
 .param select1=0
 
@@ -22,7 +27,8 @@ vref vref_src 0 {vref_level}
 rvref vref_src vref 1k
 vsel0 sel0 0 {select0*vdd}
 vsel1 sel1 0 {select1*vdd}
-vclk clk_src 0 pulse(0 {vdd} 1.5n 100p 100p 4.9n 10n)
+* the operating point is taken with CLK low, so RBL and VREF_L start precharged and the edge comes early
+vclk clk_src 0 pulse(0 {vdd} 0.1n 100p 100p 4.9n 10n)
 
 * footer closed
 xfooter vdd vdd vssp 0 rf_footer
@@ -62,10 +68,14 @@ xloads 0 rwl0 0 rwl1 pch_b sae vref vdd vssp 0 rf_column_loads
 * (RBL above VREF) and saturates at about VDD away from the trip point. A read counts as right
 * only once the latch has split by VDD/2 the right way, because near VREF_L's floor a read-0 can
 * keep the right sign for a nanosecond without deciding.
-* Read-1 runs first. From the nominal VREF it tries two levels just under the RBL level at SAE,
-* where its trip lies, then widens past it until the decision flips, and halves the bracket to
-* 4 mV. Read-0 then tries vref_floor, and a read-0 still right there is printed as that bound.
-* Otherwise it halves between the floor and the nominal VREF, to 4 mV or until the level where
+* A run ends early once either side of the latch has fallen under VDD/10. The cross-coupled pair
+* then holds the other side high until SAE falls, so the split at that point is the split that
+* the run would have shown 1 ns after SAE, and a latch that has not decided runs the whole 1 ns.
+* Read-1 runs first. From the nominal VREF it tries the level read1_guess under the RBL level at
+* SAE (where the trip of an average sample lay at ff_hot), steps away from it by read1_step,
+* doubling the step until the decision flips, and halves the bracket to 8 mV. Read-0 then tries
+* vref_floor, and a read-0 still right there is printed as that bound.
+* Otherwise it halves between the floor and the nominal VREF, to 8 mV or until the level where
 * it is still right lies further from the nominal VREF than read-1's trip, which then sets the
 * sample's margin, and read-0 is printed as that lower bound with read0_upper_mv beside it.
 * Loop state lives in the const plot, because every tran makes a new current plot.
@@ -89,9 +99,9 @@ let m_rbl0 = -1
 let m_rbl1 = -1
 let m_local0 = -1
 let m_local1 = -1
-* The first run looks for SAE over the whole high phase from the clock edge at 1.5 ns. Later
+* The first run looks for SAE over the whole high phase from the clock edge at 0.1 ns. Later
 * runs stop 1.1 ns after the SAE instant that it found, which the slow corners push out.
-let m_stop = 6.5e-9
+let m_stop = 5.1e-9
 let m_found = 0
 let m_order = 0
 while m_order < 2
@@ -111,13 +121,20 @@ while m_order < 2
   let m_good = m_nominal
   let m_bad = -1
   let m_widen = 0
+  let m_step = read1_step
+  let m_above = 0
   let m_bounded = 0
   let m_level = m_nominal
   let m_pass = 0
   while m_pass < 24
     alterparam vref_level = $&m_level
     reset
+    delete all
+    save v(sae) v(rbl) v(xcol.vref_l) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
+    stop when v(xcol.xsense_set_b) < $&m_tenth
+    stop when v(xcol.xsense_reset_b) < $&m_tenth
     tran 10p $&m_stop
+    let m_end = time[length(time) - 1]
     let m_sense = -1
     let m_decision = 99
     let m_bitline = 99
@@ -131,7 +148,12 @@ while m_order < 2
     else
       let m_instant = m_sense + 1n
       let m_split = v(xcol.xsense_reset_b) - v(xcol.xsense_set_b)
-      meas tran m_decision find m_split at=$&m_instant
+      if m_instant < m_end
+        meas tran m_decision find m_split at=$&m_instant
+      else
+        let m_decision = m_split[length(m_split) - 1]
+        let m_instant = m_end
+      end
       meas tran m_bitline find v(rbl) at=$&m_sense
       meas tran m_reference find v(xcol.vref_l) at=$&m_sense
       * the kick: RBL from SAE at 10 % to its lowest before the decision is read
@@ -190,6 +212,7 @@ while m_order < 2
     else
       if m_right = 1
         let m_good = m_level
+        let m_above = 1
       else
         let m_bad = m_level
       end
@@ -198,23 +221,16 @@ while m_order < 2
     * widen until the decision flips, then halve
     if m_bad < 0
       if m_read = 1
-        if m_widen = 4
+        if m_widen = 0
+          let m_level = m_center - read1_guess
+        else
+          let m_level = m_good + m_step
+          let m_step = m_step * 2
+        end
+        if m_level > m_center + 0.5
           echo margin: read-1 stays right 0.5 V above its RBL level
           let m_failed = 1
           break
-        end
-        let m_level = m_center - 0.07
-        if m_widen = 1
-          let m_level = m_center - 0.01
-        end
-        if m_widen = 2
-          let m_level = m_center + 0.12
-        end
-        if m_widen = 3
-          let m_level = m_center + 0.5
-        end
-        if m_level < m_good + 4e-3
-          let m_level = m_good + 0.12
         end
       else
         if m_widen = 1
@@ -225,7 +241,7 @@ while m_order < 2
       end
       let m_widen = m_widen + 1
     else
-      if abs(m_good - m_bad) < 4e-3
+      if abs(m_good - m_bad) < 8e-3
         break
       end
       if m_read = 0
@@ -235,6 +251,15 @@ while m_order < 2
         end
       end
       let m_level = (m_good + m_bad) / 2
+      * a read-1 wrong at its first probe steps down from it before halving
+      if m_read = 1
+        if m_above = 0
+          if m_bad - m_step > m_good
+            let m_level = m_bad - m_step
+            let m_step = m_step * 2
+          end
+        end
+      end
     end
     let m_pass = m_pass + 1
   end

@@ -276,6 +276,55 @@ The whole CI run of commit cc93435, the first with the loaded replica, the valid
 
 The CI run of commit bd4c8b2, with the macro bench at reltol 2e-3, gave the same figures for every row, the macro bench's sleep points included, in 253.5 CPU-minutes and 3515 s, with the macro bench at 105 CPU-minutes. That is still over the budget of 200 on this machine, so the item stays in signoff/pending. On a machine of two cores, 253.5 CPU-minutes take over two hours, beyond the 120 minutes that CI allows.
 
+Five more changes were measured on this machine. Each whole-macro figure below is the user time of the entry phase of bench macro at tt (420 ns, 41 cycles), run by ngspice from the deck that signoff wrote in the CI run of bd4c8b2 with only its options changed, five runs side by side; the same deck alone took 672 s against 710 s among five, so runs side by side cost about 5 % more each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Options of the entry phase
+     - User time (s)
+     - Accepted steps
+     - Against gear, reltol 2e-3, xtrtol 14
+   * - gear, reltol 2e-3, xtrtol 14 (bench macro as it is)
+     - 710
+     - 2900
+     - the same steps as in the CI run
+   * - trapezoidal, reltol 2e-3, xtrtol 14
+     - 598
+     - 2493
+     - the same bits, cells within 3.6 mV
+   * - gear, reltol 5e-3, xtrtol 14
+     - 584
+     - 2492
+     - the same bits, cells within 3.6 mV
+   * - gear, reltol 2e-3, xtrtol 28
+     - 594
+     - 2506
+     - the same bits, cells within 3.8 mV
+   * - gear, reltol 2e-3, xtrtol 14, abstol 1e-10, vntol 1e-5
+     - 670
+     - 2900
+     - the same bits and cells
+   * - gear, reltol 2e-3, xtrtol 14, largest step 1 ns
+     - 635
+     - 2331
+     - the same bits and cells
+   * - gear, reltol 5e-3, xtrtol 14, largest step 1 ns
+     - 531
+     - 1742
+     - the same bits, cells within 3.5 mV
+   * - trapezoidal, reltol 3e-3, xtrtol 14, largest step 1 ns
+     - 491
+     - 1595
+     - 22 of 41 reads wrong, cells up to 1.83 V apart
+
+- The fastest setting that kept every bit at tt, gear at reltol 5e-3 with steps of up to 1 ns, was run as bench macro at all five corners (``signoff sim signoff/regfile.toml macro``). It lost no bit at tt, ff_hot and fs_hot, with the same sleep points to 0.1 mV, but lost 328 bits at ss_cold (whole words read as 0x0000 or 0xFFFF from the sixth cycle on) and 8 at sf_cold, where the runs of bd4c8b2 at reltol 2e-3 lost none. It was not adopted ("Whole words lost under looser tolerances at ss_cold"), and bench macro keeps gear, reltol 2e-3 and xtrtol 14.
+- The margin search now starts read-1 at 33 mV under the RBL level at SAE, where the trip of an average sample lay at ff_hot in the CI run of bd4c8b2 (33 mV mean, 26 mV sigma over 30 samples), steps away from it by 30 mV, doubling, and halves the bracket to 8 mV instead of 4 mV. Each run ends once one side of the latch has fallen under VDD/10, and the clock edge comes at 0.1 ns instead of 1.5 ns, because the operating point already holds RBL and VREF_L precharged. On the first two samples at ff_hot the runs a sample fell from 10 to 8, read-1 moved by 1.4 and -2.4 mV, and read-0, the kick and both reads' RBL and VREF_L at SAE stayed as they were. On two samples at ss_cold, where read-0 is searched to its trip, the runs a sample fell from 17 to 14, read-0 moved by 1.6 mV in each and read-1 by 1.4 and -2.4 mV, with the same kick. Over the 30 samples at ff_hot (``signoff sim signoff/regfile.toml margin --corner ff_hot``, three runs side by side beside four whole-macro runs) the search took 8.5 runs a sample against 10.7, 31.4 CPU-minutes against about 52, and the row gave 285.4 mV against 284.9 mV.
+- The tolerances of bench macro (gear, reltol 2e-3, xtrtol 14) were tried on the benches that measure a figure, each by ``signoff sim`` at one corner. Bench read at ss_cold took 5.4 CPU-minutes against 6.3, but read access moved from 2.954 to 2.901 ns and the read-0 slack from 0.282 to 0.228 ns. The model bench's transistor read moved the model's error from 2.58 to 5.55 % at tt and from 4.13 to 2.42 % at ss_cold. Bench power at tt took 6.4 CPU-minutes against 8.1 and gave 1.143 mW against 1.136 mW. A tolerance that moves a timed figure by 2 % costs more than the minutes it saves, so these benches keep the default tolerances, as bench wake does for its peak current and bench hold_skew for the race that it times.
+
+The whole CI run with the new margin search is recorded in the README.
+
 Sharp sense enable that cost read-1 margin
 ------------------------------------------
 
@@ -326,3 +375,7 @@ Read port setup short at sf_cold
 
 The datasheet gave setup at ss_cold and ff_hot only. With RADDR and RE changing 1.320 and 1.554 ns before the rise, their ss_cold figures, bench read_setup at sf_cold lost 72 bits, because a rising input takes longer through the three hold-delay cells there and reached its dlxtn_1 latch as LCLK rose. The read port was timed at sf_cold, where RADDR needs 1.756 ns and RE 1.873 ns, and the datasheet, the README and the timed model now carry those figures. At them bench read_setup lost no bit (Crossing runs, "Reads at the setup limit").
 
+Whole words lost under looser tolerances at ss_cold
+---------------------------------------------------
+
+Bench macro at gear, reltol 5e-3, xtrtol 14 and a largest step of 1 ns read every word right at tt, ff_hot and fs_hot, but at ss_cold it read whole words as 0x0000 or 0xFFFF from the sixth cycle of the entry on and in every read after the wake (328 bits, with 40 cells lost at the end of the entry and 16 bits in the RDATA hold cycles), and at sf_cold it lost 8 bits. The same benches at reltol 2e-3 with steps of up to 250 ps lost no bit at any corner in the CI runs of cc93435 and bd4c8b2. A whole word wrong at once points at the read control, SAE or the valid flag rather than at one cell. Which signal the loose steps mistimed was not traced, so a race at the slow corners that the tighter runs hide is not ruled out by these runs either. The fix was to keep bench macro at reltol 2e-3 with the 250 ps cap, and to give no bench a tolerance looser than that. The trapezoidal rule at reltol 3e-3 with steps of up to 1 ns gave 22 wrong reads of 41 at tt and was not run further.
