@@ -354,7 +354,7 @@ A core that launches every input from a flip-flop on the macro's clock meets the
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit bd4c8b2 made by ``mktemp -d`` with an empty HOME, on 2026-12-26, with signoff on five cores. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 160ae4a made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. It gave the same figure for every row as the run of commit bd4c8b2 but the read margin, whose search changed. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Read margin, worst of read-0 and read-1, less 3 sigma of offset
      - ff_hot, 30 samples
      - at least 100 mV
-     - 284.9 mV (mean 364.5 mV, sigma 26.5 mV, 313.1 to 430.9 mV by sample, set by read-1; read-0 decided right with VREF at 1.042 V in every sample, so at least 542 mV)
+     - 285.4 mV (mean 364.2 mV, sigma 26.3 mV, 312.7 to 427.8 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so at least 542 mV)
    * - Wake, SLEEP release to first correct read
      - ss_cold
      - at most 40 ns
@@ -509,7 +509,7 @@ Each block's shortest bench was run once outside CI where the ranges cross: slow
 Plots
 -----
 
-The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit bd4c8b2, and the column picture by ``make layout``.
+The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 160ae4a, and the column picture by ``make layout``.
 
 .. figure:: read_ss_cold.png
 

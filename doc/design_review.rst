@@ -300,6 +300,10 @@ These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. 
      - serious
      - Not made yet.
      - Row active_power (1.136 mW against 1.2 mW).
+   * - W9. CI is over its budget of 200 CPU-minutes.
+     - serious
+     - The sleep points are held by sources at time zero, bench macro runs at reltol 2e-3 and xtrtol 14, the model's transistor read leaves out the rewritten words, and the margin search takes 8.5 runs a sample. Looser tolerances lost whole words at ss_cold in bench macro and moved timed figures by 2 %, and were not adopted.
+     - The CI run's wall and CPU time in the README (271.1 CPU-minutes for commit 160ae4a), and row ci_budget in signoff/pending.
    * - W12. Sleep current rises when cold, and is given at tt and ff_hot only.
      - minor
      - The dlygate4sd3_1 has left SLEEP's hold delay. The split at five corners is not made yet.

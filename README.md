@@ -24,14 +24,14 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit bd4c8b2 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-26. That run took 3515 s of wall time and 253.5 CPU-minutes (250.5 min user, 2.9 min system), with signoff on five cores. That is over the project's budget of 200 CPU-minutes, which is listed in signoff/pending. A run of commit cc93435 on the same machine, whose benches differ only in the macro bench's relative tolerance, gave the same figures in 297.0 CPU-minutes. On this machine bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on cc93435, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 160ae4a in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 3753 s of wall time and 271.1 CPU-minutes (267.0 min user, 4.1 min system), with signoff on five cores. That is over the project's budget of 200 CPU-minutes, which is listed in signoff/pending. The run of commit bd4c8b2 on the same machine gave the same figure for every row but the read margin in 253.5 CPU-minutes: the new margin search took 33 minutes by the times of its run folders against 48, but the macro bench, with the same netlists and options, took 128 against 110, so runs of the same benches on this machine spread by about a tenth. On this machine bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on cc93435, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 bits lost | 0, with 0 lost at the end of the entry | extracted column | met |
 | function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner | extracted column | met |
 | read_access | ss_cold | at most 4.0 ns | 2.954 ns, with SAE 0.282 ns after the last read-0 RBL has fallen by 0.4 VDD | extracted column | met |
-| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 284.9 mV (mean 364.5 mV, sigma 26.5 mV, 313.1 to 430.9 mV by sample, set by read-1; read-0 decided right with VREF at 1.042 V in every sample, so its margin is at least 542 mV) | extracted column | met |
+| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 285.4 mV (mean 364.2 mV, sigma 26.3 mV, 312.7 to 427.8 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so its margin is at least 542 mV) | extracted column | met |
 | wake_time | ss_cold | at most 40 ns | 32.638 ns, from VSS_P at 0.658 V | extracted column | met |
 | sleep_current | tt | at most 100 nA | 4.33 nA with CLK stopped, VSS_P at 1.417 V | extracted column | met |
 | active_power | tt | at most 1.2 mW | 1.136 mW | extracted column | met |
@@ -48,7 +48,7 @@ All figures in this table were made by one CI run, `bash .ci/run` on a clean clo
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.5 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
 
-Against the CI run of commit 764062e, read access rose from 2.678 to 2.954 ns and the wake from 32.378 to 32.638 ns, because the replica wordline now carries the load of a real row (Device sizing, "Replica wordline loaded like a real row"). The wake's peak fell from 4.677 to 2.449 mA, because RDATA stays low until the first read. The read margin moved from 276.8 to 284.9 mV with the column loads from the extraction and the search that counts a decided latch. Active power rose from 1.124 to 1.136 mW. The replica wordline's 35 fF or so, charged in every cycle, accounts for about 0.011 mW by C V^2 f, an estimate that no split by simulation has checked.
+Against the CI run of commit 764062e, read access rose from 2.678 to 2.954 ns and the wake from 32.378 to 32.638 ns, because the replica wordline now carries the load of a real row (Device sizing, "Replica wordline loaded like a real row"). The wake's peak fell from 4.677 to 2.449 mA, because RDATA stays low until the first read. The read margin moved from 276.8 to 284.9 mV with the column loads from the extraction and the search that counts a decided latch, and to 285.4 mV with the search of commit 160ae4a, which starts read-1 at the samples' mean trip and halves to 8 mV instead of 4 mV (8.5 runs a sample against 10.7). Active power rose from 1.124 to 1.136 mW. The replica wordline's 35 fF or so, charged in every cycle, accounts for about 0.011 mW by C V^2 f, an estimate that no split by simulation has checked.
 
 The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds two project rows: the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, and the CI run's CPU time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the end of the write-pulse chain by read_access (4.604 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the end of the write-pulse chain by read_access (4.310 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (42 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
