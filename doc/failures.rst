@@ -323,7 +323,7 @@ Five more changes were measured on this machine. Each whole-macro figure below i
 - The margin search now starts read-1 at 33 mV under the RBL level at SAE, where the trip of an average sample lay at ff_hot in the CI run of bd4c8b2 (33 mV mean, 26 mV sigma over 30 samples), steps away from it by 30 mV, doubling, and halves the bracket to 8 mV instead of 4 mV. Each run ends once one side of the latch has fallen under VDD/10, and the clock edge comes at 0.1 ns instead of 1.5 ns, because the operating point already holds RBL and VREF_L precharged. On the first two samples at ff_hot the runs a sample fell from 10 to 8, read-1 moved by 1.4 and -2.4 mV, and read-0, the kick and both reads' RBL and VREF_L at SAE stayed as they were. On two samples at ss_cold, where read-0 is searched to its trip, the runs a sample fell from 17 to 14, read-0 moved by 1.6 mV in each and read-1 by 1.4 and -2.4 mV, with the same kick. Over the 30 samples at ff_hot (``signoff sim signoff/regfile.toml margin --corner ff_hot``, three runs side by side beside four whole-macro runs) the search took 8.5 runs a sample against 10.7, 31.4 CPU-minutes against about 52, and the row gave 285.4 mV against 284.9 mV.
 - The tolerances of bench macro (gear, reltol 2e-3, xtrtol 14) were tried on the benches that measure a figure, each by ``signoff sim`` at one corner. Bench read at ss_cold took 5.4 CPU-minutes against 6.3, but read access moved from 2.954 to 2.901 ns and the read-0 slack from 0.282 to 0.228 ns. The model bench's transistor read moved the model's error from 2.58 to 5.55 % at tt and from 4.13 to 2.42 % at ss_cold. Bench power at tt took 6.4 CPU-minutes against 8.1 and gave 1.143 mW against 1.136 mW. A tolerance that moves a timed figure by 2 % costs more than the minutes it saves, so these benches keep the default tolerances, as bench wake does for its peak current and bench hold_skew for the race that it times.
 
-The CI run of commit 160ae4a, with the new margin search, took 271.1 CPU-minutes and 3753 s on five cores and gave the same figure for every row but the read margin (285.4 against 284.9 mV). By the times of its run folders the margin bench took 33 minutes against 48, but the macro bench took 128 against 110 with the same netlists and options, and the model bench 34 against 29, so the same benches spread by about a tenth from one run to the next on this machine. The budget is still not met. What is left to try changes what the benches simulate rather than how: the 27 dfxtp_1 of the bench fixture, of 24 to 26 transistors each, in every whole-macro run, could give way to sources timed at the flip-flops' clock to Q in every bench but hold_skew, whose race they make; and the model bench's transistor read of the whole macro at five corners (about 26 minutes) could run on the read path alone, as bench margin does.
+The CI run of commit 160ae4a, with the new margin search, took 271.1 CPU-minutes and 3753 s on five cores and gave the same figure for every row but the read margin (285.4 against 284.9 mV). By the times of its run folders the margin bench took 33 minutes against 48, but the macro bench took 128 against 110 with the same netlists and options, and the model bench 34 against 29, so the same benches spread by about a tenth from one run to the next on this machine. The budget is still not met. What is left to try changes what the benches simulate rather than how: the 27 dfxtp_1 of the bench fixture, of 24 to 26 transistors each, in every whole-macro run, could give way to sources timed at the flip-flops' clock to Q in every bench but hold_skew, whose race they make (the entry phase at tt, with each flip-flop replaced by a resistor from its stimulus and the vectors moved 15.4 ns later, took 567 s alone against 672 s for the deck as it is; that run was a cost estimate, and its reads were not checked); and the model bench's transistor read of the whole macro at five corners (about 26 minutes) could run on the read path alone, as bench margin does.
 
 Sharp sense enable that cost read-1 margin
 ------------------------------------------
