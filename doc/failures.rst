@@ -276,7 +276,7 @@ The whole CI run of commit cc93435, the first with the loaded replica, the valid
 
 The CI run of commit bd4c8b2, with the macro bench at reltol 2e-3, gave the same figures for every row, the macro bench's sleep points included, in 253.5 CPU-minutes and 3515 s, with the macro bench at 105 CPU-minutes. That is still over the budget of 200 on this machine, so the item stays in signoff/pending. On a machine of two cores, 253.5 CPU-minutes take over two hours, beyond the 120 minutes that CI allows.
 
-Five more changes were measured on this machine. Each whole-macro figure below is the user time of the entry phase of bench macro at tt (420 ns, 41 cycles), run by ngspice from the deck that signoff wrote in the CI run of bd4c8b2 with only its options changed, five runs side by side; the same deck alone took 672 s against 710 s among five, so runs side by side cost about 5 % more each.
+More changes were measured on this machine. Each whole-macro figure below is the user time of the entry phase of bench macro at tt (420 ns, 41 cycles), run by ngspice from the deck that signoff wrote in the CI run of bd4c8b2 with only its options changed, five runs side by side; the same deck alone took 672 s against 710 s among five, so runs side by side cost about 5 % more each.
 
 .. list-table::
    :header-rows: 1
