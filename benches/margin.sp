@@ -131,9 +131,17 @@ while m_order < 2
     reset
     delete all
     save v(sae) v(rbl) v(xcol.vref_l) v(xcol.xsense_set_b) v(xcol.xsense_reset_b)
+
+    * device bypass only after the operating point, which it can leave unsettled
+    option bypass=0
+    stop when time > 1p
+    tran 10p $&m_stop
+    delete all
     stop when v(xcol.xsense_set_b) < $&m_tenth
     stop when v(xcol.xsense_reset_b) < $&m_tenth
-    tran 10p $&m_stop
+    option bypass=1
+    resume
+
     let m_end = time[length(time) - 1]
     let m_sense = -1
     let m_decision = 99

@@ -18,7 +18,12 @@ set wr_singlescale
 set wr_vecnames
 save i(vmacro) v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
+* device bypass only after the operating point, which it can leave unsettled
+stop when time > 1p
 run
+delete all
+option bypass=1
+resume
 wrdata power_waves.txt v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 * eight cycles of read and write, from edge 8 to edge 16

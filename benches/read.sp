@@ -23,7 +23,12 @@ save v(xdut.rwl0) v(xdut.rwl15) v(xdut.rbl0) v(xdut.sae) v(xdut.xcol0.xsense_set
 * every column's RBL, for the read-0 slack to SAE
 save v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8)
 + v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
+* device bypass only after the operating point, which it can leave unsettled
+stop when time > 1p
 run
+delete all
+option bypass=1
+resume
 wrdata read_path.txt v(clk) v(xdut.rwl0) v(xdut.rwl15) v(xdut.rbl0) v(xdut.sae)
 + v(xdut.xcol0.xsense_set_b) v(xdut.xcol0.xsense_reset_b) v(xdut.dout0) v(rdata0)
 wrdata read_waves.txt v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)

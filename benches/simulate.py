@@ -21,6 +21,11 @@ RDATA_NETS = [f"rdata{bit}" for bit in range(BITS)]
 CELL_SIDES = ["q", "qb"]
 SENSE_NODES = ["q", "q_b"]
 
+# device bypass only after the operating point, which it can leave unsettled
+BYPASS_AFTER_OP = ["stop when time > 1p", "run", "delete all", "option bypass=1", "resume"]
+
+PLANNED_STOP = re.compile(r"condition met: stop +when time > 1e-12\s*\ndoAnalyses: [^\n]*\n\s*run simulation interrupted")
+
 FAILURES = [
     "Transient op started",
     "Dynamic gmin stepping failed",
@@ -184,6 +189,9 @@ def parse_measures(text, names):
 
 
 def check_log(text):
+    # ngspice reports the stop before bypass with the operating point's last Newton message,
+    # which gmin stepping then overcame, so that one report is taken out first
+    text = PLANNED_STOP.sub("", text)
     for failure in FAILURES:
         if failure.lower() in text.lower():
             line = next(line for line in text.splitlines() if failure.lower() in line.lower())
@@ -273,7 +281,7 @@ class MacroRun:
             "set wr_singlescale",
             "set wr_vecnames",
             "save " + " ".join(saved),
-            "run",
+            *BYPASS_AFTER_OP,
             f"wrdata {waves} " + " ".join(f"v({name})" for name in RDATA_NETS),
         ]
         if self.probes:

@@ -24,7 +24,12 @@ set wr_vecnames
 save v(clk) v(sleep) i(vmacro) v(xdut.vssp) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 + @m.xdut.xfooter.xweak.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfooter.xmain.msky130_fd_pr__nfet_01v8[id]
+* device bypass only after the operating point, which it can leave unsettled
+stop when time > 1p
 run
+delete all
+option bypass=1
+resume
 * the footer's own current, most of which circulates inside the macro and never reaches a supply pin
 let footer_a = @m.xdut.xfooter.xweak.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xfooter.xmain.msky130_fd_pr__nfet_01v8[id]
 wrdata wake_waves.txt v(clk) v(sleep) i(vmacro) footer_a v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)

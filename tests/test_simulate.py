@@ -99,6 +99,16 @@ def test_log_failures():
         simulate.check_log("Error: no such vector\n")
 
 
+def test_log_planned_stop():
+    stop = " Reference value :  1.60000e-13562: condition met: stop  when time > 1e-12\n"
+    pause = "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n"
+    simulate.check_log(stop + pause + "No. of Data Rows : 2912\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.check_log(stop + pause + "doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.check_log(pause)
+
+
 def test_measures():
     found = simulate.parse_measures("storage0 = 1.79e+00\nstorage1 =  2e-3 targ\n", ["storage0", "storage1"])
     assert found == {"storage0": 1.79, "storage1": 0.002}
