@@ -235,8 +235,8 @@ The terms and both read accesses at each corner come from bench model in the CI 
      - 0.551
      - 0.106
      - 1.785
-     - 1.832
-     - 2.58
+     - 1.833
+     - 2.63
    * - ss_cold
      - 1.185
      - 1.797
@@ -247,8 +247,8 @@ The terms and both read accesses at each corner come from bench model in the CI 
      - 0.863
      - 0.172
      - 2.831
-     - 2.953
-     - 4.13
+     - 2.961
+     - 4.38
    * - ff_hot
      - 0.588
      - 0.885
@@ -271,8 +271,8 @@ The terms and both read accesses at each corner come from bench model in the CI 
      - 0.688
      - 0.166
      - 2.372
-     - 2.425
-     - 2.18
+     - 2.419
+     - 1.94
    * - fs_hot
      - 0.665
      - 1.023
@@ -284,9 +284,9 @@ The terms and both read accesses at each corner come from bench model in the CI 
      - 0.089
      - 1.618
      - 1.640
-     - 1.34
+     - 1.33
 
-The largest difference, 4.1 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. SAE comes after the developed bitline at every corner, 0.20 to 0.46 ns later, since the replica wordline carries the load of a real row. Bench read, which the read_access row judges, runs the same reads and the two rewritten words at ss_cold and gave 2.954 ns.
+The largest difference, 4.4 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. SAE comes after the developed bitline at every corner, 0.20 to 0.46 ns later, since the replica wordline carries the load of a real row. Bench read, which the read_access row judges, runs the same reads and the two rewritten words at ss_cold and gave 2.961 ns.
 
 The planted circuit fault read_enable_late connects the buffers of the read wordline enables to the end of the write-pulse chain instead of GCLK. In a run of bench model at ss_cold on a copy of commit a0c254e with that fault applied (``signoff sim signoff/regfile.toml model --corner ss_cold``, outside CI), the model's CLK to RWL term moved from 1.185 to 2.723 ns and its CLK to SAE term from 1.539 to 3.069 ns, and the model gave 4.102 ns against 4.302 ns on transistors (4.65 %). Bench read at ss_cold gave 4.302 ns, over the limit of 4.0 ns.
 
@@ -354,7 +354,7 @@ A core that launches every input from a flip-flop on the macro's clock meets the
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 160ae4a made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. It gave the same figure for every row as the run of commit bd4c8b2 but the read margin, whose search changed. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 2f1a80e made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. Its benches let ngspice bypass the devices that hold still once the operating point is found, which moved the timed figures by at most 10 ps from those of commit 160ae4a and left the others as they were. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -367,15 +367,15 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Read access, clock to data valid
      - ss_cold
      - at most 4.0 ns
-     - 2.954 ns, SAE 0.282 ns after the last read-0 RBL has fallen by 0.4 VDD
+     - 2.961 ns, SAE 0.284 ns after the last read-0 RBL has fallen by 0.4 VDD
    * - Read access, whole macro (bench model)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
      - 
-     - 1.832, 2.953, 1.389, 2.425, 1.640 ns
+     - 1.833, 2.961, 1.389, 2.419, 1.640 ns
    * - Timed model against the transistors
      - all five
      - at most 10 %
-     - 1.11 to 4.13 %
+     - 1.11 to 4.38 %
    * - Function, checkerboard and inverse written, read, slept and woken
      - all five
      - 0 bits lost
@@ -391,11 +391,11 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Wake, SLEEP release to first correct read
      - ss_cold
      - at most 40 ns
-     - 32.638 ns, from VSS_P at 0.658 V
+     - 32.648 ns, from VSS_P at 0.658 V
    * - Entry withdrawn after one or two sampled edges, release to first correct read
      - ss_cold
      - at most 40 ns
-     - 22.644 and 22.641 ns
+     - 22.652 and 22.645 ns
    * - Peak supply current during wake (stretch)
      - ff_hot at -40 C
      - at most 5 mA
@@ -425,7 +425,7 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
      - 0 bits lost
      - 0 at each corner, DRC clean, LVS matched
 
-The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, the read wordline enables taken from the end of the write-pulse chain by read_access (4.604 ns), the replica row enabled from the end of the write-pulse chain by read_access (4.310 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (42 failed checks).
+The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, the read wordline enables taken from the end of the write-pulse chain by read_access (4.612 ns), the replica row enabled from the end of the write-pulse chain by read_access (4.321 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (42 failed checks).
 
 Sleep current by block
 ----------------------
@@ -509,7 +509,7 @@ Each block's shortest bench was run once outside CI where the ranges cross: slow
 Plots
 -----
 
-The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 160ae4a, and the column picture by ``make layout``.
+The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 2f1a80e, and the column picture by ``make layout``.
 
 .. figure:: read_ss_cold.png
 

@@ -222,8 +222,8 @@ The netlists, decks and waveforms of the CI run of commit 04aaa0f were read agai
      - The setup and hold runs of the input path at ss_cold and ff_hot (Input setup and hold, "Results"). Row hold_skew.
    * - W9. CI took 221.2 to 284.8 CPU-minutes on the same benches, against a budget of 200, and six whole-macro runs side by side held 22.8 GB of 23.
      - serious
-     - The sleep point is held by sources of 1 S that conduct only at time zero instead of .ic lines, which ngspice applied by scanning the whole matrix for every held node at every Newton step, and every latch of it is held, so its operating point takes seconds. Bench macro steps on twice the default truncation error, because it counts bits only, which left its figures unchanged at tt and fs_hot. The Makefile reckons 4.2 GiB a run from the measured peak of 3.94 GiB, which gives signoff five cores on this machine.
-     - The CI run's wall and CPU time in the README.
+     - The sleep point is held by sources of 1 S that conduct only at time zero instead of .ic lines, which ngspice applied by scanning the whole matrix for every held node at every Newton step, and every latch of it is held, so its operating point takes seconds. Bench macro steps on twice the default truncation error, because it counts bits only, which left its figures unchanged at tt and fs_hot. The Makefile reckons 4.2 GiB a run from the measured peak of 3.94 GiB, which gives signoff five cores on this machine. The model's transistor read leaves out the rewritten words, the margin search takes 8.5 runs a sample, and every bench of the whole macro or its read path but the sleep benches bypasses still devices after its operating point, which moved read access by 7 ps.
+     - The CI run's wall and CPU time in the README (135.5 CPU-minutes for commit 2f1a80e, against 271.1 for commit 160ae4a).
    * - W10. The sense cell worked the kick on an 18 fF bitline where the extracted C_RBL is 26 to 28 fF, gave the pair's 32 mV of 3 sigma offset as the latch's, and this review's T2 and U1 counted two delay cells ahead of each input where the netlist has three.
      - minor
      - rf_sense gives the bitline with its devices, and the latch's offset from the margin bench beside the pair's. T2 and U1 name the cells.
@@ -300,10 +300,6 @@ These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. 
      - serious
      - Not made yet.
      - Row active_power (1.136 mW against 1.2 mW).
-   * - W9. CI is over its budget of 200 CPU-minutes.
-     - serious
-     - The sleep points are held by sources at time zero, bench macro runs at reltol 2e-3 and xtrtol 14, the model's transistor read leaves out the rewritten words, and the margin search takes 8.5 runs a sample. Looser tolerances lost whole words at ss_cold in bench macro and moved timed figures by 2 %, and were not adopted.
-     - The CI run's wall and CPU time in the README (271.1 CPU-minutes for commit 160ae4a), and row ci_budget in signoff/pending.
    * - W12. Sleep current rises when cold, and is given at tt and ff_hot only.
      - minor
      - The dlygate4sd3_1 has left SLEEP's hold delay. The split at five corners is not made yet.

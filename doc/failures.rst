@@ -325,6 +325,43 @@ More changes were measured on this machine. Each whole-macro figure below is the
 
 The CI run of commit 160ae4a, with the new margin search, took 271.1 CPU-minutes and 3753 s on five cores and gave the same figure for every row but the read margin (285.4 against 284.9 mV). By the times of its run folders the margin bench took 33 minutes against 48, but the macro bench took 128 against 110 with the same netlists and options, and the model bench 34 against 29, so the same benches spread by about a tenth from one run to the next on this machine. The budget is still not met. What is left to try changes what the benches simulate rather than how: the 27 dfxtp_1 of the bench fixture, of 24 to 26 transistors each, in every whole-macro run, could give way to sources timed at the flip-flops' clock to Q in every bench but hold_skew, whose race they make (the entry phase at tt, with each flip-flop replaced by a resistor from its stimulus and the vectors moved 15.4 ns later, took 567 s alone against 672 s for the deck as it is; that run was a cost estimate, and its reads were not checked); and the model bench's transistor read of the whole macro at five corners (about 26 minutes) could run on the read path alone, as bench margin does.
 
+A profile of the entry phase of bench macro at tt over its first 60 ns (``rusage all`` after the run) put 37.3 s of the transient's 46.9 s into loading the 5485 BSIM4 instances, of which the 2592 in the array hold still in most time steps. ngspice's device bypass keeps the last evaluation of a device whose terminal voltages and currents moved by less than the Newton tolerances, and it cut that load to 26.6 s. With bypass in the operating point as well, three benches went wrong ("Sleep point lost with bypass in the operating point"). The benches that simulate the whole macro or its read path, except the sleep benches, now take the operating point without bypass and turn it on at the first time step (``stop when time > 1p``, ``option bypass=1``, ``resume``). ngspice prints that stop with the last message of the operating point's first Newton run, which gmin stepping then overcame ("Too many iterations without convergence"), so the log check of the command benches takes out exactly that one report. Each bench was run by ``signoff sim`` at the corners of its rows on commit 11f5adb with bypass after the operating point, with up to four runs side by side. The figures without bypass are those of the CI run of commit 160ae4a, whose benches 11f5adb keeps, and the runs of bench read, the two margin samples and bench macro were made again without bypass beside the others, with the same figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Without bypass
+     - With bypass after the operating point
+   * - read, ss_cold
+     - 2.954 ns
+     - 2.9611 ns (2.9612 ns and 192 s against 236 s with bypass from time zero)
+   * - wake, ss_cold
+     - 32.638 ns, abort 22.644 ns
+     - 32.648 ns, abort 22.652 ns
+   * - wake, ff_hot at -40 C
+     - 2.449 mA peak, 2.679 mA in the footer
+     - 2.449 mA, 2.679 mA
+   * - power, tt
+     - 1.136 mW
+     - 1.136 mW
+   * - hold_skew, ff_hot and fs_hot
+     - 0 bits, lag 0.593 and 0.652 ns
+     - 0 bits, lag 0.593 and 0.652 ns
+   * - margin, ff_hot, 2 samples
+     - 294.15 mV, 59.7 s
+     - 294.15 mV, 44.6 s
+   * - model, tt and ss_cold
+     - 2.58 and 4.13 %
+     - 2.63 and 4.38 %
+   * - macro, tt and ss_cold
+     - 0 bits, VSS_P 1.4206 and 0.6584 V, 684 s and 792 s
+     - 0 bits, VSS_P 1.4206 and 0.6584 V, 1226 s for both
+
+Read access moved by 7 ps, while the same bench at half the default relative tolerance (reltol 5e-4, no bypass) gave 2.9186 ns, 35 ps under the figure at the default. The bypass step is therefore five times smaller than the error of the default tolerance itself, and it is adopted. The times in the table were taken with other runs beside them, so they compare only within a row. The sleep benches and the column bench keep ngspice's default, because their figures are leakage or their runs are short.
+
+The CI run of commit 2f1a80e, the first with bypass, took 135.5 CPU-minutes and 1932 s on five cores and gave the figures above, so the budget is met and the item has left signoff/pending. By the times of its run folders the macro bench took 60.5 minutes over its five corners, the model bench 19.6, the margin bench 15.0, bench hold_skew 9.9, bench wake 8.8 and bench power 5.1. Bypass alone cut each bench by 17 to 25 % in the runs above, so part of the fall from 271.1 CPU-minutes is this machine's own spread, which is wider than the tenth given above: the 60 ns deck of the profile took 36.3 s and 44.1 s for its transient in two runs on the same day. Had the run been as slow as that of commit 160ae4a, with bypass saving a fifth, it would have taken about 217 CPU-minutes, so the budget holds with room only while the machine runs as it did for this run.
+
 Sharp sense enable that cost read-1 margin
 ------------------------------------------
 
@@ -379,3 +416,9 @@ Whole words lost under looser tolerances at ss_cold
 ---------------------------------------------------
 
 Bench macro at gear, reltol 5e-3, xtrtol 14 and a largest step of 1 ns read every word right at tt, ff_hot and fs_hot, but at ss_cold it read whole words as 0x0000 or 0xFFFF from the sixth cycle of the entry on and in every read after the wake (328 bits, with 40 cells lost at the end of the entry and 16 bits in the RDATA hold cycles), and at sf_cold it lost 8 bits. The same benches at reltol 2e-3 with steps of up to 250 ps lost no bit at any corner in the CI runs of cc93435 and bd4c8b2. A whole word wrong at once points at the read control, SAE or the valid flag rather than at one cell. Which signal the loose steps mistimed was not traced, so a race at the slow corners that the tighter runs hide is not ruled out by these runs either. The fix was to keep bench macro at reltol 2e-3 with the 250 ps cap, and to give no bench a tolerance looser than that. The trapezoidal rule at reltol 3e-3 with steps of up to 1 ns gave 22 wrong reads of 41 at tt and was not run further.
+
+Sleep point lost with bypass in the operating point
+---------------------------------------------------
+
+With device bypass on for the whole run (``.options bypass=1``), bench sleep at tt settled VSS_P at 0.983 V and drew 22.1 nA, against 1.417 V and 4.33 nA without it, and bench wake at ff_hot and -40 C started from VSS_P at 28 mV and peaked at 3.53 mA against 2.45 mA. In bench hold_skew at fs_hot, gmin stepping failed and source stepping left the lag chain's middle node at 0.99 V with CLK low, so the bench timed its lag from the wrong edge (-9.35 ns) and gave no figure. Bypass keeps a device's last evaluation while its current moves by less than the relative tolerance plus 1 pA, which a sleep point's leakage currents hardly exceed. Which devices the stepping left behind was not traced. The fix is to take the operating point without bypass and to turn it on at the first time step, which gave the figures of the runs without bypass ("CI over its CPU budget"), and to keep it off in the sleep benches.
+

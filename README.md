@@ -24,33 +24,33 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 160ae4a in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 3753 s of wall time and 271.1 CPU-minutes (267.0 min user, 4.1 min system), with signoff on five cores. That is over the project's budget of 200 CPU-minutes, which is listed in signoff/pending. The run of commit bd4c8b2 on the same machine gave the same figure for every row but the read margin in 253.5 CPU-minutes: the new margin search took 33 minutes by the times of its run folders against 48, but the macro bench, with the same netlists and options, took 128 against 110, so runs of the same benches on this machine spread by about a tenth. On this machine bench wake at ss_cold took 6.0 CPU-minutes a run on commit 764062e and 6.2 on cc93435, run side by side, against 4.2 on the machine whose CI run of 764062e took 203.2 CPU-minutes, so this machine runs the same benches about 1.4 times slower. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 2f1a80e in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 1932 s of wall time and 135.5 CPU-minutes (131.5 min user, 4.0 min system), with signoff on five cores, within the project's budget of 200. In that commit every bench that simulates the whole macro or its read path, except the sleep benches, lets ngspice bypass the devices whose voltages and currents did not move once its operating point is found, which cut each of them by 17 to 25 % in runs side by side and moved read access by 7 ps. The CI run of commit 160ae4a, with the same circuits and without bypass, took 271.1 CPU-minutes on the same machine, so part of the fall is the machine's own spread: the same 60 ns deck took 36.3 s and 44.1 s for its transient in two runs on one day here. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 bits lost | 0, with 0 lost at the end of the entry | extracted column | met |
 | function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner | extracted column | met |
-| read_access | ss_cold | at most 4.0 ns | 2.954 ns, with SAE 0.282 ns after the last read-0 RBL has fallen by 0.4 VDD | extracted column | met |
+| read_access | ss_cold | at most 4.0 ns | 2.961 ns, with SAE 0.284 ns after the last read-0 RBL has fallen by 0.4 VDD | extracted column | met |
 | read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 285.4 mV (mean 364.2 mV, sigma 26.3 mV, 312.7 to 427.8 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so its margin is at least 542 mV) | extracted column | met |
-| wake_time | ss_cold | at most 40 ns | 32.638 ns, from VSS_P at 0.658 V | extracted column | met |
+| wake_time | ss_cold | at most 40 ns | 32.648 ns, from VSS_P at 0.658 V | extracted column | met |
 | sleep_current | tt | at most 100 nA | 4.33 nA with CLK stopped, VSS_P at 1.417 V | extracted column | met |
 | active_power | tt | at most 1.2 mW | 1.136 mW | extracted column | met |
 | wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.449 mA at the supply (2.679 mA through the footer), 15.28 ns after the rise at w, where CLAMP falls and ACTIVE, READY and RDATA_EN rise, with 0.144 mA through the footer | extracted column | met |
 | sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1909.6 nA, VSS_P at 1.610 V | extracted column | met |
-| model_agreement | all five | at most 10 % | 2.58, 4.13, 1.11, 2.18 and 1.34 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
+| model_agreement | all five | at most 10 % | 2.63, 4.38, 1.11, 1.94 and 1.33 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
 | sequencer_bench | | 0 checks | 0 failed or unreached | model in Icarus | met |
 | sequencer_reset | | 0 outputs | 0 unknown | RTL in Icarus | met |
 | sequencer_route | | 0 violations | 0 | OpenROAD, sky130hd | met |
 | sequencer_setup_slack, sequencer_hold_slack | slow and fast libraries, 5 % derate | at least 0 ns | 0.072 ns setup, 0.327 ns hold | OpenROAD, sky130hd | met |
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
-| wake_abort (own row) | ss_cold | at most 40 ns | 22.644 ns (22.644 ns for SLEEP high one edge, 22.641 ns for two) | extracted column | met |
+| wake_abort (own row) | ss_cold | at most 40 ns | 22.652 ns (22.652 ns for SLEEP high one edge, 22.645 ns for two) | extracted column | met |
 | hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.593 and 0.652 ns behind the flip-flops | extracted column | met |
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.5 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
 
-Against the CI run of commit 764062e, read access rose from 2.678 to 2.954 ns and the wake from 32.378 to 32.638 ns, because the replica wordline now carries the load of a real row (Device sizing, "Replica wordline loaded like a real row"). The wake's peak fell from 4.677 to 2.449 mA, because RDATA stays low until the first read. The read margin moved from 276.8 to 284.9 mV with the column loads from the extraction and the search that counts a decided latch, and to 285.4 mV with the search of commit 160ae4a, which starts read-1 at the samples' mean trip and halves to 8 mV instead of 4 mV (8.5 runs a sample against 10.7). Active power rose from 1.124 to 1.136 mW. The replica wordline's 35 fF or so, charged in every cycle, accounts for about 0.011 mW by C V^2 f, an estimate that no split by simulation has checked.
+Against the CI run of commit 764062e, read access rose from 2.678 to 2.954 ns and the wake from 32.378 to 32.638 ns, because the replica wordline now carries the load of a real row (Device sizing, "Replica wordline loaded like a real row"), and to 2.961 and 32.648 ns with device bypass in the transient. The wake's peak fell from 4.677 to 2.449 mA, because RDATA stays low until the first read. The read margin moved from 276.8 to 284.9 mV with the column loads from the extraction and the search that counts a decided latch, and to 285.4 mV with the search of commit 160ae4a, which starts read-1 at the samples' mean trip and halves to 8 mV instead of 4 mV (8.5 runs a sample against 10.7). Active power rose from 1.124 to 1.136 mW. The replica wordline's 35 fF or so, charged in every cycle, accounts for about 0.011 mW by C V^2 f, an estimate that no split by simulation has checked.
 
-The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds two project rows: the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, and the CI run's CPU time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the end of the write-pulse chain by read_access (4.604 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the end of the write-pulse chain by read_access (4.310 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (42 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds one project row, the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the end of the write-pulse chain by read_access (4.612 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the end of the write-pulse chain by read_access (4.321 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (42 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
