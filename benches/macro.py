@@ -6,6 +6,7 @@ low, from the storage voltages that the entry phase ended with, so a word lost
 on entry stays lost.
 """
 
+import argparse
 import pathlib
 import subprocess
 import sys
@@ -97,7 +98,22 @@ def phase_two():
     return program
 
 
+def duty_percent(text):
+    try:
+        duty = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"duty cycle '{text}' is not a number of percent") from None
+    if not 10 <= duty <= 90:
+        raise argparse.ArgumentTypeError(f"duty cycle {duty:g} % is outside 10 to 90 %")
+    return duty
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--duty", type=duty_percent, default=50.0, help="CLK high time in percent of the period")
+    args = parser.parse_args()
+    high_ns = PERIOD_NS * args.duty / 100
+
     env = simulate.Environment.from_signoff()
     pattern = entry_pattern()
 
@@ -111,6 +127,7 @@ def main():
         stop_ns=edge_ns(stop_edge) + TAIL_NS,
         save_storage=True,
         options=OPTIONS,
+        high_ns=high_ns,
     )
     first_result = first_run.run()
     storage = first_result.storage
@@ -126,6 +143,7 @@ def main():
         sleep_point=True,
         # VSS_P settles through leakage alone, which the default gmin of 1e-12 would swamp
         options=f"{OPTIONS} gmin=1e-15",
+        high_ns=high_ns,
     )
     second_result = second_run.run()
 

@@ -16,7 +16,7 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmacro) v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
+save i(vmacro) i(vref) v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 * device bypass only after the operating point, which it can leave unsettled
 stop when time > 1p
@@ -30,5 +30,9 @@ wrdata power_waves.txt v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) 
 meas tran macro_a avg i(vmacro) from=75n to=155n
 let active_mw = -macro_a * @vmacro[dc] * 1000
 print active_mw
+* the reference's own current, which recharges the sixteen sampled references
+meas tran vref_a avg i(vref) from=75n to=155n
+let vref_ua = -vref_a * 1e6
+print vref_ua
 .endc
 .end

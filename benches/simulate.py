@@ -198,13 +198,14 @@ def check_log(text):
             raise SimulationError(f"ngspice: {line.strip()}")
 
 
-def clock_pwl(last_edge, stop_ns):
-    """Bench clock with 100 ps edges; it stays low after the high phase of last_edge."""
+def clock_pwl(last_edge, stop_ns, high_ns=PERIOD_NS / 2):
+    """Bench clock with 100 ps edges, high for high_ns between the middles of its edges; it
+    stays low after the high phase of last_edge."""
     points = [(0.0, 0.0)]
     edge = -1
     while edge <= last_edge and edge_ns(edge) < stop_ns:
         rise = edge_ns(edge)
-        fall = rise + PERIOD_NS / 2
+        fall = rise + high_ns
         points += [(rise, 0.0), (rise + 0.1, 1.0), (fall, 1.0), (fall + 0.1, 0.0)]
         edge += 1
     return " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points)
@@ -247,6 +248,7 @@ class MacroRun:
     step_ps: float = 250.0
     options: str = ""
     probes: tuple = ()
+    high_ns: float = PERIOD_NS / 2
 
     def probe_file(self):
         return self.env.folder / f"{self.name}_probes.txt"
@@ -262,7 +264,7 @@ class MacroRun:
         lines += [
             f'.model rf_stimulus d_source(input_file="{vectors}")',
             f'.model rf_sleep_sequencer_cosim d_cosim simulation="{ROOT / SEQUENCER_IMAGE}" delay=10p',
-            f"vclk clk_src 0 pwl({clock_pwl(last_edge, self.stop_ns)})",
+            f"vclk clk_src 0 pwl({clock_pwl(last_edge, self.stop_ns, self.high_ns)})",
             ".options klu " + (self.options or "method=gear xtrtol=7"),
         ]
         if self.holds:

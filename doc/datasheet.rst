@@ -113,7 +113,7 @@ Ports
    * - VREF
      - analog input
      -
-     - Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 30 by 30 um MIM capacitor (about 1.8 pF), and sampled onto each column's VREF_L while CLK is low
+     - Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 30 by 30 um MIM capacitor (about 1.8 pF), and sampled onto each column's VREF_L while CLK is low. It may be switched off in sleep (see `Reference`_)
    * - VDD, VSS
      - supply
      -
@@ -464,6 +464,49 @@ Sleep with CLK running
 ----------------------
 
 A core that keeps CLK running while the macro sleeps adds the switching of the gates that the clock still reaches. CLK is gated with ACTIVE by an always-on and2_1 at the pin, ahead of the clock buffer, and the sequencer's clock gate (dlclkp_1) takes CLK from the pin too, so in sleep only the inputs and first stages of those two gates switch. In the CI run named above the macro drew 709.5 nA at tt with CLK running at 100 MHz, against 4.33 nA with CLK stopped. That figure is the macro's own supply. The CLK pin, the and2_1 input and the dlclkp_1 clock pin, is about 5.6 fF at tt by the kit's Liberty, which the core's clock driver charges from its own supply, about 1.0 uA more at 100 MHz and 1.8 V. Before the gate at the pin was added, the same bench gave 3622 nA, with about 2.1 fF at the pin, and a clkbuf_1 in place of the clock buffer gave 2318 nA (Design failures, "Clock running in sleep above its stretch limit"). CLK must still run through the rise at s+2 of an entry.
+
+Reference
+---------
+
+VREF is supplied by the core at 0.8 x VDD. Every figure of this datasheet was measured with it from an ideal source through 1 kOhm, with the MIM capacitor of about 1.8 pF on the macro, so the source's time constant is about 1.8 ns. Each column samples VREF onto its own VREF_L while CLK is low, through a pfet switch onto an nfet capacitor, and the sense pair compares RBL with VREF_L in the high phase. The pair kicks VREF_L as SAE rises and takes the charge back as it falls, so VREF delivers little net charge. In bench power at tt (one read and one write in every cycle) the source gave 0.059 uA on average over eight cycles, 0.59 fC a cycle, and 0.045 uA at ss_cold.
+
+The window below is the range of VREF over which the reads stay right at 3 sigma of the sense offset, from bench margin: the highest VREF at which read-1 still passes (the nominal VREF plus the mean less 3 sigma of the read-1 margin) and the lowest at which read-0 does (the nominal VREF less the mean less 3 sigma of the read-0 margin). The search of bench margin stops read-0 once it is right further from the nominal VREF than read-1's trip, or at 0.5 V, so where some samples stop there the low end is an upper bound and is given with "at most". The ff_hot figures come from the 30 samples of the CI run named under `Electrical characteristics`_, and the others from 10 samples at each corner outside CI (``signoff sim signoff/regfile.toml margin --corner tt,ss_cold,sf_cold,fs_hot --samples 10``) on the working tree of commit 6ac78f6, with the same benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal VREF (V)
+     - Highest VREF, read-1 (V)
+     - Lowest VREF, read-0 (V)
+     - Samples with read-0 stopped short of its trip
+   * - tt
+     - 1.440
+     - 1.714
+     - at most 1.113
+     - 9 of 10
+   * - ss_cold
+     - 1.296
+     - 1.537
+     - 1.140
+     - 0 of 10
+   * - ff_hot
+     - 1.584
+     - 1.869
+     - at most 1.042
+     - 30 of 30
+   * - sf_cold
+     - 1.296
+     - 1.530
+     - at most 1.044
+     - 4 of 10
+   * - fs_hot
+     - 1.584
+     - 1.898
+     - at most 1.178
+     - 10 of 10
+
+VREF may stay at 0.8 x VDD in sleep, or be switched off. With VREF at 0 V, bench sleep_vref_off gave 4.334 nA at tt (4.330 nA with VREF on, in the CI run) and 0.245 nA at ss_cold, with VSS_P where it settles with VREF on and no current from the reference. Bench wake_vref_off starts from the sleep point with every VREF_L at 0 V and switches VREF on as the core releases SLEEP after edge 2. VREF had reached 1.4328 V at tt and 1.2843 V at ss_cold by the rise at w, 9.6 ns later (7 and 12 mV short of 0.8 x VDD), and VREF_L of column 0 was within 1 mV of VREF at the first read. The first read after the wake and after each withdrawn entry was right, and the wake took 31.684 ns at tt and 32.697 ns at ss_cold, 0.049 ns more than with VREF held in sleep at ss_cold. Both benches are in benches/crossings_regfile.toml and ran outside CI on the same working tree (``signoff sim benches/crossings_regfile.toml power sleep_vref_off wake_vref_off --corner tt,ss_cold``). A VREF that is switched on later than the SLEEP release was not run. It must be settled by the low phase before the first read, at w+2.
 
 Devices of the read stack and the sense pair
 --------------------------------------------

@@ -232,6 +232,14 @@ The netlists, decks and waveforms of the CI run of commit 04aaa0f were read agai
      - serious
      - Bench read writes words 0, 15, 5 and 10 and reads 0, 15, 0, 5, 10 and 5. Each read after the first changes every address bit and flips every RDATA bit, between the rows at the two ends of the column and of the decoder and between 5 and 10, whose bits move the other way round, with a write in most cycles. Row read_access takes the worst of the five.
      - Row read_access, and the timed model's transistor read, which runs the same program.
+   * - W4. The CLK duty cycle of 45 to 55 % is promised and never simulated.
+     - minor
+     - Bench macro takes CLK's high time. Its whole program lost no bit at 45 % and at 55 % at all five corners, nor at 60, 65 and 70 % at ss_cold and at 40, 35 and 30 % at sf_cold.
+     - Row duty_cycle (bench macro_duty, 55 % at ss_cold). The duty runs in the crossing runs ("Clock duty cycle").
+   * - W5. The reference's window, charge, source impedance, settling and sleep level are not stated.
+     - minor
+     - The datasheet's section Reference gives the window of VREF at each corner at 3 sigma, the charge and current that VREF delivers, the 1 kOhm and 1.8 pF it was measured with, and a sleep and a wake with VREF switched off in sleep (4.334 nA at tt, the first reads right, the wake 0.049 ns longer at ss_cold).
+     - Bench margin at five corners (10 samples outside CI, 30 in CI at ff_hot). Bench power prints vref_ua. Benches sleep_vref_off and wake_vref_off in benches/crossings_regfile.toml, outside CI.
 
 Review of the replica-timed read path
 -------------------------------------
@@ -284,14 +292,6 @@ These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. 
      - minor
      - Not made yet. The wakes at ss_cold start from the point taken at 1e-15.
      - Bench wake prints VSS_P at the start of each wake (sleep_vssp_v, 0.658 V at ss_cold). No run at 1e-16 or 1e-17 at ss_cold.
-   * - W4. The CLK duty cycle of 45 to 55 % is promised and never simulated.
-     - minor
-     - Not made yet.
-     - None. Every deck runs CLK with 4.9 ns high.
-   * - W5. The reference's window, charge, source impedance, settling and sleep level are not stated.
-     - minor
-     - Not made yet.
-     - Bench margin prints VREF_L at SAE for both reads. The datasheet states the bench source only.
    * - W6. Sleep with the clock running costs about seven times the sleep limit.
      - minor
      - Not made yet.

@@ -1,3 +1,4 @@
+import argparse
 import pathlib
 import re
 
@@ -73,6 +74,28 @@ def test_clock_stops_low_after_the_last_edge():
     points = [float(item.rstrip("n")) for item in text.split()[0::2]]
     assert max(points) == edge_ns(2) + PERIOD_NS / 2 + 0.1
     assert text.split()[-1] == "{0.0*vdd}"
+
+
+def test_clock_duty():
+    for high in (4.5, 5.5):
+        values = simulate.clock_pwl(3, 60.0, high).split()
+        points = list(zip([float(item.rstrip("n")) for item in values[0::2]], values[1::2]))
+        rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == "{1.0*vdd}" and before == "{0.0*vdd}"]
+        falls = [time for (time, level), (_, before) in zip(points[1:], points) if level == "{0.0*vdd}" and before == "{1.0*vdd}"]
+        assert [round(fall - rise, 4) for rise, fall in zip(rises, falls)] == [high] * len(rises)
+
+
+def test_duty_argument():
+    assert macro.duty_percent("45") == 45.0
+    for text in ("abc", "95", "nan", ""):
+        with pytest.raises(argparse.ArgumentTypeError):
+            macro.duty_percent(text)
+
+
+def test_sleep_point_with_the_reference_off():
+    lines = stimulus.sleep_point_text(stimulus.CHECKERBOARD, vref="0").splitlines()
+    held = [line for line in lines if ".vref_l " in line]
+    assert len(held) == 16 and all(line.endswith("- (0)") for line in held)
 
 
 def first_landing_power_program():

@@ -103,7 +103,7 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | SLEEP | input | always on | Sleep request, synchronous to CLK, with at most 2 ns of setup at ss_cold (1.613 ns measured) and the same hold allowance as the other inputs |
 | RST_N | input | always on | Sequencer reset, asserted asynchronously, for power-up or while asleep only; the reset state is asleep |
 | READY | output | always on | High at every CLK rise where an access is accepted |
-| VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor |
+| VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor. It may be switched off in sleep if it is back on at the SLEEP release; its window at each corner is in the datasheet (Reference) |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
 Every latched input passes three kit delay cells ahead of its latch, and SLEEP passes two (the dlygate4sd3_1 is left out) ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255, b2c030b and 59dee1a at ss_cold and ff_hot, and on that of commit 3c2cb1e for RADDR and RE at sf_cold, where a rising input takes longer through its hold delay (Input setup and hold, "Results" and "Read port at sf_cold"). The write port and SLEEP were not timed at sf_cold. A negative hold means that the input may change before the rise.
