@@ -354,7 +354,7 @@ A core that launches every input from a flip-flop on the macro's clock meets the
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 2f1a80e made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. Its benches let ngspice bypass the devices that hold still once the operating point is found, which moved the timed figures by at most 10 ps from those of commit 160ae4a and left the others as they were. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 1d7d392 made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. The run of commit 2f1a80e gave the same figures. Its benches let ngspice bypass the devices that hold still once the operating point is found, which moved the timed figures by at most 10 ps from those of commit 160ae4a and left the others as they were. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +416,10 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
      - tt
      - at most 1.2 mW
      - 1.136 mW
+   * - Function with CLK high for 55 % of the period
+     - ss_cold
+     - 0 bits lost
+     - 0 (45 and 55 % at all five corners outside CI, see the document Crossing runs)
    * - Bits lost with the macro clock 0.5 ns or more behind the core's flip-flops
      - ff_hot, fs_hot
      - 0 bits lost
@@ -468,7 +472,7 @@ A core that keeps CLK running while the macro sleeps adds the switching of the g
 Reference
 ---------
 
-VREF is supplied by the core at 0.8 x VDD. Every figure of this datasheet was measured with it from an ideal source through 1 kOhm, with the MIM capacitor of about 1.8 pF on the macro, so the source's time constant is about 1.8 ns. Each column samples VREF onto its own VREF_L while CLK is low, through a pfet switch onto an nfet capacitor, and the sense pair compares RBL with VREF_L in the high phase. The pair kicks VREF_L as SAE rises and takes the charge back as it falls, so VREF delivers little net charge. In bench power at tt (one read and one write in every cycle) the source gave 0.059 uA on average over eight cycles, 0.59 fC a cycle, and 0.045 uA at ss_cold.
+VREF is supplied by the core at 0.8 x VDD. Every figure of this datasheet was measured with it from an ideal source through 1 kOhm, with the MIM capacitor of about 1.8 pF on the macro, so the source's time constant is about 1.8 ns. Each column samples VREF onto its own VREF_L while CLK is low, through a pfet switch onto an nfet capacitor, and the sense pair compares RBL with VREF_L in the high phase. The pair kicks VREF_L as SAE rises and takes the charge back as it falls, so VREF delivers little net charge. In bench power at tt (one read and one write in every cycle) the source gave 0.059 uA on average over eight cycles in the CI run, 0.59 fC a cycle, and 0.045 uA at ss_cold in a run outside CI.
 
 The window below is the range of VREF over which the reads stay right at 3 sigma of the sense offset, from bench margin: the highest VREF at which read-1 still passes (the nominal VREF plus the mean less 3 sigma of the read-1 margin) and the lowest at which read-0 does (the nominal VREF less the mean less 3 sigma of the read-0 margin). The search of bench margin stops read-0 once it is right further from the nominal VREF than read-1's trip, or at 0.5 V, so where some samples stop there the low end is an upper bound and is given with "at most". The ff_hot figures come from the 30 samples of the CI run named under `Electrical characteristics`_, and the others from 10 samples at each corner outside CI (``signoff sim signoff/regfile.toml margin --corner tt,ss_cold,sf_cold,fs_hot --samples 10``) on the working tree of commit 6ac78f6, with the same benches.
 

@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 2f1a80e in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 1932 s of wall time and 135.5 CPU-minutes (131.5 min user, 4.0 min system), with signoff on five cores, within the project's budget of 200. In that commit every bench that simulates the whole macro or its read path, except the sleep benches, lets ngspice bypass the devices whose voltages and currents did not move once its operating point is found, which cut each of them by 17 to 25 % in runs side by side and moved read access by 7 ps. The CI run of commit 160ae4a, with the same circuits and without bypass, took 271.1 CPU-minutes on the same machine, so part of the fall is the machine's own spread: the same 60 ns deck took 36.3 s and 44.1 s for its transient in two runs on one day here. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 1d7d392 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 2486 s of wall time and 148.9 CPU-minutes (145.6 min user, 3.3 min system), with signoff on five cores, within the project's budget of 200. It gave the same figure for every row as the CI run of commit 2f1a80e (1932 s, 135.5 CPU-minutes), and adds row duty_cycle, whose bench took 11.4 minutes by the times of its run folder. Since commit 2f1a80e every bench that simulates the whole macro or its read path, except the sleep benches, lets ngspice bypass the devices whose voltages and currents did not move once its operating point is found, which cut each of them by 17 to 25 % in runs side by side and moved read access by 7 ps. The CI run of commit 160ae4a, with the same circuits and without bypass, took 271.1 CPU-minutes on the same machine, so part of the fall is the machine's own spread: the same 60 ns deck took 36.3 s and 44.1 s for its transient in two runs on one day here. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
@@ -44,6 +44,7 @@ All figures in this table were made by one CI run, `bash .ci/run` on a clean clo
 | sequencer_setup_slack, sequencer_hold_slack | slow and fast libraries, 5 % derate | at least 0 ns | 0.072 ns setup, 0.327 ns hold | OpenROAD, sky130hd | met |
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
 | wake_abort (own row) | ss_cold | at most 40 ns | 22.652 ns (22.652 ns for SLEEP high one edge, 22.645 ns for two) | extracted column | met |
+| duty_cycle (own row) | ss_cold | 0 bits lost | 0 with CLK high for 55 % of the period (runs at 45 and 55 % at all five corners, and at 30 to 70 %, outside CI, in doc/crossings.rst) | extracted column | met |
 | hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.593 and 0.652 ns behind the flip-flops | extracted column | met |
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.5 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
