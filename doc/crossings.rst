@@ -136,15 +136,16 @@ The deck of these runs counted a read as right by the sign of the latch's split 
 Clock duty cycle
 ----------------
 
-The datasheet allows CLK a duty cycle of 45 to 55 %. A short high phase leaves less time for the write wordline, which ends on GCLK, and for the sense latches. A short low phase leaves less time for the input latches, the predecoders and READY, which changes at the falling edge and must reach its latch before the rise. Bench macro takes the high time with ``--duty``, as a percentage of the period between the middles of the clock's edges. Bench macro_duty45 of benches/crossings_regfile.toml runs its whole program (both patterns written and read, the RDATA hold cycles, the entry, the sleep point and the wake with its sixteen reads) at 45 %, and bench macro_duty of signoff/regfile.toml at 55 %:
+The datasheet allows CLK a duty cycle of 45 to 55 %. A short high phase leaves less time for the write wordline, which ends on GCLK, and for the sense latches. A short low phase leaves less time for the input latches, the predecoders and READY, which changes at the falling edge and must reach its latch before the rise. Bench macro takes the high time with ``--duty``, as a percentage of the period between the middles of the clock's edges. Bench macro_duty of signoff/regfile.toml runs its whole program (both patterns written and read, the RDATA hold cycles, the entry, the sleep point and the wake with its sixteen reads) at the configuration's duty, 55 % unless ``-D duty=N`` gives another:
 
 .. code-block:: sh
 
-   signoff sim benches/crossings_regfile.toml macro_duty45 macro_duty --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5
+   signoff sim signoff/regfile.toml macro_duty --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -D duty=45
+   signoff sim signoff/regfile.toml macro_duty --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 
-The runs used the working tree of commit 6ac78f6 with the duty option added, on 2026-12-27, with the 55 % bench still in the crossing configuration under the name macro_duty55 and the same command. None of the ten lost a bit, in the entry, the hold cycles or the wake, and each ended its entry with the sleep point of its corner at 50 % (VSS_P at 1.4206, 0.6584, 1.6103, 0.3118 and 1.5705 V at tt, ss_cold, ff_hot, sf_cold and fs_hot).
+The runs used the working tree of commit 6ac78f6 with the duty option added, on 2026-12-27. They were made as benches macro_duty45 and macro_duty55 of the crossing configuration, which ran the same command, ``python3 benches/macro.py --duty 45`` and ``--duty 55``, that the lines above run. None of the ten lost a bit, in the entry, the hold cycles or the wake, and each ended its entry with the sleep point of its corner at 50 % (VSS_P at 1.4206, 0.6584, 1.6103, 0.3118 and 1.5705 V at tt, ss_cold, ff_hot, sf_cold and fs_hot).
 
-To find how far each end reaches, the high time was pushed further where each phase is slowest: the low phase at ss_cold (60, 65 and 70 %) and the high phase at sf_cold, the write-ability corner (40, 35 and 30 %). Each run used a copy of benches/crossings_regfile.toml with bench macro_duty45's ``--duty`` changed and the bench renamed, on the same working tree (``signoff sim`` of that copy at the one corner). None of the six lost a bit, so both ends hold at least 15 points beyond the datasheet's range, and no single end is shown to be the worse. Row duty_cycle of CI runs 55 % at ss_cold, where the input latches, the predecoders and READY have the least time.
+To find how far each end reaches, the high time was pushed further where each phase is slowest: the low phase at ss_cold (60, 65 and 70 %) and the high phase at sf_cold, the write-ability corner (40, 35 and 30 %). Each run used a copy of the crossing configuration whose bench ran ``python3 benches/macro.py --duty N``, on the same working tree, which ``signoff sim signoff/regfile.toml macro_duty --corner ss_cold -D duty=60`` now runs. None of the six lost a bit, so both ends hold at least 15 points beyond the datasheet's range, and no single end is shown to be the worse. Row duty_cycle of CI runs 55 % at ss_cold, where the input latches, the predecoders and READY have the least time.
 
 Mismatch of the drawn column
 ----------------------------
