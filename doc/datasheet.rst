@@ -354,7 +354,7 @@ A core that launches every input from a flip-flop on the macro's clock meets the
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 1d7d392 made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. The run of commit 2f1a80e gave the same figures. Its benches let ngspice bypass the devices that hold still once the operating point is found, which moved the timed figures by at most 10 ps from those of commit 160ae4a and left the others as they were. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit c01f9c3 made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. The runs of commits 1d7d392 and 2f1a80e gave the same figures. Its benches let ngspice bypass the devices that hold still once the operating point is found, which moved the timed figures by at most 10 ps from those of commit 160ae4a and left the others as they were. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
 
 .. list-table::
    :header-rows: 1

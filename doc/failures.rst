@@ -360,7 +360,7 @@ A profile of the entry phase of bench macro at tt over its first 60 ns (``rusage
 
 Read access moved by 7 ps, while the same bench at half the default relative tolerance (reltol 5e-4, no bypass) gave 2.9186 ns, 35 ps under the figure at the default. The bypass step is therefore five times smaller than the error of the default tolerance itself, and it is adopted. The times in the table were taken with other runs beside them, so they compare only within a row. The sleep benches and the column bench keep ngspice's default, because their figures are leakage or their runs are short.
 
-The CI run of commit 2f1a80e, the first with bypass, took 135.5 CPU-minutes and 1932 s on five cores and gave the figures above, so the budget is met and the item has left signoff/pending. By the times of its run folders the macro bench took 60.5 minutes over its five corners, the model bench 19.6, the margin bench 15.0, bench hold_skew 9.9, bench wake 8.8 and bench power 5.1. Bypass alone cut each bench by 17 to 25 % in the runs above, so part of the fall from 271.1 CPU-minutes is this machine's own spread, which is wider than the tenth given above: the 60 ns deck of the profile took 36.3 s and 44.1 s for its transient in two runs on the same day. Had the run been as slow as that of commit 160ae4a, with bypass saving a fifth, it would have taken about 217 CPU-minutes, so the budget holds with room only while the machine runs as it did for this run. The CI run of commit 1d7d392, which adds row duty_cycle (a whole-macro run at ss_cold, 11.4 minutes), took 148.9 CPU-minutes and 2486 s.
+The CI run of commit 2f1a80e, the first with bypass, took 135.5 CPU-minutes and 1932 s on five cores and gave the figures above, so the budget is met and the item has left signoff/pending. By the times of its run folders the macro bench took 60.5 minutes over its five corners, the model bench 19.6, the margin bench 15.0, bench hold_skew 9.9, bench wake 8.8 and bench power 5.1. Bypass alone cut each bench by 17 to 25 % in the runs above, so part of the fall from 271.1 CPU-minutes is this machine's own spread, which is wider than the tenth given above: the 60 ns deck of the profile took 36.3 s and 44.1 s for its transient in two runs on the same day. Had the run been as slow as that of commit 160ae4a, with bypass saving a fifth, it would have taken about 217 CPU-minutes, so the budget holds with room only while the machine runs as it did for this run. The CI run of commit 1d7d392, which adds row duty_cycle (a whole-macro run at ss_cold, 11.4 minutes), took 148.9 CPU-minutes and 2486 s, and that of commit c01f9c3, with the same benches, 148.5 CPU-minutes and 2422 s.
 
 Sharp sense enable that cost read-1 margin
 ------------------------------------------

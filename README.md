@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 1d7d392 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 2486 s of wall time and 148.9 CPU-minutes (145.6 min user, 3.3 min system), with signoff on five cores, within the project's budget of 200. It gave the same figure for every row as the CI run of commit 2f1a80e (1932 s, 135.5 CPU-minutes), and adds row duty_cycle, whose bench took 11.4 minutes by the times of its run folder. Since commit 2f1a80e every bench that simulates the whole macro or its read path, except the sleep benches, lets ngspice bypass the devices whose voltages and currents did not move once its operating point is found, which cut each of them by 17 to 25 % in runs side by side and moved read access by 7 ps. The CI run of commit 160ae4a, with the same circuits and without bypass, took 271.1 CPU-minutes on the same machine, so part of the fall is the machine's own spread: the same 60 ns deck took 36.3 s and 44.1 s for its transient in two runs on one day here. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit c01f9c3 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 2422 s of wall time and 148.5 CPU-minutes (145.2 min user, 3.3 min system), with signoff on five cores, within the project's budget of 200. It gave the same figure for every row as the CI runs of commit 1d7d392 (2486 s, 148.9 CPU-minutes) and of commit 2f1a80e (1932 s, 135.5 CPU-minutes, before row duty_cycle, whose bench took 11.4 minutes by the times of its run folder in the run of 1d7d392). Since commit 2f1a80e every bench that simulates the whole macro or its read path, except the sleep benches, lets ngspice bypass the devices whose voltages and currents did not move once its operating point is found, which cut each of them by 17 to 25 % in runs side by side and moved read access by 7 ps. The CI run of commit 160ae4a, with the same circuits and without bypass, took 271.1 CPU-minutes on the same machine, so part of the fall is the machine's own spread: the same 60 ns deck took 36.3 s and 44.1 s for its transient in two runs on one day here. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
