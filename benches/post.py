@@ -11,7 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from simulate import RDATA_NETS, SimulationError, count_word_lost, parse_wrdata, sample  # noqa: E402
 from stimulus import (  # noqa: E402
-    BITS, PERIOD_NS, READ_EDGES, READS, edge_ns, hold_program, power_program, read_program, releases, wake_program,
+    BITS, PERIOD_NS, POWER_PROGRAMS, READ_EDGES, READS, edge_ns, hold_program, power_program, read_program, releases,
+    vector_text, wake_program,
 )
 
 SAMPLE_BEFORE_EDGE_NS = 0.3
@@ -210,6 +211,14 @@ def summarize_wake(delays):
     return delays[0], max(delays[1:])
 
 
+def power_program_of(vectors):
+    """The name of the power program whose vector file this is."""
+    for name in POWER_PROGRAMS:
+        if vector_text(power_program(name)) == vectors:
+            return name
+    raise SimulationError("the power vectors match none of the power programs; run benches/stimulus.py again")
+
+
 def program_lost(columns, program, vdd):
     """Bits of every expected read that RDATA did not show just before the next edge."""
     times = [time * 1e9 for time in columns[0]]
@@ -278,8 +287,10 @@ def main():
         columns = parse_wrdata((folder / "hold_waves.txt").read_text(), ["clk"] + RDATA_NETS)
         print(f"bits_lost = {program_lost(columns, hold_program(), vdd)}")
     elif args.bench == "power":
+        name = power_program_of(pathlib.Path("build/vectors/power.vec").read_text())
+        print(f"post: power program {name}", file=sys.stderr)
         columns = parse_wrdata((folder / "power_waves.txt").read_text(), ["clk"] + RDATA_NETS)
-        lost = program_lost(columns, power_program(), vdd)
+        lost = program_lost(columns, power_program(name), vdd)
         print(f"bits_lost = {lost}")
         if lost:
             raise SimulationError(f"the power program read back {lost} wrong bits, so its current is not an access's")

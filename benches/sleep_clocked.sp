@@ -14,7 +14,7 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 * the SLEEP flip-flop starts high, as a core that has put the macro to sleep leaves it;
 * its slave latch is set, because the operating point can leave it either way
-.ic v(sleep)={vdd} v(xff_sleep.a_891_413#)={vdd} v(xff_sleep.a_1059_315#)=0
+.ic v(sleep)={vdd} v(xff_sleep.a_891_413)={vdd} v(xff_sleep.a_1059_315)=0
 
 * the default gmin: its few nA are lost in the clock's current, and at 1e-15 every one of
 * the small steps that the clock needs takes hundreds of iterations

@@ -12,7 +12,7 @@ rf16x16 sleep current by block, clock stopped
 vseq vdd_seq 0 {vdd}
 vaon vdd_aon 0 {vdd}
 vclk clk_src 0 0
-.ic v(xff_sleep.a_891_413#)=0
+.ic v(xff_sleep.a_891_413)=0
 
 .options klu method=gear xtrtol=7 gmin=1e-15
 .tran 10n 200n 0 20n

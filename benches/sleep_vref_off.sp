@@ -14,7 +14,7 @@ vclk clk_src 0 0
 
 * SLEEP's flip-flop starts low like the others and stays low with the clock stopped, so the
 * sequencer stays asleep from its reset
-.ic v(xff_sleep.a_891_413#)=0
+.ic v(xff_sleep.a_891_413)=0
 
 * gmin of 1e-15 instead of 1e-12, which alone would add some 7 nA across the junctions
 * and would hold VSS_P below its settled level

@@ -23,7 +23,12 @@ PINS = (
 )
 
 POWER_WORD = 0xAAAA
-POWER_STEPS = 11
+# cycles ahead of the power window, enough for the counting program to write the words it
+# reads and rewrites there, and the window's own
+POWER_FILL = 9
+POWER_WINDOW = 8
+# each address changes in three or four bits from one to the next, and back to the first
+POWER_SPREAD_WORDS = (0, 15, 8, 3, 14)
 
 CHECKERBOARD = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
 INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
@@ -126,21 +131,78 @@ def hold_program():
     return program
 
 
-def power_program():
-    """One read and one write per cycle on three words in turn, each read taking the word
-    written in the cycle before; the data alternate between a word and its complement, so
-    every write flips its whole word and every RDATA bit toggles."""
+def power_cycles(steps, write, read):
+    """Power-up, then one read and one write per cycle: write(step) gives the word and value
+    written, read(step) the word read, or None."""
     program = reset_then_wake()
-    previous = None
-    for step in range(POWER_STEPS):
-        value = POWER_WORD if step % 2 == 0 else POWER_WORD ^ 0xFFFF
-        cycle = Cycle(we=1, waddr=step % 3, wdata=value, label="power")
-        if previous is not None:
-            cycle.re, cycle.raddr, cycle.expect = 1, (step - 1) % 3, previous
+    memory = [None] * WORDS
+    for step in range(steps):
+        word, value = write(step)
+        cycle = Cycle(we=1, waddr=word, wdata=value, label="power")
+        source = read(step)
+        if source is not None:
+            cycle.re, cycle.raddr, cycle.expect = 1, source, memory[source]
+        memory[word] = value
         program.append(cycle)
-        previous = value
     program.append(Cycle(label="idle"))
     return program
+
+
+def spread_power_program():
+    """Five words in turn, each read in the cycle after its write, with the data alternating
+    between a word and its complement; the count is odd, so every write flips its word."""
+    words = POWER_SPREAD_WORDS
+    return power_cycles(
+        POWER_FILL + POWER_WINDOW,
+        lambda step: (words[step % len(words)], POWER_WORD if step % 2 == 0 else POWER_WORD ^ 0xFFFF),
+        lambda step: words[(step - 1) % len(words)] if step else None,
+    )
+
+
+def counting_power_program():
+    """The checkerboard into the first words, then each word in turn written with its inverse
+    while the next word is read."""
+    def write(step):
+        if step < POWER_FILL:
+            return step, CHECKERBOARD[step]
+        word = step - POWER_FILL
+        return word, INVERSE[word]
+
+    def read(step):
+        if step < POWER_FILL:
+            return step - 2 if step >= 2 else None
+        return step - POWER_FILL + 1
+
+    return power_cycles(POWER_FILL + POWER_WINDOW, write, read)
+
+
+def complement_power_program():
+    """Writes that alternate between words 5 and 10, each flipping its word, and reads that
+    alternate between words 3 and 12, which hold complementary data."""
+    values = {5: POWER_WORD, 10: POWER_WORD}
+
+    def write(step):
+        if step < 2:
+            return (3, POWER_WORD) if step == 0 else (12, POWER_WORD ^ 0xFFFF)
+        word = 5 if step % 2 == 0 else 10
+        value = values[word]
+        values[word] ^= 0xFFFF
+        return word, value
+
+    return power_cycles(POWER_FILL + POWER_WINDOW, write, lambda step: (3 if step % 2 else 12) if step else None)
+
+
+POWER_PROGRAMS = {
+    "spread": spread_power_program,
+    "counting": counting_power_program,
+    "complement": complement_power_program,
+}
+
+
+def power_program(name="spread"):
+    if name not in POWER_PROGRAMS:
+        raise ValueError(f"no power program '{name}'; the programs are {', '.join(POWER_PROGRAMS)}")
+    return POWER_PROGRAMS[name]()
 
 
 def toggles(program):
@@ -213,8 +275,8 @@ def measured_reads(program):
 
 READS = measured_reads(read_program())
 READ_EDGES = tuple(READS)
-# the power window leaves out the first write of each word, the first read and the idle cycle
-POWER_EDGES = (6, 14)
+# the power window leaves out the power-up, the fill and the idle cycle
+POWER_EDGES = (3 + POWER_FILL, 3 + POWER_FILL + POWER_WINDOW)
 
 
 # bench flip-flops whose slave latch a sleep point holds low, SLEEP's set by each deck
@@ -223,7 +285,7 @@ HELD_FLOPS = [pin for pin in PINS if pin not in ("rst_n", "sleep")]
 
 def sleep_holds(cells, latch_sides, flops=HELD_FLOPS, vref="{0.8*vdd}"):
     """Lines that hold every latch of a sleep point through its operating point, under the
-    extracted column's net names: each cell node in `cells` at its level, the SR latch of each
+    net names of the extracted column and kit cells: each cell node in `cells` at its level, the SR latch of each
     sense amplifier at VDD on the side that `latch_sides` names, the slave latch of each
     bench flip-flop low, and each column's sampled reference at VREF, which only the leakage
     of its open switch sets and which dynamic gmin stepping does not find.
@@ -235,7 +297,7 @@ def sleep_holds(cells, latch_sides, flops=HELD_FLOPS, vref="{0.8*vdd}"):
     """
     levels = dict(cells)
     levels.update({f"xdut.xcol{column}.xsense_{side}": "{vdd}" for column, side in enumerate(latch_sides)})
-    levels.update({f"xff_{pin}.a_891_413#": "0" for pin in flops})
+    levels.update({f"xff_{pin}.a_891_413": "0" for pin in flops})
     levels.update({f"xdut.xcol{column}.vref_l": vref for column in range(len(latch_sides))})
     return [
         f"bhold{index} {node} 0 i=time > 0 ? 0 : v({node}) - ({level})"
@@ -368,6 +430,8 @@ def main():
     parser = argparse.ArgumentParser(description="writes the d_source vector files of the plain benches")
     parser.add_argument("out", help="folder for NAME.vec")
     parser.add_argument("--fixture", help="also write the bench fixtures into this folder")
+    parser.add_argument("--power-program", choices=POWER_PROGRAMS, default="spread",
+                        help="traffic of power.vec (default: spread, the heaviest)")
     args = parser.parse_args()
     if args.fixture:
         folder = pathlib.Path(args.fixture)
@@ -378,7 +442,8 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, program in PROGRAMS.items():
-        (out / f"{name}.vec").write_text(vector_text(program()))
+        cycles = power_program(args.power_program) if name == "power" else program()
+        (out / f"{name}.vec").write_text(vector_text(cycles))
     (out / "sleep_point.spice").write_text(sleep_point_text(CHECKERBOARD))
     (out / "sleep_point_vref_off.spice").write_text(sleep_point_text(CHECKERBOARD, vref="0"))
 

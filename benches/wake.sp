@@ -12,7 +12,7 @@ rf16x16 wake-up from the settled sleep point, SLEEP released just after an edge
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 * SLEEP's flip-flop starts low like the others and takes the vector at the first edge
-.ic v(xff_sleep.a_891_413#)=0
+.ic v(xff_sleep.a_891_413)=0
 
 * the sleep point settles VSS_P through leakage alone, so gmin is cut from 1e-12 to 1e-15
 .options klu method=gear xtrtol=7 gmin=1e-15

@@ -316,3 +316,14 @@ def test_datasheet_setup_is_the_readme_figure():
         for name, setup in figures.items():
             row = re.search(rf"(?m)^\| {name.upper()} \|.*\|$", readme).group(0)
             assert float(row.strip("|").split("|")[column]) == setup
+
+
+def test_power_program_found_from_its_vectors():
+    for name in stimulus.POWER_PROGRAMS:
+        assert post.power_program_of(stimulus.vector_text(stimulus.power_program(name))) == name
+
+
+def test_power_vectors_of_another_program_fail():
+    vectors = stimulus.vector_text(stimulus.read_program())
+    with pytest.raises(post.SimulationError, match="match none"):
+        post.power_program_of(vectors)

@@ -115,15 +115,45 @@ def window_toggles(program):
     return stimulus.toggles(program)[first:last]
 
 
-def test_power_window_flips_every_written_bit_and_every_rdata_bit():
-    program = stimulus.power_program()
+def address_changes(program, port):
+    first, last = stimulus.POWER_EDGES
+    addresses = [getattr(cycle, port) for cycle in program[first - 1:last]]
+    return [bin(before ^ after).count("1") for before, after in zip(addresses, addresses[1:])]
+
+
+@pytest.mark.parametrize("name", list(stimulus.POWER_PROGRAMS))
+def test_power_window_flips_every_written_bit_and_every_rdata_bit(name):
+    program = stimulus.power_program(name)
     window = window_toggles(program)
     assert len(window) == 8
     assert window == [(16, 16)] * 8
     # the first read and the idle cycle stay out of the window
     reads = [index for index, cycle in enumerate(program) if cycle.re]
     assert reads[0] < stimulus.POWER_EDGES[0]
-    assert all(not program[index].we and not program[index].re for index in range(stimulus.POWER_EDGES[1], len(program)))
+    first, last = stimulus.POWER_EDGES
+    assert all(program[index].we and program[index].re for index in range(first, last))
+    assert all(not program[index].we and not program[index].re for index in range(last, len(program)))
+
+
+def test_power_programs_move_their_addresses():
+    spread = stimulus.power_program("spread")
+    assert min(address_changes(spread, "waddr")) >= 3 and min(address_changes(spread, "raddr")) >= 3
+    complement = stimulus.power_program("complement")
+    assert address_changes(complement, "waddr") == [4] * 8 and address_changes(complement, "raddr") == [4] * 8
+    counting = stimulus.power_program("counting")
+    assert [cycle.waddr for cycle in counting[stimulus.POWER_EDGES[0]:stimulus.POWER_EDGES[1]]] == list(range(8))
+
+
+def test_power_spread_program_toggles_every_data_pin():
+    program = stimulus.power_program("spread")
+    first, last = stimulus.POWER_EDGES
+    data = [cycle.wdata for cycle in program[first - 1:last]]
+    assert all(before ^ after == 0xFFFF for before, after in zip(data, data[1:]))
+
+
+def test_unknown_power_program_fails():
+    with pytest.raises(ValueError, match="no power program 'nokit'"):
+        stimulus.power_program("nokit")
 
 
 def test_power_window_check_fails_on_the_first_landing_program():
@@ -134,10 +164,13 @@ def test_power_deck_window_matches_the_program():
     text = (pathlib.Path(__file__).resolve().parent.parent / "benches/power.sp").read_text()
     first, last = (edge_ns(edge) for edge in stimulus.POWER_EDGES)
     assert f"from={first:g}n to={last:g}n" in text
+    stop = float(re.search(r"^\.tran \S+ ([0-9.]+)n", text, re.MULTILINE).group(1))
+    assert last < stop < last + stimulus.PERIOD_NS / 2
 
 
-def test_power_program_reads_agree_with_a_plain_register_file():
-    wrong, _ = replay(stimulus.power_program(), [None] * 16)
+@pytest.mark.parametrize("name", list(stimulus.POWER_PROGRAMS))
+def test_power_program_reads_agree_with_a_plain_register_file(name):
+    wrong, _ = replay(stimulus.power_program(name), [None] * 16)
     assert wrong == []
 
 
@@ -163,7 +196,7 @@ def test_sleep_point_holds_the_checkerboard():
     assert levels["xdut.xcol0.xcell1_q"] == "{vdd}"
     assert all(levels[f"xdut.xcol{column}.xsense_q"] == "{vdd}" for column in range(16))
     # SLEEP's flip-flop is left to each deck
-    assert "xff_sleep.a_891_413#" not in levels and levels["xff_we.a_891_413#"] == "0"
+    assert "xff_sleep.a_891_413" not in levels and levels["xff_we.a_891_413"] == "0"
     assert levels["xdut.xcol7.vref_l"] == "{0.8*vdd}"
     assert len(levels) == len(lines) - 1 == 2 * 256 + 16 + 26 + 16
 

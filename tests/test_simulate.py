@@ -152,7 +152,7 @@ def test_sleep_holds_after_an_entry():
     assert levels["xdut.xcol0.xsense_q"] == "{vdd}" and "xdut.xcol0.xsense_q_b" not in levels
     assert levels["xdut.xcol1.xsense_q_b"] == "{vdd}" and "xdut.xcol1.xsense_q" not in levels
     flops = {node for node in levels if node.startswith("xff_")}
-    assert flops == {f"xff_{pin}.a_891_413#" for pin in PINS if pin != "rst_n"}
+    assert flops == {f"xff_{pin}.a_891_413" for pin in PINS if pin != "rst_n"}
     assert all(levels[node] == "0" for node in flops)
     assert all(levels[f"xdut.xcol{column}.vref_l"] == "{0.8*vdd}" for column in range(BITS))
     assert len(levels) == 2 * 16 * BITS + BITS + len(flops) + BITS
