@@ -133,6 +133,10 @@ def outputs(words):
         return {nets[2]}
     if cell == "rf_write_driver":
         return {nets[1], nets[2]}
+    if cell == "rf_hold_delay":
+        return {nets[1]}
+    if cell == "rf_latch":
+        return {nets[3]}
     if cell == "rf_column":
         return {nets[-5], nets[-4]}
     if cell == "rf_sequencer":
@@ -142,7 +146,10 @@ def outputs(words):
 
 # the periphery clock's gate at the CLK pin, in netlists that have one
 PIN_CLOCK_GATE = ["xaon_clk_gate"]
-CLOCK = ["xaon_clk", "xaon_gate", "xaon_gate_latch", "xwire_clock", "xaon_seq_enable", "xaon_seq_gate", "xaon_sleep"]
+CLOCK = [
+    "xaon_clk", "xaon_gate", "xaon_gate_latch", "xaon_gate_latch_b", "xwire_clock", "xwire_latch_clock",
+    "xaon_seq_enable", "xaon_seq_gate", "xaon_sleep",
+]
 SEQUENCER_BUFFERS = ["xaon_clamp", "xaon_main", "xaon_weak", "xaon_active", "xaon_ready", "xaon_ready_out"]
 PERIPHERY = [
     "xfooter", "xwire_ground", "xclk_pch", "xclk_ren0", "xwire_ren0", "xclk_ren1", "xwire_ren1",

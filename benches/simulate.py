@@ -36,6 +36,12 @@ FAILURES = [
     "error:",
 ]
 
+# a sleep point's first solve, whose floating VSS_P domain can need ngspice's true gmin or
+# source stepping; its node voltages only seed the deck, whose own operating point must then
+# converge from them with the full list above
+SEED_FAILURES = [failure for failure in FAILURES if failure != "Dynamic gmin stepping failed"]
+SOLUTION_HEADER = re.compile(r"Initial Transient Solution\s*\n-+\s*\n\s*\nNode\s+Voltage\s*\n-+\s+-+\s*\n")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -188,11 +194,11 @@ def parse_measures(text, names):
     return found
 
 
-def check_log(text):
+def check_log(text, failures=FAILURES):
     # ngspice reports the stop before bypass with the operating point's last Newton message,
     # which gmin stepping then overcame, so that one report is taken out first
     text = PLANNED_STOP.sub("", text)
-    for failure in FAILURES:
+    for failure in failures:
         if failure.lower() in text.lower():
             line = next(line for line in text.splitlines() if failure.lower() in line.lower())
             raise SimulationError(f"ngspice: {line.strip()}")
@@ -211,7 +217,30 @@ def clock_pwl(last_edge, stop_ns, high_ns=PERIOD_NS / 2):
     return " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points)
 
 
-def run_ngspice(deck, log):
+def operating_point(text):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    match = SOLUTION_HEADER.search(text)
+    if not match:
+        raise SimulationError("the log has no initial transient solution")
+    nodes = []
+    for line in text[match.end():].splitlines():
+        if not line.strip():
+            break
+        words = line.split()
+        if len(words) != 2:
+            raise SimulationError(f"garbled line in the initial transient solution: {line!r}")
+        try:
+            voltage = float(words[1])
+        except ValueError:
+            raise SimulationError(f"garbled line in the initial transient solution: {line!r}") from None
+        if "#" not in words[0]:
+            nodes.append((words[0], voltage))
+    if not nodes:
+        raise SimulationError("the initial transient solution is empty")
+    return nodes
+
+
+def run_ngspice(deck, log, failures=FAILURES):
     """One ngspice run on one thread in the deck's folder; its log, checked for failures."""
     folder = deck.parent
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
@@ -222,7 +251,7 @@ def run_ngspice(deck, log):
     text = log.read_text(errors="replace")
     if completed.returncode != 0:
         raise SimulationError(f"ngspice exited with {completed.returncode}, see {log}")
-    check_log(text)
+    check_log(text, failures)
     return text
 
 
@@ -253,7 +282,7 @@ class MacroRun:
     def probe_file(self):
         return self.env.folder / f"{self.name}_probes.txt"
 
-    def deck(self, vectors, waves):
+    def deck(self, vectors, waves, seed=False, nodesets=()):
         last_edge = self.clock_stop_edge if self.clock_stop_edge is not None else len(self.program) + 1
         lines = [
             f"* rf16x16 macro bench, phase {self.name}",
@@ -269,6 +298,9 @@ class MacroRun:
         ]
         if self.holds:
             lines += self.holds
+        lines += nodesets
+        if seed:
+            return "\n".join(lines + [f".tran {self.step_ps}p {self.stop_ns:.4f}n", ".control", *BYPASS_AFTER_OP[:2], ".endc", ".end", ""])
         saved = [f"v({name})" for name in RDATA_NETS] + ["v(xdut.vssp)"] + [f"v({name})" for name in self.probes]
         measures = []
         if self.sleep_point:
@@ -299,7 +331,7 @@ class MacroRun:
         deck = folder / f"{self.name}.sp"
         log = folder / f"{self.name}.log"
         vectors.write_text(vector_text(self.program))
-        deck.write_text(self.deck(vectors, waves))
+        deck.write_text(self.deck(vectors, waves, nodesets=self.seed(vectors) if self.sleep_point else ()))
         if waves.exists():
             waves.unlink()
         if self.probe_file().exists():
@@ -310,6 +342,15 @@ class MacroRun:
         if self.probes and not self.probe_file().is_file():
             raise SimulationError(f"no probe file, see {log}")
         return self.evaluate(waves.read_text(), text)
+
+    def seed(self, vectors):
+        """Nodesets at a first solve of the sleep point, so that the deck's operating point
+        converges from them rather than by stepping from zero."""
+        deck = self.env.folder / f"{self.name}_seed.sp"
+        log = self.env.folder / f"{self.name}_seed.log"
+        deck.write_text(self.deck(vectors, None, seed=True))
+        text = run_ngspice(deck, log, SEED_FAILURES)
+        return [f".nodeset v({node})={voltage:.9g}" for node, voltage in operating_point(text)]
 
     def evaluate(self, waves_text, log_text):
         vdd = self.env.vdd

@@ -144,7 +144,7 @@ module tb_sequencer;
     bit held_known;
 
     task automatic march_read(input string label, input int word, input logic [15:0] value);
-        if (!add_row(label, 1'b0, 1'b1, 1'b1, AWAKE, AWAKE, 1'b0, 4'd0, 16'h0000, 1'b1,
+        if (!add_row(label, 1'b0, 1'b0, 1'b1, AWAKE, AWAKE, 1'b0, 4'd0, 16'h0000, 1'b1,
                      word[3:0], 1'b1, value))
             failed++;
         held = value;
@@ -152,7 +152,7 @@ module tb_sequencer;
     endtask
 
     task automatic march_write(input string label, input int word, input logic [15:0] value);
-        if (!add_row(label, 1'b0, 1'b1, 1'b1, AWAKE, AWAKE, 1'b1, word[3:0], value, 1'b0, 4'd0,
+        if (!add_row(label, 1'b0, 1'b0, 1'b1, AWAKE, AWAKE, 1'b1, word[3:0], value, 1'b0, 4'd0,
                      held_known, held))
             failed++;
     endtask

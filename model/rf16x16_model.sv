@@ -13,6 +13,8 @@ module rf16x16_model #(
 
     // input setup and hold at the macro pins, ns, the worst of ss_cold, sf_cold (RADDR and RE
     // only) and ff_hot; a negative hold lets the input change before the rise, and is checked as zero
+    // these were timed on the kit cells' plain netlists with kit delay cells and latches at the
+    // inputs, and have not been timed on the present input stage or the cells' extracted layout
     parameter real T_SETUP_RADDR = 1.756,
     parameter real T_HOLD_RADDR = -0.508,
     parameter real T_SETUP_WADDR = 1.276,
@@ -56,9 +58,10 @@ module rf16x16_model #(
     logic valid;
     int violations = 0;
 
-    // sequencer behind its always-on clock gate, a latch open while CLK is low
+    // sequencer behind its always-on clock gate, a latch open while CLK is low; the gate
+    // is shut while asleep with SLEEP high and while awake with SLEEP low
     always_latch begin
-        if (!CLK) gate_enable = !(asleep && SLEEP);
+        if (!CLK) gate_enable = SLEEP ? !asleep : !ready;
     end
 
     assign sequencer_clock = CLK && gate_enable;

@@ -32,6 +32,11 @@ cg GCLK VSS 20f
 cl LCLK VSS 30f
 .ends rf_wire_clock
 
+* complement of the latch clock, beside LCLK over the same run
+.subckt rf_wire_latch_clock LCLK_B VSS
+cl LCLK_B VSS 30f
+.ends rf_wire_latch_clock
+
 * VSS_P rail through the periphery, about 400 um
 .subckt rf_wire_ground VSSP VSS
 cvssp VSSP VSS 80f

@@ -17,10 +17,11 @@ module tb_sequencer_turnback;
     logic gclk;
     logic clamp, main_on, weak_on, active, ready, rdata_en, asleep;
 
-    // clock gate as the top netlist places it: a latch open while CLK is low,
-    // enabled by NAND2(ASLEEP, SLEEP)
+    // clock gate as the top netlist places it: a latch open while CLK is low, enabled by
+    // MUX2I(READY, ASLEEP, SLEEP), so it is shut while asleep with SLEEP high and while
+    // awake with SLEEP low
     always_latch begin
-        if (!clk) enable = !(asleep && sleep);
+        if (!clk) enable = sleep ? !asleep : !ready;
     end
 
     assign gclk = GATED ? (clk && enable) : clk;

@@ -76,24 +76,28 @@ def test_truncated_or_missing_waves_fail():
 def test_path_decks_have_no_floating_nets():
     for each in input_timing.all_cases(data_bits=range(16)):
         path = input_timing.path_netlist(each)
-        held = [line for line in path.lines if "_hold" in line.split()[0] and line.split()[-2] == f"{each.pin}_H"]
+        held = [line for line in path.lines
+                if "_hold" in line.split()[0] and f"{each.pin}_H" in input_timing.outputs(line.split())]
         assert len(held) == 1
 
 
 def test_every_stage_of_a_hold_delay_is_kept():
     instances = input_timing.macro_instances()
     stages = [line.split()[0] for line in input_timing.path_netlist(case("we_rise"), instances).lines if "_hold" in line]
-    assert stages == ["xwe_hold0", "xwe_hold1", "xwe_hold2"]
+    assert stages == ["xwe_hold0"]
+
+    stages = [line.split()[0] for line in input_timing.path_netlist(case("sleep_entry"), instances).lines if "_hold" in line]
+    assert stages == ["xaon_sleep_hold0", "xaon_sleep_hold1"]
 
     shorter = dict(instances)
-    del shorter["xwe_hold1"]
-    shorter["xwe_hold0"] = [word.replace("WE_D0", "WE_D1") for word in instances["xwe_hold0"]]
-    stages = [line.split()[0] for line in input_timing.path_netlist(case("we_rise"), shorter).lines if "_hold" in line]
-    assert stages == ["xwe_hold0", "xwe_hold2"]
+    del shorter["xaon_sleep_hold0"]
+    shorter["xaon_sleep_hold1"] = [word.replace("SLEEP_D0", "SLEEP") for word in instances["xaon_sleep_hold1"]]
+    stages = [line.split()[0] for line in input_timing.path_netlist(case("sleep_entry"), shorter).lines if "_hold" in line]
+    assert stages == ["xaon_sleep_hold1"]
 
-    del shorter["xwe_hold0"]
-    with pytest.raises(simulate.SimulationError, match="undriven nets in the path deck: WE_D1"):
-        input_timing.path_netlist(case("we_rise"), shorter)
+    del shorter["xaon_sleep_hold1"]
+    with pytest.raises(simulate.SimulationError, match="undriven nets in the path deck: SLEEP_H"):
+        input_timing.path_netlist(case("sleep_entry"), shorter)
 
 
 def test_data_bit_deck_is_bit_zero_on_its_own_column():

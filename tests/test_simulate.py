@@ -163,3 +163,40 @@ def test_sleep_holds_need_every_storage_node():
     del voltages[simulate.column_net(7, "xsense", "q_b")]
     with pytest.raises(KeyError):
         simulate.Storage(voltages).sleep_holds()
+
+
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xdut.vssp                              1.43803
+vmacro#branch                     -2.19245e-08
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_read_from_the_log():
+    nodes = simulate.operating_point("Doing analysis\n" + SOLUTION)
+    assert nodes == [("vdd", 1.8), ("xdut.vssp", 1.43803)]
+
+
+def test_missing_or_garbled_operating_point_fails():
+    with pytest.raises(simulate.SimulationError, match="no initial transient solution"):
+        simulate.operating_point("Note: Dynamic gmin stepping completed\n")
+    with pytest.raises(simulate.SimulationError, match="garbled"):
+        simulate.operating_point(SOLUTION.replace("1.43803", "1.4x803"))
+    with pytest.raises(simulate.SimulationError, match="empty"):
+        simulate.operating_point(SOLUTION.split("vdd ")[0] + "\n")
+
+
+def test_seed_solve_may_step_but_the_deck_may_not():
+    stepped = "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
+    simulate.check_log(stepped, simulate.SEED_FAILURES)
+    with pytest.raises(simulate.SimulationError, match="Dynamic gmin stepping failed"):
+        simulate.check_log(stepped)
+    with pytest.raises(simulate.SimulationError, match="source stepping failed"):
+        simulate.check_log("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n",
+                           simulate.SEED_FAILURES)
