@@ -2,11 +2,9 @@
 """Types out a copy of the macro whose blocks draw from supplies of their own, for the split
 of the active power by block (bench power_split, outside CI)."""
 
-import argparse
-import pathlib
 import re
 
-from sleep_split import ROOT, SOURCE, split
+from sleep_split import main
 
 # instance name, and the supply that it moves to; the first match wins
 BLOCKS = [
@@ -25,14 +23,5 @@ BLOCKS = [
 ]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build/split/rf16x16_power_split.spice"))
-    args = parser.parse_args()
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(split(SOURCE.read_text(), BLOCKS, "benches/power_split.py"))
-
-
 if __name__ == "__main__":
-    main()
+    main(__doc__, "rf16x16_power_split.spice", BLOCKS, "benches/power_split.py")

@@ -37,13 +37,13 @@ def split(text, blocks=BLOCKS, generator="benches/sleep_split.py"):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build/split/rf16x16_split.spice"))
+def main(description=__doc__, name="rf16x16_split.spice", blocks=BLOCKS, generator="benches/sleep_split.py"):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(ROOT / "build/split" / name))
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(split(SOURCE.read_text()))
+    out.write_text(split(SOURCE.read_text(), blocks, generator))
 
 
 if __name__ == "__main__":

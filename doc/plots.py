@@ -50,9 +50,10 @@ def read_waves(run, out):
 
 
 def wake_current(run, out):
-    folders = sorted((run / "spec/wake").glob("ff_hot*"))
+    # the ss_cold run, the wake row's corner; the run at ff, -40 C reaches no sleep point
+    folders = sorted((run / "spec/wake").glob("ss_cold"))
     if not folders:
-        raise SystemExit(f"no ff_hot run of bench wake under {run / 'spec/wake'}")
+        raise SystemExit(f"no ss_cold run of bench wake under {run / 'spec/wake'}")
     names = ["clk", "sleep", "i(vmacro)", "footer_a"] + [f"rdata{bit}" for bit in range(16)]
     columns = parse_wrdata((folders[0] / "wake_waves.txt").read_text(), names, vectors=["footer_a"])
     times = [time * 1e9 for time in columns[0]]
