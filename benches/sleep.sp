@@ -19,7 +19,11 @@ vclk clk_src 0 0
 * gmin of 1e-15 instead of 1e-12, which alone would add some 7 nA across the junctions
 * and would hold VSS_P below its settled level
 .options klu method=gear xtrtol=7 gmin=1e-15
-.tran 10n 200n 0 20n
+* VSS_P settles through leakage alone. Where ngspice finds the operating point only by its
+* transient fallback (tt), VSS_P starts some 0.1 V low and rises over about a millisecond, so
+* the run lasts 5 ms and the current is averaged over its last 100 us, with the drift of VSS_P
+* over the last millisecond printed beside it
+.tran 1u 5m 0 50u
 
 .control
 save i(vmacro) v(xdut.vssp) v(xdut.clamp) v(xdut.main_on) v(xdut.rdata_en)
@@ -27,12 +31,15 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sleep_waves.txt i(vmacro) v(xdut.vssp)
-meas tran macro_a avg i(vmacro) from=100n to=200n
+meas tran macro_a avg i(vmacro) from=4.9m to=5m
 let sleep_na = -macro_a * 1e9
 print sleep_na
-meas tran sleep_vssp_v find v(xdut.vssp) at=200n
-meas tran clamp_v find v(xdut.clamp) at=200n
-meas tran main_on_v find v(xdut.main_on) at=200n
-meas tran rdata_en_v find v(xdut.rdata_en) at=200n
+meas tran sleep_vssp_v find v(xdut.vssp) at=5m
+meas tran vssp_4ms_v find v(xdut.vssp) at=4m
+let vssp_drift_mv = (sleep_vssp_v - vssp_4ms_v) * 1e3
+print vssp_drift_mv
+meas tran clamp_v find v(xdut.clamp) at=5m
+meas tran main_on_v find v(xdut.main_on) at=5m
+meas tran rdata_en_v find v(xdut.rdata_en) at=5m
 .endc
 .end
