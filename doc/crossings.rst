@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The locked corners hold the supply and temperature at the ends that go with each process. Each block's shortest bench was also run once, outside CI, where the ranges cross: slow and cold at the high supply, fast and hot at the low supply, and the resistors and capacitors of the kit taken against the transistors (high with ff, low with ss). The runs used the benches and netlists of commit 04a8f07, with the sequencer through the Icarus shim, except the margin runs, which used the deck of commit 041258c (decision 1 ns after SAE, search by regula falsi to 2 mV), and the wake run at ff, 100 C, 1.62 V, which was stopped unfinished on 04a8f07 and rerun on commit 81916b9. Every figure below is from the extracted read column with the rest of the macro on the schematic. The corners with the passives crossed are defined in benches/crossings_regfile.toml and benches/crossings_column.toml.
+The locked corners hold the supply and temperature at the ends that go with each process. Each block's shortest bench was also run once, outside CI, where the ranges cross: slow and cold at the high supply, fast and hot at the low supply, and the resistors and capacitors of the kit taken against the transistors (high with ff, low with ss). The runs used the benches and netlists of commit 04a8f07, with the sequencer through the Icarus shim, except the margin runs, which used the deck of commit 041258c (decision 1 ns after SAE, search by regula falsi to 2 mV), and the wake run at ff, 100 C, 1.62 V, which was stopped unfinished on 04a8f07 and rerun on commit 81916b9. Every figure below is from the extracted read column with the rest of the macro on the schematic and the kit's standard cells from their SPICE, without junctions or wiring. None of these runs was repeated on the present circuits with the cells' extracted layout. The corners with the passives crossed are defined in benches/crossings_regfile.toml and benches/crossings_column.toml.
 
 Commands
 --------

@@ -122,7 +122,7 @@ Ports
 Operation
 ---------
 
-Address, data and enables pass three kit delay cells (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then sky130_fd_sc_hd__dlxtn_1 latches that are transparent while CLK is low, so the predecoders and the row stages settle before the rise. WE and RE are ANDed with READY ahead of their latches, so exactly the accepted accesses run. In the high phase the read wordline of the addressed word rises and the precharge is off. A replica read row, which rises with the read wordlines, discharges a replica bitline through four read stacks of the cell, and a nand3_4 and two clkinv_16 then fire SAE, which lets the StrongARM latches compare each RBL with the VREF that its column sampled in the low phase. An SR latch holds each result through the low phase, in which every wordline is low, RBL is precharged and the StrongARM latches reset. The write wordline is high only in the high phase, up to the end of the write-pulse chain.
+Address, data and enables pass a hold delay, rf_hold_delay, of two long-channel inverters between minimum ones, and then latches of a transmission gate and a clocked feedback inverter, rf_latch, that are transparent while CLK is low, so the predecoders and the row stages settle before the rise. WE and RE are ANDed with READY ahead of their latches, so exactly the accepted accesses run. In the high phase the read wordline of the addressed word rises and the precharge is off. A replica read row, which rises with the read wordlines, discharges a replica bitline through four read stacks of the cell, and a nand3_4 and a clkinv_16 then fire SAE, which lets the StrongARM latches compare each RBL with the VREF that its column sampled in the low phase. An SR latch holds each result through the low phase, in which every wordline is low, RBL is precharged and the StrongARM latches reset. The write wordline is high only in the high phase, up to the end of the write-pulse chain.
 
 A read and a write in one cycle are allowed. A read and a write of the same word in one cycle return undefined data on RDATA, and the word takes the written value. WE and RE are ignored at every rise where READY is low.
 
@@ -185,7 +185,7 @@ Sleep sequence
    delivered up to the fall after s+1, and RDATA stays low from then until the sense instant of
    the first read after the wake, which is accepted at w+2.
 
-An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. RDATA stays low from the fall after s+1 until the first read after the turn-back. A wake, once started, runs to its end and samples SLEEP again at its first accepted edge.
+An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. RDATA stays low from the fall after s+1 until the first read after the turn-back. A wake, once started, runs to its end and samples SLEEP again at its first accepted edge. The sequencer's always-on clock gate passes CLK only while SLEEP is high and the sequencer is not asleep, or while SLEEP is low and READY is low, so its flip-flops switch only at the edges of an entry or a wake.
 
 RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1.
 
@@ -226,74 +226,74 @@ The terms and both read accesses at each corner come from bench model in the CI 
      - Transistors (ns)
      - Difference (%)
    * - tt
-     - 0.743
-     - 1.128
+     - 0.944
+     - 1.335
      - 27.0
      - 166.3
      - 0.720
      - 0.117
-     - 0.551
-     - 0.106
-     - 1.785
-     - 1.833
-     - 2.63
+     - 0.560
+     - 0.145
+     - 2.040
+     - 2.104
+     - 3.02
    * - ss_cold
-     - 1.185
-     - 1.797
+     - 1.529
+     - 2.167
      - 27.6
      - 118.9
      - 0.648
      - 0.150
-     - 0.863
-     - 0.172
-     - 2.831
-     - 2.961
-     - 4.38
+     - 0.888
+     - 0.243
+     - 3.298
+     - 3.442
+     - 4.18
    * - ff_hot
-     - 0.588
-     - 0.885
+     - 0.736
+     - 1.041
      - 26.3
      - 218.0
      - 0.792
      - 0.096
-     - 0.410
-     - 0.079
-     - 1.374
-     - 1.389
-     - 1.11
+     - 0.415
+     - 0.103
+     - 1.559
+     - 1.589
+     - 1.88
    * - sf_cold
-     - 1.027
-     - 1.518
+     - 1.305
+     - 1.836
      - 26.0
      - 167.8
      - 0.648
      - 0.101
-     - 0.688
-     - 0.166
-     - 2.372
-     - 2.419
-     - 1.94
+     - 0.707
+     - 0.232
+     - 2.775
+     - 2.869
+     - 3.28
    * - fs_hot
-     - 0.665
-     - 1.023
+     - 0.845
+     - 1.199
      - 27.8
      - 160.5
      - 0.792
      - 0.137
-     - 0.507
-     - 0.089
-     - 1.618
-     - 1.640
-     - 1.33
+     - 0.513
+     - 0.119
+     - 1.831
+     - 1.877
+     - 2.45
 
-The largest difference, 4.4 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. SAE comes after the developed bitline at every corner, 0.20 to 0.46 ns later, since the replica wordline carries the load of a real row. Bench read, which the read_access row judges, runs the same reads and the two rewritten words at ss_cold and gave 2.961 ns.
+The largest difference, 4.2 % at ss_cold, was not traced to one term by simulation. Note that the latch term is taken with RBL held by the bench, so it sees none of the kick that the pair puts on a floating RBL. SAE comes after the developed bitline at every corner, 0.21 to 0.49 ns later, since the replica wordline carries the load of a real row. Bench read, which the read_access row judges, runs the same reads and the two rewritten words at ss_cold and gave 3.442 ns.
 
-The planted circuit fault read_enable_late connects the buffers of the read wordline enables to the end of the write-pulse chain instead of GCLK. In a run of bench model at ss_cold on a copy of commit a0c254e with that fault applied (``signoff sim signoff/regfile.toml model --corner ss_cold``, outside CI), the model's CLK to RWL term moved from 1.185 to 2.723 ns and its CLK to SAE term from 1.539 to 3.069 ns, and the model gave 4.102 ns against 4.302 ns on transistors (4.65 %). Bench read at ss_cold gave 4.302 ns, over the limit of 4.0 ns.
+The planted circuit fault read_enable_late connects the buffers of the read wordline enables to the second cell of the write-pulse chain instead of GCLK. With it, bench read gave 4.862 ns at ss_cold in the CI run, over the limit of 4.0 ns, and bench model at ss_cold on a copy of commit 0e63d16 with the fault applied (``signoff sim signoff/regfile.toml model --corner ss_cold``, outside CI) moved the model's CLK to RWL term from 1.529 to 2.948 ns and its CLK to SAE term from 2.167 to 3.584 ns, and the model gave 4.711 ns against 4.901 ns on transistors (3.88 %).
 
 Setup and hold
 ~~~~~~~~~~~~~~
 
-Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI, on 2026-12-26, on decks of each input path with their real loads (transistors, extracted column), in both directions of the input and at the latest bit of each bus. That is bit 0 of RADDR, bits 0 and 1 of WADDR, which need the same setup, and any bit of WDATA, whose bits have the same cells and loads (bits 0, 8 and 15 were timed). SLEEP, the address bits 1 to 3 and WDATA were run on the netlist of commit 569d255, in which SLEEP's hold delay has two cells. Address bit 0, WE and RE were run on that of commit b2c030b, which gives the same decks for these inputs. The testbench and each case are described in the document Input setup and hold. RADDR and RE were also run at sf_cold on the netlist of commit 3c2cb1e, where a rising input takes longer through its hold delay and both need more setup than at ss_cold. The write port and SLEEP were not run at sf_cold. The figures are the setup and hold checks of the timed model, which takes the worst of the corners and checks a negative hold as zero.
+Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI, on 2026-12-26, on decks of each input path with their real loads (transistors, extracted column), in both directions of the input and at the latest bit of each bus, on netlists that had three kit delay cells and a dlxtn_1 latch at each input and simulated the standard cells from the kit's SPICE, without junctions or wiring. That is bit 0 of RADDR, bits 0 and 1 of WADDR, which need the same setup, and any bit of WDATA, whose bits have the same cells and loads (bits 0, 8 and 15 were timed). SLEEP, the address bits 1 to 3 and WDATA were run on the netlist of commit 569d255, in which SLEEP's hold delay has two cells. Address bit 0, WE and RE were run on that of commit b2c030b, which gives the same decks for these inputs. The testbench and each case are described in the document Input setup and hold. RADDR and RE were also run at sf_cold on the netlist of commit 3c2cb1e, where a rising input takes longer through its hold delay and both need more setup than at ss_cold. The write port and SLEEP were not run at sf_cold. The figures are the setup and hold checks of the timed model, which takes the worst of the corners and checks a negative hold as zero.
 
 .. list-table::
    :header-rows: 1
@@ -349,12 +349,12 @@ Setup and hold are given at the pins, with CLK and the input taken at 50 % of VD
      - 0.706
      - -0.604
 
-A core that launches every input from a flip-flop on the macro's clock meets these figures with about 8 ns of setup to spare at ss_cold, and the macro's clock may lag the core's flip-flops by 0.5 ns and more (row hold_skew). RST_N is asynchronous and is not timed against CLK.
+The inputs have not been timed on the present input stage, rf_hold_delay and rf_latch, or with the standard cells' extracted layout, so these figures are no guarantee. Until they are timed again, a core must launch every input from a flip-flop on the CLK edge before the one that samples it. The macro's clock may lag the core's flip-flops by 0.5 ns and more (row hold_skew). RST_N is asynchronous and is not timed against CLK.
 
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit c01f9c3 made by ``mktemp -d`` with an empty HOME, on 2026-12-27, with signoff on five cores. The runs of commits 1d7d392 and 2f1a80e gave the same figures. Its benches let ngspice bypass the devices that hold still once the operating point is found, which moved the timed figures by at most 10 ps from those of commit 160ae4a and left the others as they were. Every figure is from ngspice on transistors, with the read column as its layout's extraction (capacitance only) and every other block as its schematic with junction areas and estimated wire loads.
+All figures in this table come from one CI run, ``bash .ci/run`` on a clean clone of commit 08fee15 made by ``mktemp -d`` with an empty HOME, on 2026-12-28, with signoff on five cores. Every figure is from ngspice on transistors, with the read column and every kit standard cell as its layout's extraction (capacitance only), and every other block as its schematic with junction areas and estimated wire loads. Its benches let ngspice bypass the devices that hold still once the operating point is found.
 
 .. list-table::
    :header-rows: 1
@@ -367,15 +367,15 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Read access, clock to data valid
      - ss_cold
      - at most 4.0 ns
-     - 2.961 ns, SAE 0.284 ns after the last read-0 RBL has fallen by 0.4 VDD
+     - 3.442 ns, SAE 0.311 ns after the last read-0 RBL has fallen by 0.4 VDD
    * - Read access, whole macro (bench model)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
      - 
-     - 1.833, 2.961, 1.389, 2.419, 1.640 ns
+     - 2.104, 3.442, 1.589, 2.869, 1.877 ns
    * - Timed model against the transistors
      - all five
      - at most 10 %
-     - 1.11 to 4.38 %
+     - 1.88 to 4.18 %
    * - Function, checkerboard and inverse written, read, slept and woken
      - all five
      - 0 bits lost
@@ -387,54 +387,96 @@ All figures in this table come from one CI run, ``bash .ci/run`` on a clean clon
    * - Read margin, worst of read-0 and read-1, less 3 sigma of offset
      - ff_hot, 30 samples
      - at least 100 mV
-     - 285.4 mV (mean 364.2 mV, sigma 26.3 mV, 312.7 to 427.8 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so at least 542 mV)
+     - 294.8 mV (mean 364.3 mV, sigma 23.2 mV, 319.1 to 410.7 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so at least 542 mV)
    * - Wake, SLEEP release to first correct read
      - ss_cold
      - at most 40 ns
-     - 32.648 ns, from VSS_P at 0.658 V
+     - 32.807 ns, from VSS_P at 0.695 V
    * - Entry withdrawn after one or two sampled edges, release to first correct read
      - ss_cold
      - at most 40 ns
-     - 22.652 and 22.645 ns
+     - 22.846 and 22.834 ns
    * - Peak supply current during wake (stretch)
      - ff_hot at -40 C
      - at most 5 mA
-     - 2.449 mA at the supply, 15.28 ns after the rise at w (0.144 mA through the footer then), and 2.679 mA through the footer at its own peak
+     - not measured, because no operating point of the sleep point was reached at ff, -40 C (the kit cells' plain netlists gave 2.449 mA)
    * - Sleep current, CLK stopped
      - tt
      - at most 100 nA
-     - 4.33 nA, VSS_P at 1.417 V
+     - 4.38 nA after 5 ms in sleep, VSS_P at 1.435 V
    * - Sleep current, CLK stopped (stretch)
      - ff_hot
      - at most 2000 nA
-     - 1909.6 nA, VSS_P at 1.610 V
+     - 1911.8 nA after 5 ms in sleep, VSS_P at 1.625 V
    * - Sleep current, CLK running at 100 MHz (stretch, own row)
      - tt
      - at most 2000 nA
-     - 709.5 nA
-   * - Active power, one read and one write per cycle at 100 MHz
+     - 1451.6 nA
+   * - Active power, one read and one write per cycle at 100 MHz, on the spread program below
      - tt
      - at most 1.2 mW
-     - 1.136 mW
+     - 1.109 mW
    * - Function with CLK high for 55 % of the period
      - ss_cold
      - 0 bits lost
-     - 0 (45 and 55 % at all five corners outside CI, see the document Crossing runs)
+     - 0 (45 and 55 % at all five corners outside CI on the kit cells' plain netlists, see the document Crossing runs)
    * - Bits lost with the macro clock 0.5 ns or more behind the core's flip-flops
      - ff_hot, fs_hot
      - 0 bits lost
-     - 0 at both, with the clock 0.593 and 0.652 ns behind
+     - 0 at both, with the clock 0.786 and 0.873 ns behind
    * - Read column alone (column configuration)
      - tt, ss_cold, ff_hot
      - 0 bits lost
      - 0 at each corner, DRC clean, LVS matched
 
-The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, the read wordline enables taken from the end of the write-pulse chain by read_access (4.612 ns), the replica row enabled from the end of the write-pulse chain by read_access (4.321 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (42 failed checks).
+On the spread program words 0, 15, 8, 3 and 14 are written in turn, each with the complement of the word written before it, and each is read in the cycle after its write, so both addresses change in three or four bits, every write flips its word and every RDATA bit toggles in every cycle. Power is the macro's own supply current times VDD over eight such cycles. A core with other traffic draws less: on the same circuits, bench power gave 1.084 mW with the words counting up, each written with its inverse while the next is read, and 1.032 mW with the writes between words 5 and 10 and the reads between words 3 and 12 (``signoff sim signoff/regfile.toml power --corner tt`` on commit cf9b898, outside CI, power.vec typed out by ``benches/stimulus.py --power-program``).
+
+At tt ngspice reaches the sleep point of bench sleep only by its transient fallback, which signoff notes in its log, so the bench holds the macro in sleep for 5 ms, by which VSS_P has settled to within a millivolt a millisecond, and takes the current over the last 100 us (Design failures, "Sleep current taken before VSS_P had settled").
+
+The sleep sequencer's own figures come from the same run. Its self-checking testbench around the timed model (reset, wake, accesses, every turn-back of the entry, sleep, wake and a March C- over six data backgrounds) reported 0 failed or unreached checks, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd 0 routing violations with a worst slack of 0.072 ns for setup and 0.327 ns for hold over the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries with a 5 % derate. The four planted faults were caught: a via left out between the read stacks and RBL by LVS, the read wordline enables taken from the second cell of the write-pulse chain by read_access (4.862 ns), the replica row enabled from the same cell by read_access (4.547 ns), and a sequencer that closes the main switch a cycle late by the sequencer testbench (45 failed checks).
+
+Active power by block
+---------------------
+
+The split below comes from bench power_split, outside CI, which runs bench power's spread program at tt on a copy of the macro, typed out by benches/power_split.py, in which each block draws from a supply of its own. The run was ``signoff sim benches/crossings_regfile.toml power_split --corner tt`` on the netlists of commit cf9b898, with every kit cell from its extracted layout, and its total is bench power's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Block
+     - Power (mW)
+   * - Columns: cells, precharge, sampled reference and sense latch
+     - 0.417
+   * - Clock gates and buffers (GCLK, LCLK and LCLK_B, PCH_B, read wordline enables)
+     - 0.143
+   * - Write drivers
+     - 0.134
+   * - Replica row and SAE drivers
+     - 0.129
+   * - Input hold delays (rf_hold_delay)
+     - 0.104
+   * - Write-pulse chain and write wordline enables
+     - 0.050
+   * - Input latches (rf_latch) and READY gates
+     - 0.035
+   * - Predecoders and row gates
+     - 0.035
+   * - Wordline drivers
+     - 0.030
+   * - Valid flag, RDATA_EN buffer and RDATA isolation
+     - 0.030
+   * - Other always-on cells
+     - 0.003
+   * - Sequencer, synthesized, at transistor level
+     - 0.00001
+   * - Total
+     - 1.109
 
 Sleep current by block
 ----------------------
 
-The split below comes from bench sleep_split, outside CI, which simulates the sleep point of bench sleep on a copy of the macro whose sequencer and always-on cells draw from supplies of their own. The runs were ``signoff sim benches/crossings_regfile.toml sleep_split --corner tt`` and ``--corner ff_hot`` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15 and the extracted column. That commit had no and2_1 at the clock pin, so the split leaves out that one always-on gate. The totals agree with bench sleep in the CI run named under `Electrical characteristics`_ within 1 % at tt.
+The split below comes from bench sleep_split, outside CI, which simulates the sleep point of bench sleep on a copy of the macro whose sequencer and always-on cells draw from supplies of their own. The runs were ``signoff sim benches/crossings_regfile.toml sleep_split --corner tt`` and ``--corner ff_hot`` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15, the extracted column and the kit's standard cells from their SPICE, without junctions or wiring. That commit had no and2_1 at the clock pin, so the split leaves out that one always-on gate. Its totals were within 1 % of bench sleep at tt on the same netlists. The split was not run again on the present circuits with the cells' extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -467,14 +509,14 @@ The array dominates, so a lower sleep current at ff_hot needs longer cell device
 Sleep with CLK running
 ----------------------
 
-A core that keeps CLK running while the macro sleeps adds the switching of the gates that the clock still reaches. CLK is gated with ACTIVE by an always-on and2_1 at the pin, ahead of the clock buffer, and the sequencer's clock gate (dlclkp_1) takes CLK from the pin too, so in sleep only the inputs and first stages of those two gates switch. In the CI run named above the macro drew 709.5 nA at tt with CLK running at 100 MHz, against 4.33 nA with CLK stopped. That figure is the macro's own supply. The CLK pin, the and2_1 input and the dlclkp_1 clock pin, is about 5.6 fF at tt by the kit's Liberty, which the core's clock driver charges from its own supply, about 1.0 uA more at 100 MHz and 1.8 V. Before the gate at the pin was added, the same bench gave 3622 nA, with about 2.1 fF at the pin, and a clkbuf_1 in place of the clock buffer gave 2318 nA (Design failures, "Clock running in sleep above its stretch limit"). CLK must still run through the rise at s+2 of an entry.
+A core that keeps CLK running while the macro sleeps adds the switching of the gates that the clock still reaches. CLK is gated with ACTIVE by an always-on and2_1 at the pin, ahead of the clock buffer, and the sequencer's clock gate (dlclkp_1) takes CLK from the pin too, so in sleep only the inputs and first stages of those two gates switch. In the CI run named above the macro drew 1451.6 nA at tt with CLK running at 100 MHz, against 4.38 nA with CLK stopped. That figure is the macro's own supply. The CLK pin, the and2_1 input and the dlclkp_1 clock pin, is about 5.6 fF at tt by the kit's Liberty, which the core's clock driver charges from its own supply, about 1.0 uA more at 100 MHz and 1.8 V. Before the gate at the pin was added, the same bench gave 3622 nA, with about 2.1 fF at the pin, and a clkbuf_1 in place of the clock buffer gave 2318 nA (Design failures, "Clock running in sleep above its stretch limit"). CLK must still run through the rise at s+2 of an entry.
 
 Reference
 ---------
 
-VREF is supplied by the core at 0.8 x VDD. Every figure of this datasheet was measured with it from an ideal source through 1 kOhm, with the MIM capacitor of about 1.8 pF on the macro, so the source's time constant is about 1.8 ns. Each column samples VREF onto its own VREF_L while CLK is low, through a pfet switch onto an nfet capacitor, and the sense pair compares RBL with VREF_L in the high phase. The pair kicks VREF_L as SAE rises and takes the charge back as it falls, so VREF delivers little net charge. In bench power at tt (one read and one write in every cycle) the source gave 0.059 uA on average over eight cycles in the CI run, 0.59 fC a cycle, and 0.045 uA at ss_cold in a run outside CI.
+VREF is supplied by the core at 0.8 x VDD. Every figure of this datasheet was measured with it from an ideal source through 1 kOhm, with the MIM capacitor of about 1.8 pF on the macro, so the source's time constant is about 1.8 ns. Each column samples VREF onto its own VREF_L while CLK is low, through a pfet switch onto an nfet capacitor, and the sense pair compares RBL with VREF_L in the high phase. The pair kicks VREF_L as SAE rises and takes the charge back as it falls, so VREF delivers little net charge. In bench power at tt (one read and one write in every cycle, on the spread program) the source gave 0.044 uA on average over eight cycles in the CI run, 0.44 fC a cycle.
 
-The window below is the range of VREF over which the reads stay right at 3 sigma of the sense offset, from bench margin: the highest VREF at which read-1 still passes (the nominal VREF plus the mean less 3 sigma of the read-1 margin) and the lowest at which read-0 does (the nominal VREF less the mean less 3 sigma of the read-0 margin). The search of bench margin stops read-0 once it is right further from the nominal VREF than read-1's trip, or at 0.5 V, so where some samples stop there the low end is an upper bound and is given with "at most". The ff_hot figures come from the 30 samples of the CI run named under `Electrical characteristics`_, and the others from 10 samples at each corner outside CI (``signoff sim signoff/regfile.toml margin --corner tt,ss_cold,sf_cold,fs_hot --samples 10``) on the working tree of commit 6ac78f6, with the same benches.
+The window below is the range of VREF over which the reads stay right at 3 sigma of the sense offset, from bench margin: the highest VREF at which read-1 still passes (the nominal VREF plus the mean less 3 sigma of the read-1 margin) and the lowest at which read-0 does (the nominal VREF less the mean less 3 sigma of the read-0 margin). The search of bench margin stops read-0 once it is right further from the nominal VREF than read-1's trip, or at 0.5 V, so where some samples stop there the low end is an upper bound and is given with "at most". The ff_hot figures come from the 30 samples of the CI run named under `Electrical characteristics`_, and the others from 10 samples at each corner outside CI (``signoff sim signoff/regfile.toml margin --corner tt,ss_cold,sf_cold,fs_hot --samples 10``) on the working tree of commit 6ac78f6, with the same benches and the kit cells' plain netlists, which were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +538,7 @@ The window below is the range of VREF over which the reads stay right at 3 sigma
      - 0 of 10
    * - ff_hot
      - 1.584
-     - 1.869
+     - 1.879
      - at most 1.042
      - 30 of 30
    * - sf_cold
@@ -510,7 +552,7 @@ The window below is the range of VREF over which the reads stay right at 3 sigma
      - at most 1.178
      - 10 of 10
 
-VREF may stay at 0.8 x VDD in sleep, or be switched off. With VREF at 0 V, bench sleep_vref_off gave 4.334 nA at tt (4.330 nA with VREF on, in the CI run) and 0.245 nA at ss_cold, with VSS_P where it settles with VREF on and no current from the reference. Bench wake_vref_off starts from the sleep point with every VREF_L at 0 V and switches VREF on as the core releases SLEEP after edge 2. VREF had reached 1.4328 V at tt and 1.2843 V at ss_cold by the rise at w, 9.6 ns later (7 and 12 mV short of 0.8 x VDD), and VREF_L of column 0 was within 1 mV of VREF at the first read. The first read after the wake and after each withdrawn entry was right, and the wake took 31.684 ns at tt and 32.697 ns at ss_cold, 0.049 ns more than with VREF held in sleep at ss_cold. Both benches are in benches/crossings_regfile.toml and ran outside CI on the same working tree (``signoff sim benches/crossings_regfile.toml power sleep_vref_off wake_vref_off --corner tt,ss_cold``). A VREF that is switched on later than the SLEEP release was not run. It must be settled by the low phase before the first read, at w+2.
+VREF may stay at 0.8 x VDD in sleep, or be switched off. With VREF at 0 V, bench sleep_vref_off gave 4.334 nA at tt (4.330 nA with VREF on) and 0.245 nA at ss_cold on the kit cells' plain netlists, with VSS_P where it settles with VREF on and no current from the reference. Bench wake_vref_off starts from the sleep point with every VREF_L at 0 V and switches VREF on as the core releases SLEEP after edge 2. VREF had reached 1.4328 V at tt and 1.2843 V at ss_cold by the rise at w, 9.6 ns later (7 and 12 mV short of 0.8 x VDD), and VREF_L of column 0 was within 1 mV of VREF at the first read. The first read after the wake and after each withdrawn entry was right, and the wake took 31.684 ns at tt and 32.697 ns at ss_cold, 0.049 ns more than with VREF held in sleep at ss_cold. Both benches are in benches/crossings_regfile.toml and ran outside CI on the same working tree (``signoff sim benches/crossings_regfile.toml power sleep_vref_off wake_vref_off --corner tt,ss_cold``). A VREF that is switched on later than the SLEEP release was not run. It must be settled by the low phase before the first read, at w+2.
 
 Devices of the read stack and the sense pair
 --------------------------------------------
@@ -551,20 +593,20 @@ The read stack's figures are the table of ``python3 char/characterize.py --devic
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, and are listed in the crossing document (Crossing runs). No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit. Reads with RADDR and RE changing at their setup of the table above lost no bit at ss_cold and at sf_cold on the netlists of commit 3c2cb1e (Crossing runs, "Reads at the setup limit").
+Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, with the kit cells' plain netlists, and are listed in the crossing document (Crossing runs). They were not run again on the present circuits. No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit. Reads with RADDR and RE changing at their setup of the table above lost no bit at ss_cold and at sf_cold on the netlists of commit 3c2cb1e (Crossing runs, "Reads at the setup limit").
 
 Plots
 -----
 
-The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 2f1a80e, and the column picture by ``make layout``.
+The plots are drawn by ``python3 doc/plots.py`` from the folders of the CI run of commit 08fee15, and the column picture by ``make layout``.
 
 .. figure:: read_ss_cold.png
 
-   Reads of word 1 and word 0 at ss_cold from bench read (transistors, extracted column): CLK at the pin, the read wordlines, RBL, SAE and DOUT of column 0, and RDATA0.
+   Reads of word 15 and word 0 at ss_cold from bench read (transistors, extracted column): CLK at the pin, the read wordlines, RBL, SAE and DOUT of column 0, and RDATA0.
 
 .. figure:: wake_current.png
 
-   Supply and footer current at ff, 1.98 V, -40 C from bench wake, from the edge before SLEEP is released to the first access (transistors, extracted column).
+   Supply and footer current at ss_cold from bench wake, from the edge before SLEEP is released to the first access (transistors, extracted column and kit cells).
 
 .. figure:: margin_samples.png
 
@@ -583,7 +625,8 @@ Not measured
 
 The following were not measured, or were measured only as stated:
 
-- The setup and hold figures were measured once outside CI at ss_cold and ff_hot, and for RADDR and RE also at sf_cold, not at the other corners. The write port and SLEEP may need more setup at sf_cold than the table gives, as the read port does.
+- The setup and hold figures were measured once outside CI at ss_cold and ff_hot, and for RADDR and RE also at sf_cold, on the earlier input stage with the kit cells' plain netlists. They were not measured on the present circuits.
+- The peak supply current of a wake at ff, 1.98 V, -40 C (stretch) is not measured, because ngspice reaches no operating point of the sleep point there with the kit cells' extracted layout.
 - The sleep current by block was simulated on commit 041258c, before the and2_1 at the clock pin was added. That gate is always on and adds its own leakage, which the split does not hold.
 - The kick of the StrongARM pair on a floating RBL is measured by bench margin on the drawn column (184 to 201 mV at ff_hot over 30 samples in the CI run), against an aim of 30 mV. The read margin row is measured with it.
 - The noise of the sense latch is not simulated, because ngspice's devices are silent in transient. The read margin holds the latch's mismatch offset only.

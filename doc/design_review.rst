@@ -274,6 +274,10 @@ After SAE moved to a replica read row and each column took a sampled reference, 
      - serious
      - An always-on valid flag, three nand2_1 that RDATA_EN clears and the first SAE after it sets, keeps RDATA low from the wake to the first read. The peak fell to 2.449 mA, at the falling edge where CLAMP falls and ACTIVE, READY and RDATA_EN rise.
      - Row wake_peak_current with peak_after_w_ns and footer_at_peak_ma, rows wake_time, wake_abort and rdata_hold, and the sequencer testbench, whose table expects RDATA low after a wake and after a turn-back at s+2 until the first read.
+   * - W7, X6. With the cells' layout, active power reached 1.418 mW at tt.
+     - serious
+     - Own hold delays and latches, the sequencer's clock shut while awake and one SAE driver (1.109 mW).
+     - Row active_power on the spread program, bench power_split.
 
 Findings still open
 -------------------
@@ -291,15 +295,11 @@ These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. 
    * - W3. The cold sleep point may be set by gmin, and the check at 1e-16 was made at tt only.
      - minor
      - Not made yet. The wakes at ss_cold start from the point taken at 1e-15.
-     - Bench wake prints VSS_P at the start of each wake (sleep_vssp_v, 0.658 V at ss_cold). No run at 1e-16 or 1e-17 at ss_cold.
+     - Bench wake prints VSS_P at the start of each wake (sleep_vssp_v, 0.695 V at ss_cold). No run at 1e-16 or 1e-17 at ss_cold.
    * - W6. Sleep with the clock running costs about seven times the sleep limit.
      - minor
      - Not made yet.
-     - Row sleep_clocked (709.5 nA against its stretch limit of 2000 nA).
-   * - W7, X6. Active power has little room and no split by block.
-     - serious
-     - Not made yet.
-     - Row active_power (1.136 mW against 1.2 mW).
+     - Row sleep_clocked (1451.6 nA against its stretch limit of 2000 nA).
    * - W12. Sleep current rises when cold, and is given at tt and ff_hot only.
      - minor
      - The dlygate4sd3_1 has left SLEEP's hold delay. The split at five corners is not made yet.
@@ -307,4 +307,4 @@ These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. 
    * - W13. Hot sleep is highest at fs_hot, not at the ff_hot of row sleep_current_hot.
      - minor
      - Not made yet.
-     - Row sleep_current_hot at ff_hot (1909.6 nA). fs_hot is not printed in CI.
+     - Row sleep_current_hot at ff_hot (1911.8 nA). fs_hot is not printed in CI.

@@ -422,3 +422,25 @@ Sleep point lost with bypass in the operating point
 
 With device bypass on for the whole run (``.options bypass=1``), bench sleep at tt settled VSS_P at 0.983 V and drew 22.1 nA, against 1.417 V and 4.33 nA without it, and bench wake at ff_hot and -40 C started from VSS_P at 28 mV and peaked at 3.53 mA against 2.45 mA. In bench hold_skew at fs_hot, gmin stepping failed and source stepping left the lag chain's middle node at 0.99 V with CLK low, so the bench timed its lag from the wrong edge (-9.35 ns) and gave no figure. Bypass keeps a device's last evaluation while its current moves by less than the relative tolerance plus 1 pA, which a sleep point's leakage currents hardly exceed. Which devices the stepping left behind was not traced. The fix is to take the operating point without bypass and to turn it on at the first time step, which gave the figures of the runs without bypass ("CI over its CPU budget"), and to keep it off in the sleep benches.
 
+
+Active power over its limit with the cells' layout
+--------------------------------------------------
+
+Every kit standard cell was simulated from the kit's SPICE, which has no junction areas and no wiring. Taken from its layout, extracted with capacitance, bench power gave 1.352 mW at tt on the netlists of commit 305a905 against 1.136 mW, and its program, words 0, 1 and 2 in turn, moved 1.33 address bits a port a cycle. Three programs that flip every written bit and every RDATA bit in every cycle were then run at tt on commit 86b4085, each by ``signoff sim signoff/regfile.toml power --corner tt`` in a copy of the project whose power.vec ``python3 benches/stimulus.py build/vectors --power-program NAME`` had typed out: spread (words 0, 15, 8, 3 and 14 in turn, three or four address bits a port a cycle) gave 1.418 mW, counting (each word written with its inverse while the next is read) 1.380 mW, and complement (writes between words 5 and 10, reads between words 3 and 12, four bits a port a cycle, half of WDATA moving) 1.315 mW. Bench power runs spread. Bench power_split, outside CI, put 0.418 mW in the sixteen columns, 0.227 mW in the 78 kit delay cells of the input hold delays, 0.149 mW in the replica row and the SAE drivers, 0.145 mW in the 26 dlxtn_1 input latches, 0.133 mW in the write drivers, 0.132 mW in the clock gates and buffers, and 0.056 mW in the sequencer, whose flip-flops were clocked in every cycle with nothing to do.
+
+Four changes were made, none of them in the drawn column. Each input's three delay cells became one own cell, rf_hold_delay, two inverters of l = 2.5 um nfets and 0.9 um pfets between minimum ones. Driving a latch input alone at every corner, it was as slow as the three cells or slower at ff_hot, fs_hot and ff at -40 C (1.25 against 1.08 ns at ff_hot), faster at ss_cold and sf_cold, and took 93 fJ against 215 fJ for a rise and a fall at tt. Each dlxtn_1 became an own latch, rf_latch, a transmission gate and a clocked feedback inverter on LCLK and a complement LCLK_B from an always-on nand2_4, which in a deck of one latch at tt, with its clock and its data moving in every cycle, took 35 fJ a cycle against 79 fJ, the clock drivers' own energy left out. The sequencer's clock gate now also stays shut while the sequencer is awake with SLEEP low, through a mux2i_1 of READY_S and ASLEEP_S under SLEEP in place of the nand2_1, and one clkinv_16 drives SAE in place of two. With the first, third and fourth changes bench power gave 1.2005 mW at tt, and with all four 1.109 mW, with 0.417 mW in the columns, 0.104 mW in the hold delays and 0.035 mW in the latches (power_split). On the same circuits counting gave 1.084 mW and complement 1.032 mW. The kit's delay cells, which ran twice as fast at ss as they should (the dlygate4sd3_1's pfet model), are gone from the input paths, and the setup table of the datasheet was measured on the old input stage.
+
+Sleep point that dynamic gmin stepping lost with the cells' layout
+------------------------------------------------------------------
+
+With the cells' extracted layout, the wake phase of bench macro at tt and fs_hot found its sleep point only by true gmin or source stepping after ngspice's dynamic gmin stepping had failed, which the bench counts as a failed run. The netlists of commit 305a905 did the same at tt, and so did the present ones with every kit cell from its plain SPICE, while those of 305a905 with plain cells converged. Swapping cell types between the two views on 305a905 moved the failure with no single cell behind it, and holding VSS_P, the sense latches' inner nodes or every sense latch on one side, gmin factors of 3 and 100, 1000 Newton steps, tighter or looser tolerances, a shunt of 1e15 Ohm on every node and the solver without KLU did not bring dynamic gmin stepping through. The gated periphery sits at 0.36 V of supply with its nfets' sources 1.4 V above their bodies, so its nodes are set by leakage and move steeply as gmin falls. The bench now takes each sleep point in two runs: a first one whose operating point may come from any of ngspice's steppings, and the deck itself, which starts from that point's node voltages as nodesets and must converge from them with no stepping failure. At tt the deck's own operating point then converged at once, with VSS_P at 1.438 V as in the first run. Bench wake at ff, 1.98 V, -40 C, a plain deck that signoff judges, reached its sleep point by no stepping, and ngspice's transient fallback had not finished after signoff's 30 minutes in the CI run of commit cf9b898, so row wake_peak_current (stretch) is not measured and stands in signoff/pending. The same two runs, tried there with bench wake as a command bench, found no first solve either (stopped after 15 minutes in its transient fallback) and were not kept.
+
+CI over its CPU budget with the cells' layout
+---------------------------------------------
+
+The CI run of commit cf9b898, the first with every kit cell from its extracted layout, took 294.0 CPU-minutes (289.4 user, 4.6 system) and 4395 s on five cores, against 148.5 CPU-minutes for commit c01f9c3 with the plain netlists. By the times of its run folders bench macro took about 112 minutes over its five corners (28 at sf_cold, 23 at tt and ff_hot, 19 at ss_cold and fs_hot) against 60.5, bench model about 29, the margin bench about 30, bench macro_duty 16, bench hold_skew 14, bench power 11, and bench wake at ff, -40 C its full 30 minutes without a figure. The extraction gives every kit device its junction areas and every cell a dozen or more wiring capacitors, and the wake phase of bench macro solves its sleep point in a first run of its own. Bench wake's runs now stop after 15 minutes. During that run an ngspice run of another deck, started outside CI on the same machine, ran beside it for part of the time and shared its cores and memory. The CI run of commit 73d7e82, with the 15-minute limit, nothing else running and the same circuits and figures, took 191.4 CPU-minutes (187.5 user, 3.9 system) and 2993 s on five cores, within the budget, with bench macro at 12.8 to 18.0 minutes a corner by the times of its run folders. Bench macro at tt, run by ``signoff sim`` beside up to six other ngspice runs of whole-macro decks, took 17.1 minutes (8.2 for the entry, 3.3 for the first solve of the sleep point, which fell back from dynamic to true gmin stepping, and 5.6 for the wake). A first solve by source stepping alone took 53 s at tt and ff_hot and reached the same node voltages at tt, but failed at ss_cold and sf_cold, where dynamic gmin stepping takes about 33 s, so it was not kept. Five copies of the first 60 ns of the entry side by side took 100 s each, against 77 s with two, so the CPU time of a run grows by about a third when five run together. The CI run of commit 08fee15, whose bench sleep runs 5 ms, took 180.2 CPU-minutes (176.4 user, 3.7 system) and 2872 s, and the item has left signoff/pending. The budget's room is about a tenth, and the same run on two cores would take about 90 minutes if its CPU time stayed as it is.
+
+Sleep current taken before VSS_P had settled
+--------------------------------------------
+
+With every kit cell from its extracted layout, ngspice found the sleep point of bench sleep at tt only by its transient fallback, after dynamic gmin, true gmin and source stepping had failed. The fallback runs 10 us of transient from its own start and left VSS_P at 1.334 V, and the bench averaged the current over 100 to 200 ns after it, so row sleep_current gave 5.99 nA in the CI runs of commits cf9b898 and 73d7e82, and in that of 73d7e82 signoff noted that an operating point had converged only by the transient fallback. Nodesets at that point did not bring the deck's own operating point through: ngspice fell back to dynamic and then true gmin stepping from zero. The same deck run for 5 ms took VSS_P to 1.428 V at 1 ms and 1.435 V at 5 ms, moving by -0.34 mV over the last millisecond, in 7 s of transient, and the current averaged over the last 100 us was 4.38 nA (``signoff sim signoff/regfile.toml sleep --corner tt,ff_hot`` on commit 08fee15). The sleep point of bench macro's wake phase at tt, a true operating point with the sequencer through d_cosim, had VSS_P at 1.438 V. Bench sleep now runs for 5 ms and prints the drift of VSS_P over its last millisecond. At ff_hot, where dynamic gmin stepping finds the point, VSS_P stayed at 1.6245 V and the current moved from 1911.6 to 1911.8 nA.

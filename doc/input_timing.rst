@@ -1,7 +1,9 @@
 Input setup and hold
 ====================
 
-RADDR, WADDR, WDATA, WE and RE pass the three kit delay cells of the hold delay (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then enter a sky130_fd_sc_hd__dlxtn_1 latch that is transparent while LCLK is low, where LCLK is CLK through the always-on and2_1 that gates it with ACTIVE at the pin, the clkbuf_4 and an and2_4 with ACTIVE. WE and RE are ANDed with READY between the delay and the latch. The latched address bits drive the predecoders (inv_1, and3_2, and2_2) and the row nand3 gates that WL_EN opens, the latched enables drive the predecoders of their port (RE_Q also gates SAE), and each latched data bit drives the write driver of its column onto WBL and WBLB. SLEEP has no latch, and its hold delay is two clkdlybuf4s50_1 without the dlygate4sd3_1. After that delay and a buf_1 it goes straight to the sequencer's flip-flops and to the NAND2 enable of the sequencer's dlclkp_1 clock gate. Setup and hold are given at the macro's pins, with both the CLK and the input edge taken at 50 % of VDD.
+The runs of this document were made on netlists whose inputs passed three kit delay cells and a dlxtn_1 latch, with every standard cell simulated from the kit's SPICE, without junctions or wiring. The inputs now pass an own delay cell (rf_hold_delay) and an own latch (rf_latch), and the standard cells are simulated from their extracted layout, so the figures below describe the earlier input stage and have not been measured again. The testbench and its definitions apply to the present netlists as they are.
+
+On those netlists RADDR, WADDR, WDATA, WE and RE passed the three kit delay cells of the hold delay (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then entered a sky130_fd_sc_hd__dlxtn_1 latch that was transparent while LCLK was low, where LCLK is CLK through the always-on and2_1 that gates it with ACTIVE at the pin, the clkbuf_4 and an and2_4 with ACTIVE. WE and RE are ANDed with READY between the delay and the latch. The latched address bits drive the predecoders (inv_1, and3_2, and2_2) and the row nand3 gates that WL_EN opens, the latched enables drive the predecoders of their port (RE_Q also gates SAE), and each latched data bit drives the write driver of its column onto WBL and WBLB. SLEEP has no latch, and its hold delay is two clkdlybuf4s50_1 without the dlygate4sd3_1. After that delay and a buf_1 it goes straight to the sequencer's flip-flops and to the NAND2 enable of the sequencer's dlclkp_1 clock gate. Setup and hold are given at the macro's pins, with both the CLK and the input edge taken at 50 % of VDD.
 
 Definitions
 -----------

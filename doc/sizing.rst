@@ -487,7 +487,7 @@ The replica then replaced the tap, on commit 7ec45ce, where the reference is dra
      - 0.360
      - 347.2
      -
-   * - the same, 2/0.7, two clkinv_16 (the design, commit f79ddd8)
+   * - the same, 2/0.7, two clkinv_16 (commit f79ddd8)
      - 2.685
      - 0.255
      - 0.495
@@ -495,7 +495,7 @@ The replica then replaced the tap, on commit 7ec45ce, where the reference is dra
      - 353.0
      -
 
-A smaller reference capacitor takes more of the kick, which raises read-1, but it also pulls the reference gate down with RBL, so the latch decides more slowly. 2/0.7 um keeps read-1 above 300 mV at ff_hot and sf_cold and costs about 40 ps of access against 2/1.0 um. The 3 um tail saved 39 ps and loaded SAE, so the tail stays at 2 um. The second clkinv_16 brings SAE's edge under 0.3 ns at ss_cold for 22 ps of access.
+A smaller reference capacitor takes more of the kick, which raises read-1, but it also pulls the reference gate down with RBL, so the latch decides more slowly. 2/0.7 um keeps read-1 above 300 mV at ff_hot and sf_cold and costs about 40 ps of access against 2/1.0 um. The 3 um tail saved 39 ps and loaded SAE, so the tail stays at 2 um. The second clkinv_16 brought SAE's edge under 0.3 ns at ss_cold for 22 ps of access. It was taken out again for active power (Design failures, "Active power over its limit with the cells' layout"), so one clkinv_16 drives SAE.
 
 The margins at ff_hot do not balance within one step of the replica. The runs of the tables above counted read-0 as right down to VREF = 0 V by the sign of the latch's split alone, while read-1 changes by a few millivolts over the whole range of SAE timing. Their crossing lies earlier than the replica can fire SAE, so the replica is taken at its earliest setting, without a delay cell beyond the one inverter that its polarity needs. The crossing with a tap from GCLK, one step after no tap, left 51 mV of read-0 at sf_cold.
 

@@ -24,38 +24,38 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit c01f9c3 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-27. That run took 2422 s of wall time and 148.5 CPU-minutes (145.2 min user, 3.3 min system), with signoff on five cores, within the project's budget of 200. It gave the same figure for every row as the CI runs of commit 1d7d392 (2486 s, 148.9 CPU-minutes) and of commit 2f1a80e (1932 s, 135.5 CPU-minutes, before row duty_cycle, whose bench took 11.4 minutes by the times of its run folder in the run of 1d7d392). Since commit 2f1a80e every bench that simulates the whole macro or its read path, except the sleep benches, lets ngspice bypass the devices whose voltages and currents did not move once its operating point is found, which cut each of them by 17 to 25 % in runs side by side and moved read access by 7 ps. The CI run of commit 160ae4a, with the same circuits and without bypass, took 271.1 CPU-minutes on the same machine, so part of the fall is the machine's own spread: the same 60 ns deck took 36.3 s and 44.1 s for its transient in two runs on one day here. Where the time goes, and what was tried against it, is in the design failures ("CI over its CPU budget"). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), and every other block is its schematic with junction areas and estimated wire loads, with the kit's standard cells at transistor level.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 bits lost | 0, with 0 lost at the end of the entry | extracted column | met |
 | function_corners | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 bits lost | 0 at each corner | extracted column | met |
-| read_access | ss_cold | at most 4.0 ns | 2.961 ns, with SAE 0.284 ns after the last read-0 RBL has fallen by 0.4 VDD | extracted column | met |
-| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 285.4 mV (mean 364.2 mV, sigma 26.3 mV, 312.7 to 427.8 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so its margin is at least 542 mV) | extracted column | met |
-| wake_time | ss_cold | at most 40 ns | 32.648 ns, from VSS_P at 0.658 V | extracted column | met |
-| sleep_current | tt | at most 100 nA | 4.33 nA with CLK stopped, VSS_P at 1.417 V | extracted column | met |
-| active_power | tt | at most 1.2 mW | 1.136 mW | extracted column | met |
-| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | 2.449 mA at the supply (2.679 mA through the footer), 15.28 ns after the rise at w, where CLAMP falls and ACTIVE, READY and RDATA_EN rise, with 0.144 mA through the footer | extracted column | met |
-| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1909.6 nA, VSS_P at 1.610 V | extracted column | met |
-| model_agreement | all five | at most 10 % | 2.63, 4.38, 1.11, 1.94 and 1.33 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
+| read_access | ss_cold | at most 4.0 ns | 3.442 ns, with SAE 0.311 ns after the last read-0 RBL has fallen by 0.4 VDD | extracted column | met |
+| read_margin | ff_hot, 30 samples | at least 100 mV after 3 sigma | 294.8 mV (mean 364.3 mV, sigma 23.2 mV, 319.1 to 410.7 mV by sample, set by read-1 to within the search's 8 mV; read-0 decided right with VREF at 1.042 V in every sample, so its margin is at least 542 mV) | extracted column | met |
+| wake_time | ss_cold | at most 40 ns | 32.807 ns, from VSS_P at 0.695 V | extracted column | met |
+| sleep_current | tt | at most 100 nA | 4.38 nA with CLK stopped, after 5 ms in sleep, VSS_P at 1.435 V and moving by -0.34 mV over the last millisecond | extracted column | met |
+| active_power | tt | at most 1.2 mW | 1.109 mW on the spread program below | extracted column | met |
+| wake_peak_current (stretch) | ff_hot at -40 C | at most 5 mA | not measured: no operating point of the sleep point was reached there (signoff/pending) | extracted column | open |
+| sleep_current_hot (stretch) | ff_hot | at most 2000 nA | 1911.8 nA, after 5 ms in sleep, VSS_P at 1.625 V | extracted column | met |
+| model_agreement | all five | at most 10 % | 3.02, 4.18, 1.88, 3.28 and 2.45 % at tt, ss_cold, ff_hot, sf_cold and fs_hot | model against extracted column | met |
 | sequencer_bench | | 0 checks | 0 failed or unreached | model in Icarus | met |
 | sequencer_reset | | 0 outputs | 0 unknown | RTL in Icarus | met |
 | sequencer_route | | 0 violations | 0 | OpenROAD, sky130hd | met |
 | sequencer_setup_slack, sequencer_hold_slack | slow and fast libraries, 5 % derate | at least 0 ns | 0.072 ns setup, 0.327 ns hold | OpenROAD, sky130hd | met |
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
-| wake_abort (own row) | ss_cold | at most 40 ns | 22.652 ns (22.652 ns for SLEEP high one edge, 22.645 ns for two) | extracted column | met |
-| duty_cycle (own row) | ss_cold | 0 bits lost | 0 with CLK high for 55 % of the period (runs at 45 and 55 % at all five corners, and at 30 to 70 %, outside CI, in doc/crossings.rst) | extracted column | met |
-| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.593 and 0.652 ns behind the flip-flops | extracted column | met |
-| sleep_clocked (own stretch row) | tt | at most 2000 nA | 709.5 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
+| wake_abort (own row) | ss_cold | at most 40 ns | 22.846 ns (22.846 ns for SLEEP high one edge, 22.834 ns for two) | extracted column | met |
+| duty_cycle (own row) | ss_cold | 0 bits lost | 0 with CLK high for 55 % of the period | extracted column | met |
+| hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.786 and 0.873 ns behind the flip-flops | extracted column | met |
+| sleep_clocked (own stretch row) | tt | at most 2000 nA | 1451.6 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
 
-Against the CI run of commit 764062e, read access rose from 2.678 to 2.954 ns and the wake from 32.378 to 32.638 ns, because the replica wordline now carries the load of a real row (Device sizing, "Replica wordline loaded like a real row"), and to 2.961 and 32.648 ns with device bypass in the transient. The wake's peak fell from 4.677 to 2.449 mA, because RDATA stays low until the first read. The read margin moved from 276.8 to 284.9 mV with the column loads from the extraction and the search that counts a decided latch, and to 285.4 mV with the search of commit 160ae4a, which starts read-1 at the samples' mean trip and halves to 8 mV instead of 4 mV (8.5 runs a sample against 10.7). Active power rose from 1.124 to 1.136 mW. The replica wordline's 35 fF or so, charged in every cycle, accounts for about 0.011 mW by C V^2 f, an estimate that no split by simulation has checked.
+Active power is taken on the spread program: words 0, 15, 8, 3 and 14 are written in turn, each with the complement of the word written before it, and each is read in the cycle after its write, so that both addresses change in three or four bits, every write flips its word and every RDATA bit toggles in every cycle. Of the programs that bench power offers it is the heaviest (Design failures, "Active power over its limit with the cells' layout"). The column configuration simulates the bench's kit cells from their SPICE, because a cell listed there is judged as a drawn layout of the project. At tt ngspice reaches the sleep point of bench sleep only by its transient fallback, which signoff notes in its log, so the bench holds the macro in sleep for 5 ms, by which VSS_P has settled to within a millivolt a millisecond, and takes the current over the last 100 us (Design failures, "Sleep current taken before VSS_P had settled").
 
-The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds one project row, the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the end of the write-pulse chain by read_access (4.612 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the end of the write-pulse chain by read_access (4.321 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (42 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, and the wake peak at ff, -40 C, which is not measured. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the write-pulse chain by read_access (4.862 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the write-pulse chain by read_access (4.547 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the active power by block, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
-The split below comes from bench sleep_split (benches/sleep_split.sp, outside CI), which simulates the sleep point of bench sleep on a copy of the macro, typed out by benches/sleep_split.py, whose sequencer and always-on cells draw from supplies of their own. The footer's share is the current of its two devices, which carries the leakage of the gated periphery into VSS. The rest of the VDD current is the array with the junction leakage of the periphery. The runs were `signoff sim benches/crossings_regfile.toml sleep_split --corner tt` and `--corner ff_hot` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15 and the extracted column. That commit had no and2_1 at the clock pin, so the split leaves out that one always-on gate, and its totals are within 1 % of bench sleep in the CI run above.
+The split below comes from bench sleep_split (benches/sleep_split.sp, outside CI), which simulates the sleep point of bench sleep on a copy of the macro, typed out by benches/sleep_split.py, whose sequencer and always-on cells draw from supplies of their own. The footer's share is the current of its two devices, which carries the leakage of the gated periphery into VSS. The rest of the VDD current is the array with the junction leakage of the periphery. The runs were `signoff sim benches/crossings_regfile.toml sleep_split --corner tt` and `--corner ff_hot` on the netlists of commit 041258c, with CLK stopped, gmin at 1e-15, the extracted column and the kit's standard cells from their SPICE, without junctions or wiring. That commit had no and2_1 at the clock pin, so the split leaves out that one always-on gate, and its totals were within 1 % of bench sleep on the same netlists. The split was not run again on the present circuits with the cells' extracted layout.
 
 | Block | tt (nA) | ff_hot (nA) |
 |---|---|---|
@@ -107,7 +107,7 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor. It may be switched off in sleep if it is back on at the SLEEP release; its window at each corner is in the datasheet (Reference) |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
-Every latched input passes three kit delay cells ahead of its latch, and SLEEP passes two (the dlygate4sd3_1 is left out) ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). Inputs launched by flip-flops on the same clock meet setup with room to spare. A read and a write of the same word in one cycle return undefined data. Setup and hold at the pins were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255, b2c030b and 59dee1a at ss_cold and ff_hot, and on that of commit 3c2cb1e for RADDR and RE at sf_cold, where a rising input takes longer through its hold delay (Input setup and hold, "Results" and "Read port at sf_cold"). The write port and SLEEP were not timed at sf_cold. A negative hold means that the input may change before the rise.
+Every latched input passes an own delay cell, rf_hold_delay, of two long-channel inverters ahead of its own latch, rf_latch, and SLEEP passes two kit delay cells ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). A read and a write of the same word in one cycle return undefined data. The setup and hold below were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255, b2c030b and 59dee1a at ss_cold and ff_hot, and on that of commit 3c2cb1e for RADDR and RE at sf_cold (Input setup and hold, "Results" and "Read port at sf_cold"). The write port and SLEEP were not timed at sf_cold. A negative hold means that the input may change before the rise.
 
 | Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, sf_cold (ns) | Hold, sf_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
 |---|---|---|---|---|---|---|
@@ -117,6 +117,8 @@ Every latched input passes three kit delay cells ahead of its latch, and SLEEP p
 | WE | 1.364 | -0.976 | not measured | not measured | 0.699 | -0.567 |
 | RE | 1.554 | -0.976 | 1.873 | -1.244 | 0.802 | -0.567 |
 | SLEEP | 1.613 | -1.342 | not measured | not measured | 0.706 | -0.604 |
+
+Those netlists had three kit delay cells and a dlxtn_1 latch at each input, and their standard cells were simulated from the kit's SPICE without junctions or wiring. The inputs have not been timed on the present input stage or with the cells' extracted layout, so the table is not a guarantee, and a core must launch every input from a flip-flop on the CLK edge before the one that samples it until they are.
 
 ## Sleep sequence
 
@@ -128,20 +130,20 @@ Every latched input passes three kit delay cells ahead of its latch, and SLEEP p
 | +1, fall | RDATA_EN falls | CLAMP falls, ACTIVE, READY and RDATA_EN rise |
 | +2, rise | MAIN_ON and WEAK_ON fall | First access accepted |
 
-An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. A wake, once started, runs to its end. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. While the sequencer sleeps with SLEEP high, an always-on clock gate stops its clock, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates.
+An entry turns back when SLEEP is sampled low before it completes. Sampled low at s+1, CLAMP never rises and RDATA_EN never falls, READY and ACTIVE rise at the falling edge after s+1, and the first access is accepted at s+2. Sampled low at s+2, the footer stays closed, CLAMP falls and READY, ACTIVE and RDATA_EN rise at the falling edge after s+2, and the first access is accepted at s+3. A wake, once started, runs to its end. RDATA_EN falls one cycle after READY, so a read accepted at s is still delivered to a core that captures RDATA at s+1. An always-on clock gate stops the sequencer's clock while it sleeps with SLEEP high and while it is awake with SLEEP low, when no state of it changes, and the periphery's clock is gated by ACTIVE at the pin, so a CLK that keeps running in sleep toggles only the inputs of those two gates.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_reference, rf_replica, rf_write_driver, rf_sense, rf_footer, rf_wordline |
+| cells/ | Own cells, one a file, hand-written: rf_bitcell, rf_precharge, rf_reference, rf_replica, rf_write_driver, rf_sense, rf_footer, rf_wordline, rf_hold_delay, rf_latch |
 | netlist/ | rf_column.spice, rf16x16.spice, rf_read_path.spice (the read path of the top level, for the model's block simulations) and rf_sense_path.spice (its clock, sense chain and two rows, for the benches of one column), typed out by gen_netlist.py; rf_sequencer.spice (the d_cosim wrapper) and wire_loads.spice, hand-written; gen_sequencer.py, which synthesizes the sequencer and types out its cell netlist into build/ |
 | layout/ | rf_column.tcl, the Magic script that draws the read column, and rf_column_png.py, which renders doc/rf_column.png |
 | rtl/ | The sleep sequencer and its d_cosim wrapper, built into a Verilator model for ngspice |
 | model/ | rf16x16_model.sv, the timed SystemVerilog model of the macro with the sequencer inside |
 | flow/ | The ORFS configuration, constraints and script for the sequencer on sky130hd |
 | char/ | The region characterization behind `make char`, and the read-stack and sense-pair studies of doc/sizing.rst |
-| benches/ | Plain decks, the macro and model command benches and their Python measurement code, the sequencer's testbench and reset test (tb_sequencer.sv, tb_sequencer_reset.sv, run by sequencer.py) and the model's access testbench; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml, input_timing.* and sleep_split.* serve the runs outside CI |
+| benches/ | Plain decks, the macro and model command benches and their Python measurement code, the sequencer's testbench and reset test (tb_sequencer.sv, tb_sequencer_reset.sv, run by sequencer.py) and the model's access testbench; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml, input_timing.*, sleep_split.* and power_split.* serve the runs outside CI |
 | signoff/ | regfile and column configurations, copies of their locked limits, and the pending list |
 | tests/ | pytest tests and the sequencer's Icarus testbench, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | The datasheet and its plots (drawn by plots.py), design review, design failures, sizing, input setup and hold, crossing runs and the column layout picture |
