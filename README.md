@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI run of commit 98e3f35, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ All figures in this table were made by one CI run, `bash .ci/run` on a clean clo
 
 Active power is taken on the spread program: words 0, 15, 8, 3 and 14 are written in turn, each with the complement of the word written before it, and each is read in the cycle after its write, so that both addresses change in three or four bits, every write flips its word and every RDATA bit toggles in every cycle. Of the programs that bench power offers it is the heaviest (Design failures, "Active power over its limit with the cells' layout"). The column configuration simulates the bench's kit cells from their SPICE, because a cell listed there is judged as a drawn layout of the project. At tt ngspice reaches the sleep point of bench sleep only by its transient fallback, which signoff notes in its log, so the bench holds the macro in sleep for 5 ms, by which VSS_P has settled to within a millivolt a millisecond, and takes the current over the last 100 us (Design failures, "Sleep current taken before VSS_P had settled").
 
-The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, and the wake peak at ff, -40 C, which is not measured. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the write-pulse chain by read_access (4.862 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the write-pulse chain by read_access (4.547 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the active power by block, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, the wake peak at ff, -40 C, which is not measured, and the CI time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the write-pulse chain by read_access (4.862 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the write-pulse chain by read_access (4.547 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the active power by block, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
