@@ -51,11 +51,11 @@ def read_waves(run, out):
 
 def wake_current(run, out):
     # the ss_cold run, the wake row's corner; the run at ff, -40 C reaches no sleep point
-    folders = sorted((run / "spec/wake").glob("ss_cold"))
-    if not folders:
+    folder = run / "spec/wake/ss_cold"
+    if not folder.is_dir():
         raise SystemExit(f"no ss_cold run of bench wake under {run / 'spec/wake'}")
     names = ["clk", "sleep", "i(vmacro)", "footer_a"] + [f"rdata{bit}" for bit in range(16)]
-    columns = parse_wrdata((folders[0] / "wake_waves.txt").read_text(), names, vectors=["footer_a"])
+    columns = parse_wrdata((folder / "wake_waves.txt").read_text(), names, vectors=["footer_a"])
     times = [time * 1e9 for time in columns[0]]
     # from the edge before the release to the first access
     window = [index for index, time in enumerate(times) if edge_ns(2) <= time <= edge_ns(5) + 0.5]
@@ -64,7 +64,7 @@ def wake_current(run, out):
     axes.plot([times[index] for index in window], [abs(columns[4][index]) * 1e3 for index in window], label="footer")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("mA")
-    axes.set_title(f"Wake from the sleep point, {folders[0].name}, extracted column")
+    axes.set_title(f"Wake from the sleep point, {folder.name}, extracted column")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     finish(figure, out / "wake_current.png")

@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI run of commit 98e3f35, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
+All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI runs of commits 98e3f35 and c68c7fb, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes and 3169 s and 203.1 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
