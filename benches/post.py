@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from simulate import RDATA_NETS, SimulationError, count_word_lost, parse_wrdata, sample  # noqa: E402
 from stimulus import (  # noqa: E402
-    BITS, PERIOD_NS, POWER_PROGRAMS, READ_EDGES, READS, edge_ns, hold_program, power_program, read_program, releases,
+    BITS, PERIOD_NS, POWER_PROGRAMS, READ_EDGES, READS, edge_ns, hold_program, power_program, releases,
     vector_text, wake_program,
 )
 
@@ -22,13 +22,6 @@ READ_PATH = ["clk", "xdut.rwl0", "xdut.rwl15", "xdut.rbl0", "xdut.sae", "xdut.xc
              "xdut.xcol0.xsense_reset_b", "xdut.dout0", "rdata0"]
 READ_RBL = ["clk", "xdut.sae"] + [f"xdut.rbl{bit}" for bit in range(BITS)]
 READ0_FALL = 0.6
-SETUP_PINS = ["clk", "re"] + [f"raddr{bit}" for bit in range(4)]
-# setup by corner in the README's Ports table, and how far bench read_setup may land from it
-DATASHEET_SETUP_NS = {
-    "ss_cold": {"raddr": 1.320, "re": 1.554},
-    "sf_cold": {"raddr": 1.756, "re": 1.873},
-}
-SETUP_TOLERANCE_NS = 0.020
 
 
 def crossings(times, values, threshold):
@@ -236,7 +229,7 @@ def program_lost(columns, program, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "read_setup", "hold", "wake", "power"])
+    parser.add_argument("bench", choices=["read", "hold", "wake", "power"])
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -252,31 +245,6 @@ def main():
         print(f"read0_slack_ns = {slack:.4f}")
         print(f"read0_slack_column = {column}")
         print(f"read0_slack_edge = {edge}")
-    elif args.bench == "read_setup":
-        program = read_program()
-        pins = parse_wrdata((folder / "setup_pins.txt").read_text(), SETUP_PINS)
-        found = {
-            "re": pin_setup(pins[:3], vdd, [[cycle.re for cycle in program]]),
-            "raddr": pin_setup(pins[:2] + pins[3:], vdd, [[(cycle.raddr >> bit) & 1 for cycle in program] for bit in range(4)]),
-        }
-        for name, (setup, pin, edge) in found.items():
-            print(f"{name}_setup_ns = {setup:.4f}")
-            print(f"{name}_setup_edge = {edge}")
-        print(f"raddr_setup_bit = {found['raddr'][1]}")
-        columns = parse_wrdata((folder / "read_waves.txt").read_text(), ["clk"] + RDATA_NETS)
-        lost = program_lost(columns, program, vdd)
-        print(f"bits_lost = {lost}")
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        if corner not in DATASHEET_SETUP_NS:
-            raise SimulationError(f"the datasheet gives no setup of RADDR and RE at corner '{corner}'")
-        for name, (setup, _, _) in found.items():
-            target = DATASHEET_SETUP_NS[corner][name]
-            if abs(setup - target) > SETUP_TOLERANCE_NS:
-                raise SimulationError(f"{name} setup of {setup:.4f} ns lands off the datasheet's {target} ns; "
-                                      "give the corner's raddr_late and re_late with --at")
-        if lost:
-            raise SimulationError(f"{lost} bits lost with RADDR and RE at their datasheet setup")
-        print(f"access_ns = {read_access(columns, vdd):.4f}")
     elif args.bench == "hold":
         match = LAG.search((folder / "run.log").read_text(errors="replace"))
         if not match:

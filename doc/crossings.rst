@@ -162,56 +162,3 @@ Sleep point at gmin 1e-16
 -------------------------
 
 The deck that signoff wrote for bench sleep at tt in the CI run of commit 81916b9 was run twice more outside signoff as an operating point alone, with its transient replaced by ``op`` (``ngspice -b op_1e-15.sp`` and ``ngspice -b op_1e-16.sp``). VSS_P came out at 1.492 V with gmin at 1e-15 and at 1.489 V with gmin at 1e-16, a change of 3 mV. Each took about 10 CPU-minutes. A plain ``op`` ignores the .ic lines that hold the cells, so these two points differ from the one that the transient starts from, where VSS_P sits at 1.412 V at 1e-15 (the CI run). That transient point was also attempted at 1e-16 with the full deck, and the run was stopped after 24 CPU-minutes, when ngspice had fallen back from dynamic to true gmin stepping, so the sleep current at 1e-16 is not known.
-
-Reads at the setup limit
-------------------------
-
-Bench read_setup runs the program of bench read with RADDR and RE changing at the macro's pins by their datasheet setup at the corner before the CLK rise (README, "Ports"). It is a bench of benches/crossings_regfile.toml and runs outside CI. Its deck, benches/read_setup.sp, includes benches/rf_fixture_setup.spice, which ``fixture_text(setup=True)`` in benches/stimulus.py types out. Every other input keeps its flip-flop on the bench clock. RADDR and RE pass a second dfxtp_1 each, clocked by a copy of the bench clock that a pulse source delays by the deck's parameter raddr_late or re_late and a clkbuf_4 drives. The second flip-flop takes its D from the first rather than from the vectors, because the vectors change D half a cycle before each bench edge, which comes before the late edge.
-
-The setup is taken at the pins, from the input's crossing of VDD/2 to the crossing of VDD/2 by CLK at the macro, and the smallest over the bits and over the edges where the program changes the input is printed with its edge. A later clock moves the pin edge by the same time, so each corner's delays were set from one run by the difference between its setup and the datasheet's. The deck holds the delays for ss_cold. ngspice is not told the corner, so a run at sf_cold gives its own delays with --at. The post fails when either setup lands more than 20 ps from the datasheet's figure at the corner. Within one run the setup of a bus moves by up to about 25 ps from edge to edge.
-
-The first runs used the working tree of 764062e with the replica wordline loaded like a real row, when the datasheet gave the setup of ss_cold alone (1.320 ns for RADDR and 1.554 ns for RE). At sf_cold the macro then lost 72 bits in five wrong reads. RDATA stayed low after the read at edge 4, and each later read took the address with the bits that rose in that cycle still low, so most reads returned word 0. A run at sf_cold with the delays of ss_cold, which gave 1.389 ns of RADDR setup and 1.610 ns of RE setup, lost the same 72 bits. The deck that signoff wrote for that run was run again outside signoff, as ``ngspice -b run.sp`` with the read port's inner nets added to its save list. LCLK rises 0.55 ns after CLK. A rising RADDR0 takes 1.78 to 1.86 ns through the three hold-delay cells to RADDR0_H, and a falling one 1.53 to 1.57 ns. The rising RADDR0_H came 0.04 to 0.13 ns before the rise of LCLK and the rising RE_G 0.17 ns before it, too late for their dlxtn_1 latches, so RA_Q0 and RE_Q took the new level only in the next low phase of LCLK. The read port was then timed at sf_cold (Input setup and hold, "Read port at sf_cold"), which gave 1.756 ns for RADDR and 1.873 ns for RE, and the datasheet now gives those figures for sf_cold. The last run below, on the netlists of commit 3c2cb1e with the bench of commit cc93435 and those figures, lost no bit.
-
-.. code-block:: sh
-
-   signoff sim benches/crossings_regfile.toml read_setup --corner ss_cold
-   signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold
-   signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold --at raddr_late=8.392e-9 --at re_late=8.215e-9
-   signoff sim benches/crossings_regfile.toml read_setup --corner sf_cold --at raddr_late=7.975e-9 --at re_late=7.889e-9
-   signoff sim signoff/regfile.toml read --corner sf_cold
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - raddr_late, re_late (ns)
-     - RADDR setup (ns)
-     - RE setup (ns)
-     - Bits lost of 128
-     - Read access (ns)
-   * - ss_cold
-     - 8.349, 8.159
-     - 1.316 (edge 5)
-     - 1.560 (edge 4)
-     - 0
-     - 2.951
-   * - sf_cold
-     - 8.349, 8.159
-     - 1.389
-     - 1.610
-     - 72
-     - not timed, five reads wrong
-   * - sf_cold
-     - 8.392, 8.215
-     - 1.339 (edge 5)
-     - 1.547 (edge 4)
-     - 72
-     - not timed, five reads wrong
-   * - sf_cold
-     - 7.975, 7.889
-     - 1.746 (edge 8, bit 1)
-     - 1.879 (edge 4)
-     - 0
-     - 2.432
-
-At ss_cold every read was right, and the access matches bench read on the same tree (2.954 ns). Bench read at sf_cold, whose flip-flops launch every input at the edge before, read every word with an access of 2.432 ns, the same as the last run of the table.

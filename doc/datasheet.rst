@@ -101,7 +101,7 @@ Ports
    * - SLEEP
      - input
      - always on
-     - Sleep request, sampled at the rise of CLK, with at most 2 ns of setup at ss_cold (1.613 ns measured, under `Setup and hold`_)
+     - Sleep request, sampled at the rise of CLK, with the setup and hold of `Setup and hold`_. Its entry needs 2.847 ns of setup at ss_cold, over the 2 ns of the plan's port table.
    * - RST_N
      - input
      - always on
@@ -293,7 +293,7 @@ The planted circuit fault read_enable_late connects the buffers of the read word
 Setup and hold
 ~~~~~~~~~~~~~~
 
-Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI, on 2026-12-26, on decks of each input path with their real loads (transistors, extracted column), in both directions of the input and at the latest bit of each bus, on netlists that had three kit delay cells and a dlxtn_1 latch at each input and simulated the standard cells from the kit's SPICE, without junctions or wiring. That is bit 0 of RADDR, bits 0 and 1 of WADDR, which need the same setup, and any bit of WDATA, whose bits have the same cells and loads (bits 0, 8 and 15 were timed). SLEEP, the address bits 1 to 3 and WDATA were run on the netlist of commit 569d255, in which SLEEP's hold delay has two cells. Address bit 0, WE and RE were run on that of commit b2c030b, which gives the same decks for these inputs. The testbench and each case are described in the document Input setup and hold. RADDR and RE were also run at sf_cold on the netlist of commit 3c2cb1e, where a rising input takes longer through its hold delay and both need more setup than at ss_cold. The write port and SLEEP were not run at sf_cold. The figures are the setup and hold checks of the timed model, which takes the worst of the corners and checks a negative hold as zero.
+Setup and hold are given at the pins, with CLK and the input taken at 50 % of VDD. An input passes if the cycle does what it does with the input stable for the whole cycle, with no clock-to-effect delay (CLK to the selected wordline, to SAE, to the written cell or to the sequencer's flip-flops) more than 10 % longer and no wrong wordline above 0.3 VDD. A negative hold means that the input may change before the rise. The figures come from runs outside CI on 2026-12-28, on decks of each input path with their real loads (transistors, extracted column, every kit cell from its extracted layout), in both directions of the input, on the netlist of commit 303e184. Address bits 0 and 1 and WDATA bit 0 were run, the latest bits of each bus, since every WDATA bit has the same cells and loads. The testbench and each case are described in the document Input setup and hold. The figures are the setup and hold checks of the timed model, which takes the worst of the corners and checks a negative hold as zero. Row setup_reads runs the whole macro's reads at ss_cold and sf_cold with RADDR and RE changing at their checks (`Reads at the model's setup checks`_).
 
 .. list-table::
    :header-rows: 1
@@ -307,49 +307,54 @@ Setup and hold are given at the pins, with CLK and the input taken at 50 % of VD
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
    * - RADDR
-     - 1.320
-     - -0.829
-     - 1.756
-     - -1.113
-     - 0.685
-     - -0.508
+     - 2.070
+     - -1.817
+     - 2.196
+     - -1.706
+     - 1.234
+     - -0.975
    * - WADDR
-     - 1.276
-     - -0.829
-     - not measured
-     - not measured
-     - 0.670
-     - -0.508
+     - 2.070
+     - -1.817
+     - 2.196
+     - -1.706
+     - 1.234
+     - -0.975
    * - WDATA
-     - 1.100
-     - -0.829
-     - not measured
-     - not measured
-     - 0.597
-     - -0.508
+     - 2.056
+     - -1.817
+     - 2.181
+     - -1.720
+     - 1.234
+     - -0.975
    * - WE
-     - 1.364
-     - -0.976
-     - not measured
-     - not measured
-     - 0.699
-     - -0.567
+     - 2.217
+     - -2.022
+     - 2.313
+     - -1.911
+     - 1.322
+     - -1.048
    * - RE
-     - 1.554
-     - -0.976
-     - 1.873
-     - -1.244
-     - 0.802
-     - -0.567
+     - 2.231
+     - -2.022
+     - 2.313
+     - -1.911
+     - 1.322
+     - -1.048
    * - SLEEP
-     - 1.613
-     - -1.342
-     - not measured
-     - not measured
-     - 0.706
-     - -0.604
+     - 2.847
+     - -2.162
+     - 2.606
+     - -1.920
+     - 1.179
+     - -0.973
 
-The inputs have not been timed on the present input stage, rf_hold_delay and rf_latch, or with the standard cells' extracted layout, so these figures are no guarantee. Until they are timed again, a core must launch every input from a flip-flop on the CLK edge before the one that samples it. The macro's clock may lag the core's flip-flops by 0.5 ns and more (row hold_skew). RST_N is asynchronous and is not timed against CLK.
+Every input is sampled in a window of at most 125 ps that lies 1.7 to 2.9 ns before the CLK rise at ss_cold and sf_cold and 1.0 to 1.3 ns before it at ff_hot, so the hold is strongly negative. A core that launches every input from a flip-flop on the CLK edge before the one that samples it meets these figures with the cycle to spare. The macro's clock may lag the core's flip-flops by 0.5 ns and more (row hold_skew). RST_N is asynchronous and is not timed against CLK.
+
+Reads at the model's setup checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row setup_reads runs the reads of bench read at ss_cold and sf_cold with RADDR and RE changing 0 to 50 ps earlier than the model's checks require, every other input from a flip-flop on the edge before, and counts the bits of RDATA that are wrong 0.3 ns before the next edge. The run of the CI that gave the figures of this datasheet did not have this row. In runs of ``signoff sim`` on 2026-12-28 on the netlists of commit 303e184 the macro read every bit right at ss_cold (RADDR 2.224 ns and RE 2.341 ns before the rise) and at sf_cold (2.204 and 2.324 ns), and at the checks that the model held before it lost 120 and 72 of the 128 bits (Input setup and hold, "Reads at the model's checks").
 
 Electrical characteristics
 --------------------------
@@ -593,7 +598,7 @@ The read stack's figures are the table of ``python3 char/characterize.py --devic
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, with the kit cells' plain netlists, and are listed in the crossing document (Crossing runs). They were not run again on the present circuits. No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit. Reads with RADDR and RE changing at their setup of the table above lost no bit at ss_cold and at sf_cold on the netlists of commit 3c2cb1e (Crossing runs, "Reads at the setup limit").
+Each block's shortest bench was run once outside CI where the ranges cross: slow and cold at 1.98 V, fast and hot at 1.62 V, and the kit's resistors and capacitors at their high corner with ff and their low corner with ss. Those runs used the netlists of commits 04a8f07, 041258c and 81916b9, before the clock was gated at the pin, with the kit cells' plain netlists, and are listed in the crossing document (Crossing runs). They were not run again on the present circuits. No block stopped working and every figure met its row. The read access ranged from 1.735 ns (ff, 100 C, 1.98 V, passives high) to 3.457 ns (ss, -40 C, 1.62 V, passives low), the read margin stayed above 250 mV in every sample, and the wake took 31.77 ns at ss, -40 C, 1.98 V and 32.19 ns at ff, 100 C, 1.62 V. The column bench at sf_cold with 30 mismatch samples lost no bit.
 
 Plots
 -----
@@ -625,7 +630,7 @@ Not measured
 
 The following were not measured, or were measured only as stated:
 
-- The setup and hold figures were measured once outside CI at ss_cold and ff_hot, and for RADDR and RE also at sf_cold, on the earlier input stage with the kit cells' plain netlists. They were not measured on the present circuits.
+- The setup and hold figures were measured outside CI at ss_cold, sf_cold and ff_hot, not at tt or fs_hot and without mismatch. Only the read port is checked at its setups on the whole macro (row setup_reads). The write port and SLEEP are not.
 - The peak supply current of a wake at ff, 1.98 V, -40 C (stretch) is not measured, because ngspice reaches no operating point of the sleep point there with the kit cells' extracted layout.
 - The sleep current by block was simulated on commit 041258c, before the and2_1 at the clock pin was added. That gate is always on and adds its own leakage, which the split does not hold.
 - The kick of the StrongARM pair on a floating RBL is measured by bench margin on the drawn column (184 to 201 mV at ff_hot over 30 samples in the CI run), against an aim of 30 mV. The read margin row is measured with it.

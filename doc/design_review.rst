@@ -184,7 +184,7 @@ The change that gates CLK with ACTIVE by an always-on and2_1 at the pin, and tak
      - Covered by
    * - V1. The plan asks SLEEP to be stable 1 ns before the rise, but its measured setup is 1.891 ns at ss_cold (1.742 ns before the change, because SEQ_CLK now leaves the pin about 0.15 ns earlier). A core that changes SLEEP 1 ns before s is seen one edge late, and one that then stops CLK after s+2 leaves the macro half asleep.
      - serious
-     - The datasheet gives SLEEP's measured setup. Its hold delay has since lost the dlygate4sd3_1 (W8), which brought the setup to 1.613 ns at ss_cold and 0.706 ns at ff_hot, and the item stays in signoff/pending.
+     - The datasheet gives SLEEP's measured setup, 2.847 ns at ss_cold on the present input stage, and the item stands in signoff/pending (X4).
      - The setup and hold runs of the input path (Input setup and hold, "Results").
    * - V2. The CLK pin now presents the and2_1 input and the dlclkp_1 clock pin, about 5.6 fF at tt by the kit's Liberty against 2.1 fF for the clkbuf_4 before, and the core's clock driver charges it from its own supply, so row sleep_clocked leaves out about 1.0 uA at 100 MHz.
      - minor
@@ -218,8 +218,8 @@ The netlists, decks and waveforms of the CI run of commit 04aaa0f were read agai
      - Row read_margin with both margins printed. Device sizing, "Sense enable and reference". The margin runs of 10 samples at ss_cold, sf_cold and fs_hot in the crossing runs.
    * - W8. SLEEP needed 1.891 ns of setup at ss_cold behind three delay cells, against the plan's 1 ns, and the input timing was measured at bit 0 of each bus only.
      - serious
-     - SLEEP's hold delay lost its dlygate4sd3_1, which brought its setup to 1.613 ns at ss_cold and 0.706 ns at ff_hot with hold_skew met. With one clkdlybuf4s50_1 alone, hold_skew lost 16 bits at ff_hot, so the item stays in signoff/pending. The latest bit of each bus was measured at both corners: RADDR bit 0 (1.334 ns at ss_cold), WADDR bits 0 and 1 (1.276 ns) and every WDATA bit alike (1.100 ns).
-     - The setup and hold runs of the input path at ss_cold and ff_hot (Input setup and hold, "Results"). Row hold_skew.
+     - SLEEP's hold delay lost its dlygate4sd3_1 with hold_skew met. With one clkdlybuf4s50_1 alone, hold_skew lost 16 bits at ff_hot. Address bits 0 and 1, the latest of each bus, and WDATA bit 0 are timed at every corner that is run.
+     - The setup and hold runs of the input path at ss_cold, sf_cold and ff_hot (Input setup and hold, "Results"). Row hold_skew.
    * - W9. CI took 221.2 to 284.8 CPU-minutes on the same benches, against a budget of 200, and six whole-macro runs side by side held 22.8 GB of 23.
      - serious
      - The sleep point is held by sources of 1 S that conduct only at time zero instead of .ic lines, which ngspice applied by scanning the whole matrix for every held node at every Newton step, and every latch of it is held, so its operating point takes seconds. Bench macro steps on twice the default truncation error, because it counts bits only, which left its figures unchanged at tt and fs_hot. The Makefile reckons 4.2 GiB a run from the measured peak of 3.94 GiB, which gives signoff five cores on this machine. The model's transistor read leaves out the rewritten words, the margin search takes 8.5 runs a sample, and every bench of the whole macro or its read path but the sleep benches bypasses still devices after its operating point, which moved read access by 7 ps.
@@ -257,7 +257,7 @@ After SAE moved to a replica read row and each column took a sampled reference, 
    * - X1. The replica wordline carried four access gates and no wire, so SAE followed the driver alone and led a real row. In bench read at ss_cold a read-0 RBL had fallen by 0.4 VDD only 30 to 65 ps before SAE crossed VDD/2, and a weak wordline driver lost 48 bits while SAE moved 0.23 ns.
      - serious
      - The replica wordline carries sixteen access gates and the wire of sixteen columns from the column's extraction, with its read stacks at the far end. Read access at ss_cold rose from 2.678 to 2.954 ns, and bench read prints the read-0 slack of the column whose RBL falls last. Bench read also reads rows 15 and 0 in the cycle after each was written with its inverse.
-     - Row read_access and read0_slack_ns of bench read. Bench read_setup at ss_cold and sf_cold with RADDR and RE at their setup (Crossing runs, "Reads at the setup limit").
+     - Row read_access and read0_slack_ns of bench read. Row setup_reads (bench read_setup) at ss_cold and sf_cold with RADDR and RE at the timed model's setup checks.
    * - X2. With the sampled reference, read-0's search tried 0 V, where both pair devices are off, and printed the whole nominal VREF as its margin. The records said that a read-0 RBL reached VSS before SAE, where it sits at 0.6 to 0.9 V at ff_hot.
      - minor
      - A read counts as right only once the latch has split by VDD/2. Read-0 is searched down to 0.5 V, the lowest VREF that the reference switch passes, and is printed as a trip point or, where read-1's trip is nearer the nominal VREF, as a lower bound with its upper end. Bench margin prints RBL and VREF_L at SAE for both reads. The sizing record and the crossing runs were corrected.
@@ -268,7 +268,7 @@ After SAE moved to a replica read row and each column took a sampled reference, 
      - Bench margin and bench column with the new loads, tests/test_column_loads.py, and the README.
    * - X4. The plan's 1 ns of SLEEP setup cannot be met beside the 0.5 ns hold allowance, because kit delay cells differ by about two times from ss_cold to ff_hot.
      - minor
-     - The port table asks for at most 2 ns of SLEEP setup at ss_cold, which the measured 1.613 ns meets. The item left signoff/pending with its three attempts in the design failures.
+     - The port table asks for at most 2 ns of SLEEP setup at ss_cold. With every kit cell from its extracted layout SLEEP's entry needs 2.847 ns, so the item stands in signoff/pending again.
      - The input timing runs (Input setup and hold, "Results") and row hold_skew.
    * - X5. The wake's supply peak of 4.677 mA at ff, -40 C came 0.3 ns after RDATA_EN rose, because every SR latch of the sleep point held a one and sixteen RDATA outputs charged at once. After a real wake RDATA showed whatever the latches settled to.
      - serious
@@ -282,7 +282,7 @@ After SAE moved to a replica read row and each column took a sampled reference, 
 Findings still open
 -------------------
 
-These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. The last column names what shows each of them today.
+These findings are not fixed yet, or not in full. The last column names what shows each of them today.
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +308,7 @@ These findings of the reviews of commits 04aaa0f and 764062e are not fixed yet. 
      - minor
      - Not made yet.
      - Row sleep_current_hot at ff_hot (1911.8 nA). fs_hot is not printed in CI.
+   * - Z1. The whole macro read wrong words at ss_cold with RADDR and RE at the model's setup checks, timed on the earlier input stage.
+     - serious
+     - Every input timed again, checks set from those runs. SLEEP needs 2.847 ns.
+     - Row setup_reads.

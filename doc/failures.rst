@@ -410,7 +410,12 @@ The fifteen other columns of bench margin and bench column carried 0.87 fF each 
 Read port setup short at sf_cold
 --------------------------------
 
-The datasheet gave setup at ss_cold and ff_hot only. With RADDR and RE changing 1.320 and 1.554 ns before the rise, their ss_cold figures, bench read_setup at sf_cold lost 72 bits, because a rising input takes longer through the three hold-delay cells there and reached its dlxtn_1 latch as LCLK rose. The read port was timed at sf_cold, where RADDR needs 1.756 ns and RE 1.873 ns, and the datasheet, the README and the timed model now carry those figures. At them bench read_setup lost no bit (Crossing runs, "Reads at the setup limit").
+The datasheet gave setup at ss_cold and ff_hot only. With RADDR and RE changing 1.320 and 1.554 ns before the rise, their ss_cold figures, bench read_setup at sf_cold lost 72 bits, because a rising input takes longer through the three hold-delay cells there and reached its dlxtn_1 latch as LCLK rose. The read port was timed at sf_cold, where RADDR needs 1.756 ns and RE 1.873 ns, and the datasheet, the README and the timed model now carry those figures. At them bench read_setup, then outside CI, lost no bit on the netlists of commit 3c2cb1e, and those figures held until the input stage changed ("Input setup short after the input stage changed").
+
+Input setup short after the input stage changed
+-----------------------------------------------
+
+The timed model checked the setups that the path decks had given on the earlier input stage, three kit delay cells and a dlxtn_1 at each input with every kit cell from its plain SPICE, the worst being 1.756 ns for RADDR and 1.873 ns for RE at sf_cold. When the inputs moved to rf_hold_delay and rf_latch and the kit cells to their extracted layout, the inputs were not timed again, and every whole-macro bench launched its inputs from the edge before, so no run held the model's checks. Bench read_setup, with RADDR and RE changing at those checks and every other input from the edge before, lost 120 bits of 128 at ss_cold and 72 at sf_cold on the netlists of commit 303e184 (RADDR 1.773 and 1.840 ns, RE 1.906 and 1.994 ns before the rise). Every input was then timed again at ss_cold, sf_cold and ff_hot on those netlists. A rising address bit now needs 2.070 ns at ss_cold and 2.196 ns at sf_cold, and SLEEP's entry 2.847 ns at ss_cold, over the plan's 2 ns. The model, the README and the datasheet carry the new figures, and bench read_setup runs in CI at ss_cold and sf_cold (row setup_reads), with its late clocks set from the model's own parameters, so a read port that becomes slower than the model's checks loses bits in CI.
 
 Whole words lost under looser tolerances at ss_cold
 ---------------------------------------------------
@@ -438,7 +443,7 @@ With the cells' extracted layout, the wake phase of bench macro at tt and fs_hot
 CI over its CPU budget with the cells' layout
 ---------------------------------------------
 
-The CI run of commit cf9b898, the first with every kit cell from its extracted layout, took 294.0 CPU-minutes (289.4 user, 4.6 system) and 4395 s on five cores, against 148.5 CPU-minutes for commit c01f9c3 with the plain netlists. By the times of its run folders bench macro took about 112 minutes over its five corners (28 at sf_cold, 23 at tt and ff_hot, 19 at ss_cold and fs_hot) against 60.5, bench model about 29, the margin bench about 30, bench macro_duty 16, bench hold_skew 14, bench power 11, and bench wake at ff, -40 C its full 30 minutes without a figure. The extraction gives every kit device its junction areas and every cell a dozen or more wiring capacitors, and the wake phase of bench macro solves its sleep point in a first run of its own. Bench wake's runs now stop after 15 minutes. During that run an ngspice run of another deck, started outside CI on the same machine, ran beside it for part of the time and shared its cores and memory. The CI run of commit 73d7e82, with the 15-minute limit, nothing else running and the same circuits and figures, took 191.4 CPU-minutes (187.5 user, 3.9 system) and 2993 s on five cores, within the budget, with bench macro at 12.8 to 18.0 minutes a corner by the times of its run folders. Bench macro at tt, run by ``signoff sim`` beside up to six other ngspice runs of whole-macro decks, took 17.1 minutes (8.2 for the entry, 3.3 for the first solve of the sleep point, which fell back from dynamic to true gmin stepping, and 5.6 for the wake). A first solve by source stepping alone took 53 s at tt and ff_hot and reached the same node voltages at tt, but failed at ss_cold and sf_cold, where dynamic gmin stepping takes about 33 s, so it was not kept. Five copies of the first 60 ns of the entry side by side took 100 s each, against 77 s with two, so the CPU time of a run grows by about a third when five run together. The CI run of commit 08fee15, whose bench sleep runs 5 ms, took 180.2 CPU-minutes (176.4 user, 3.7 system) and 2872 s,. The CI run of commit 98e3f35, which changed only documents, took 217.6 CPU-minutes (213.6 user, 4.0 system) and 3365 s, with every bench, the column's included, about a fifth longer than in the run of 08fee15 and nothing else of this work on the machine. The CI run of commit c68c7fb, which changed only signoff/pending and documents, took 203.1 CPU-minutes (198.9 user, 4.2 system) and 3169 s. The four runs on the same circuits thus spread from 180.2 to 217.6 CPU-minutes around the budget of 200, so the item stays in signoff/pending. On two cores the slowest of them would take about 110 minutes, near the 120 that CI allows.
+The CI run of commit cf9b898, the first with every kit cell from its extracted layout, took 294.0 CPU-minutes (289.4 user, 4.6 system) and 4395 s on five cores, against 148.5 CPU-minutes for commit c01f9c3 with the plain netlists. By the times of its run folders bench macro took about 112 minutes over its five corners (28 at sf_cold, 23 at tt and ff_hot, 19 at ss_cold and fs_hot) against 60.5, bench model about 29, the margin bench about 30, bench macro_duty 16, bench hold_skew 14, bench power 11, and bench wake at ff, -40 C its full 30 minutes without a figure. The extraction gives every kit device its junction areas and every cell a dozen or more wiring capacitors, and the wake phase of bench macro solves its sleep point in a first run of its own. Bench wake's runs were then stopped after 15 minutes, and are stopped after 10 since bench read_setup joined CI. During that run an ngspice run of another deck, started outside CI on the same machine, ran beside it for part of the time and shared its cores and memory. The CI run of commit 73d7e82, with the 15-minute limit, nothing else running and the same circuits and figures, took 191.4 CPU-minutes (187.5 user, 3.9 system) and 2993 s on five cores, within the budget, with bench macro at 12.8 to 18.0 minutes a corner by the times of its run folders. Bench macro at tt, run by ``signoff sim`` beside up to six other ngspice runs of whole-macro decks, took 17.1 minutes (8.2 for the entry, 3.3 for the first solve of the sleep point, which fell back from dynamic to true gmin stepping, and 5.6 for the wake). A first solve by source stepping alone took 53 s at tt and ff_hot and reached the same node voltages at tt, but failed at ss_cold and sf_cold, where dynamic gmin stepping takes about 33 s, so it was not kept. Five copies of the first 60 ns of the entry side by side took 100 s each, against 77 s with two, so the CPU time of a run grows by about a third when five run together. The CI run of commit 08fee15, whose bench sleep runs 5 ms, took 180.2 CPU-minutes (176.4 user, 3.7 system) and 2872 s,. The CI run of commit 98e3f35, which changed only documents, took 217.6 CPU-minutes (213.6 user, 4.0 system) and 3365 s, with every bench, the column's included, about a fifth longer than in the run of 08fee15 and nothing else of this work on the machine. The CI run of commit c68c7fb, which changed only signoff/pending and documents, took 203.1 CPU-minutes (198.9 user, 4.2 system) and 3169 s. The four runs on the same circuits thus spread from 180.2 to 217.6 CPU-minutes around the budget of 200, so the item stays in signoff/pending. On two cores the slowest of them would take about 110 minutes, near the 120 that CI allows.
 
 Sleep current taken before VSS_P had settled
 --------------------------------------------

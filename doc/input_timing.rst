@@ -1,9 +1,7 @@
 Input setup and hold
 ====================
 
-The runs of this document were made on netlists whose inputs passed three kit delay cells and a dlxtn_1 latch, with every standard cell simulated from the kit's SPICE, without junctions or wiring. The inputs now pass an own delay cell (rf_hold_delay) and an own latch (rf_latch), and the standard cells are simulated from their extracted layout, so the figures below describe the earlier input stage and have not been measured again. The testbench and its definitions apply to the present netlists as they are.
-
-On those netlists RADDR, WADDR, WDATA, WE and RE passed the three kit delay cells of the hold delay (clkdlybuf4s50_1, dlygate4sd3_1, clkdlybuf4s50_1) and then entered a sky130_fd_sc_hd__dlxtn_1 latch that was transparent while LCLK was low, where LCLK is CLK through the always-on and2_1 that gates it with ACTIVE at the pin, the clkbuf_4 and an and2_4 with ACTIVE. WE and RE are ANDed with READY between the delay and the latch. The latched address bits drive the predecoders (inv_1, and3_2, and2_2) and the row nand3 gates that WL_EN opens, the latched enables drive the predecoders of their port (RE_Q also gates SAE), and each latched data bit drives the write driver of its column onto WBL and WBLB. SLEEP has no latch, and its hold delay is two clkdlybuf4s50_1 without the dlygate4sd3_1. After that delay and a buf_1 it goes straight to the sequencer's flip-flops and to the NAND2 enable of the sequencer's dlclkp_1 clock gate. Setup and hold are given at the macro's pins, with both the CLK and the input edge taken at 50 % of VDD.
+RADDR, WADDR, WDATA, WE and RE each pass an own hold delay, rf_hold_delay (two long-channel inverters between minimum ones), and then enter an own latch, rf_latch, which is transparent while LCLK is low. LCLK is CLK through the always-on and2_1 that gates it with ACTIVE at the pin, the clkbuf_4 and an and2_4 with ACTIVE, and a nand2_4 gives its complement LCLK_B. WE and RE are ANDed with READY between the delay and the latch. The latched address bits drive the predecoders (inv_1, and3_2, and2_2) and the row nand3 gates that WL_EN opens, the latched enables drive the predecoders of their port (RE_Q also gates SAE), and each latched data bit drives the write driver of its column onto WBL and WBLB. SLEEP has no latch. Its hold delay is two kit clkdlybuf4s50_1, and after a buf_1 it goes straight to the sequencer's flip-flops and to the mux2i_1 enable of the sequencer's dlclkp_1 clock gate. Setup and hold are given at the macro's pins, with both the CLK and the input edge taken at 50 % of VDD.
 
 Definitions
 -----------
@@ -49,7 +47,7 @@ The testbench is ``benches/input_timing.py``, a command bench of the outside-CI 
    * - Drive
      - The input pin is the Q of a sky130_fd_sc_hd__dfxtp_1, whose clock comes through its own clkbuf_16. CLK comes from the bench clock through a clkbuf_16, 100 MHz with 100 ps edges at the source.
    * - Clock
-     - clkbuf_4 and both and2_4 gates with ACTIVE, all 26 input latches on LCLK, the wire loads of GCLK and LCLK, the precharge and both read-enable clkbuf_2, the SAE and write-pulse delay chain, both write-enable and2b_2, the sequencer's clock gate and its enable NAND2.
+     - clkbuf_4, both and2_4 gates with ACTIVE and the nand2_4 of LCLK_B, all 26 input latches on LCLK and LCLK_B, the wire loads of GCLK and LCLK, the precharge and both read-enable clkbuf_2, the SAE and write-pulse delay chain, both write-enable and2b_2, the sequencer's clock gate and its enable mux2i_1.
    * - Read port
      - The tested pin's hold delay and latch, the whole read predecoder, the 16 nand3 rows, the 16 NOR2 drivers with their row wire, the extracted column 0 on all 32 wordlines, and 15 rf_bitcell loads with the 15-column wire share (rf_wire_columns) on each word that the case can select.
    * - Write port
@@ -59,652 +57,296 @@ The testbench is ``benches/input_timing.py``, a command bench of the outside-CI 
    * - Static inputs
      - The latches of the inputs that are not timed are driven at their D by DC levels, READY, ACTIVE, MAIN_ON and WEAK_ON are high and CLAMP is low through the real output buffers, and the footer is closed on VSS_P with its wire load.
 
-Every run has ``set num_threads=1`` in its own worker folder, with at most three workers at a time. A run holds about 1.0 GB and takes 14 to 25 s (8 to 9 s for SLEEP) on one core. The transient uses Gear integration with a 20 ps maximum step, because a 50 ps step moved the CLK to RWL delay by 16 ps and the CLK to SAE delay by 45 ps at ss_cold. Waveforms are written with ``wrdata`` and judged in Python, so no ``meas`` result is reused.
+Every run has ``set num_threads=1`` in its own worker folder, with at most three workers at a time. Every kit standard cell of a deck is its layout extracted with capacitance, as in CI, and the own cells are their schematics. A run holds about 1.0 GB and took 35 to 39 s on one core on average, with nine runs sharing the eight cores of the machine. The transient uses Gear integration with a 20 ps maximum step, because a 50 ps step moved the CLK to RWL delay by 16 ps and the CLK to SAE delay by 45 ps at ss_cold. Waveforms are written with ``wrdata`` and judged in Python, so no ``meas`` result is reused.
 
 Each case starts with its two reference runs, the new value launched at the edge before and the old value kept, and stops if the two give the same cycle. The setup search then bisects the launch time between 7.0 ns before and 0.5 ns after the capture edge, and the hold search between 2.5 ns after and 5.0 ns before it, each to 15 ps in 9 runs. Neither end is simulated, so a search whose bracket never leaves one of its ends is an error. Each figure is the measured pin offset of the passing end of its final bracket, so the true edge lies within 15 ps of it on the failing side. Because every search visits the same launch times, cases with the same edge print the same figure.
 
 Results
 -------
 
-These are the figures for the datasheet and for the setup and hold checks of the timed model. Each is the worst of the cases of its input, over every address bit, WDATA bits 0, 8 and 15 and both directions. They come from runs on three netlists:
-
-- SLEEP, WADDR bits 1 to 3, RADDR bits 2 and 3 and WDATA bits 0, 8 and 15 were run on 2026-12-26 on the netlist of commit 569d255 (``netlist/rf16x16.spice`` with SHA-1 c0eed8ce), in which SLEEP's hold delay has two cells.
-- WADDR bit 0 and WE were run on 2026-12-26 on the netlist of commit b2c030b (SHA-1 69eb6dc9, unchanged up to commit 04aaa0f), in which SLEEP still had three cells. The decks of these cases are the same line for line on both netlists, and WDATA bit 0, which was run on both, gave the same figures.
-- RADDR bits 0 and 1 and RE were run again on 2026-12-26 on the netlist of commit 59dee1a (SHA-1 20d1d370), after SAE moved to the replica read row, which changes the decks of the read port (``input_timing_raddr`` and ``input_timing_re``). RADDR bits 2 and 3 were not run again, and on the earlier netlist they needed 0.014 and 0.044 ns less setup than bit 0 at ss_cold. The write port and SLEEP were not run on this netlist either. Their decks now carry the new sense chain as a load on GCLK, so their figures are from the two earlier netlists.
+These figures are the datasheet's and the setup and hold checks of the timed model, which takes the worst of the three corners for each input and checks a negative hold as zero. Each is the worst of the cases of its input, over both directions and the bits that were run. They come from runs on 2026-12-28 on the netlist of commit 303e184 (``netlist/rf16x16.spice`` with SHA-1 3c5b5e1b).
 
 .. list-table:: Setup and hold at the pins
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Input
      - Setup, ss_cold (ns)
      - Hold, ss_cold (ns)
+     - Setup, sf_cold (ns)
+     - Hold, sf_cold (ns)
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
    * - RADDR
-     - 1.320
-     - -0.829
-     - 0.685
-     - -0.508
+     - 2.070
+     - -1.817
+     - 2.196
+     - -1.706
+     - 1.234
+     - -0.975
    * - WADDR
-     - 1.276
-     - -0.829
-     - 0.670
-     - -0.508
+     - 2.070
+     - -1.817
+     - 2.196
+     - -1.706
+     - 1.234
+     - -0.975
    * - WDATA
-     - 1.100
-     - -0.829
-     - 0.597
-     - -0.508
+     - 2.056
+     - -1.817
+     - 2.181
+     - -1.720
+     - 1.234
+     - -0.975
    * - WE
-     - 1.364
-     - -0.976
-     - 0.699
-     - -0.567
+     - 2.217
+     - -2.022
+     - 2.313
+     - -1.911
+     - 1.322
+     - -1.048
    * - RE
-     - 1.554
-     - -0.976
-     - 0.802
-     - -0.567
+     - 2.231
+     - -2.022
+     - 2.313
+     - -1.911
+     - 1.322
+     - -1.048
    * - SLEEP
-     - 1.613
-     - -1.342
-     - 0.706
-     - -0.604
+     - 2.847
+     - -2.162
+     - 2.606
+     - -1.920
+     - 1.179
+     - -0.973
 
-.. list-table:: Each case, with the netlist it was run on
+.. list-table:: Each case
    :header-rows: 1
-   :widths: 14 9 9 9 9 38 12
+   :widths: 14 9 9 9 9 9 9 32
 
    * - Case
      - Setup, ss_cold (ns)
      - Hold, ss_cold (ns)
+     - Setup, sf_cold (ns)
+     - Hold, sf_cold (ns)
      - Setup, ff_hot (ns)
      - Hold, ff_hot (ns)
      - Reference delays, ss_cold (ns)
-     - Netlist
    * - raddr0_rise
-     - 1.320
-     - -1.077
-     - 0.685
-     - -0.589
-     - rwl1 1.139, sae 1.437
-     - 59dee1a
+     - 2.070
+     - -2.033
+     - 2.196
+     - -2.174
+     - 0.983
+     - -0.975
+     - rwl1 1.478, sae 1.845
    * - raddr0_fall
-     - 0.984
-     - -0.829
-     - 0.604
-     - -0.508
-     - rwl0 1.138, sae 1.437
-     - 59dee1a
+     - 1.839
+     - -1.817
+     - 1.728
+     - -1.706
+     - 1.234
+     - -1.226
+     - rwl0 1.477, sae 1.845
    * - raddr1_rise
-     - 1.305
-     - -1.077
-     - 0.685
-     - -0.589
-     - rwl2 1.139, sae 1.437
-     - 59dee1a
+     - 2.070
+     - -2.033
+     - 2.196
+     - -2.174
+     - 0.983
+     - -0.975
+     - rwl2 1.478, sae 1.845
    * - raddr1_fall
-     - 0.984
-     - -0.829
-     - 0.589
-     - -0.508
-     - rwl0 1.138, sae 1.437
-     - 59dee1a
-   * - raddr2_rise
-     - 1.320
-     - -1.077
-     - 0.685
-     - -0.589
-     - rwl4 1.119, sae 1.749
-     - 569d255
-   * - raddr2_fall
-     - 0.969
-     - -0.829
-     - 0.589
-     - -0.508
-     - rwl0 1.117, sae 1.749
-     - 569d255
-   * - raddr3_rise
-     - 1.290
-     - -1.077
-     - 0.685
-     - -0.589
-     - rwl8 1.118, sae 1.749
-     - 569d255
-   * - raddr3_fall
-     - 0.954
-     - -0.829
-     - 0.589
-     - -0.508
-     - rwl0 1.116, sae 1.749
-     - 569d255
+     - 1.839
+     - -1.817
+     - 1.728
+     - -1.706
+     - 1.234
+     - -1.226
+     - rwl0 1.477, sae 1.845
    * - waddr0_rise
-     - 1.276
-     - -1.077
-     - 0.670
-     - -0.589
-     - wwl1 1.214
-     - b2c030b
+     - 2.070
+     - -2.033
+     - 2.196
+     - -2.174
+     - 0.983
+     - -0.975
+     - wwl1 1.588
    * - waddr0_fall
-     - 0.940
-     - -0.829
-     - 0.575
-     - -0.508
-     - wwl0 1.214
-     - b2c030b
+     - 1.839
+     - -1.817
+     - 1.728
+     - -1.706
+     - 1.234
+     - -1.226
+     - wwl0 1.588
    * - waddr1_rise
-     - 1.276
-     - -1.077
-     - 0.670
-     - -0.589
-     - wwl2 1.214
-     - 569d255
+     - 2.055
+     - -2.033
+     - 2.196
+     - -2.174
+     - 0.983
+     - -0.975
+     - wwl2 1.588
    * - waddr1_fall
-     - 0.925
-     - -0.829
-     - 0.575
-     - -0.508
-     - wwl0 1.214
-     - 569d255
-   * - waddr2_rise
-     - 1.246
-     - -1.077
-     - 0.655
-     - -0.589
-     - wwl4 1.216
-     - 569d255
-   * - waddr2_fall
-     - 0.896
-     - -0.829
-     - 0.560
-     - -0.508
-     - wwl0 1.216
-     - 569d255
-   * - waddr3_rise
-     - 1.232
-     - -1.077
-     - 0.655
-     - -0.589
-     - wwl8 1.216
-     - 569d255
-   * - waddr3_fall
-     - 0.896
-     - -0.829
-     - 0.560
-     - -0.508
-     - wwl0 1.215
-     - 569d255
+     - 1.839
+     - -1.817
+     - 1.728
+     - -1.706
+     - 1.234
+     - -1.226
+     - wwl0 1.588
    * - wdata0_rise
-     - 1.100
-     - -1.077
-     - 0.597
-     - -0.589
-     - wwl5 1.214, xcol0.xcell5_q 1.480
-     - 569d255
+     - 2.055
+     - -2.033
+     - 2.181
+     - -2.174
+     - 0.983
+     - -0.975
+     - wwl5 1.588, xcol0.xcell5_q 1.854
    * - wdata0_fall
-     - 0.852
-     - -0.829
-     - 0.531
-     - -0.508
-     - wwl5 1.214, xcol0.xcell5_q 1.371
-     - 569d255
-   * - wdata8_rise
-     - 1.100
-     - -1.077
-     - 0.597
-     - -0.589
-     - wwl5 1.214, xcol8.xcell5_q 1.480
-     - 569d255
-   * - wdata8_fall
-     - 0.852
-     - -0.829
-     - 0.531
-     - -0.508
-     - wwl5 1.214, xcol8.xcell5_q 1.371
-     - 569d255
-   * - wdata15_rise
-     - 1.100
-     - -1.077
-     - 0.597
-     - -0.589
-     - wwl5 1.214, xcol15.xcell5_q 1.480
-     - 569d255
-   * - wdata15_fall
-     - 0.852
-     - -0.829
-     - 0.531
-     - -0.508
-     - wwl5 1.214, xcol15.xcell5_q 1.371
-     - 569d255
+     - 1.824
+     - -1.817
+     - 1.728
+     - -1.720
+     - 1.234
+     - -1.226
+     - wwl5 1.588, xcol0.xcell5_q 1.745
    * - we_rise
-     - 1.364
-     - -1.195
-     - 0.699
-     - -0.647
-     - wwl5 1.213
-     - b2c030b
+     - 2.217
+     - -2.194
+     - 2.313
+     - -2.291
+     - 1.056
+     - -1.048
+     - wwl5 1.587
    * - we_fall
-     - 0.998
-     - -0.976
-     - 0.590
-     - -0.567
+     - 2.044
+     - -2.022
+     - 1.933
+     - -1.911
+     - 1.321
+     - -1.299
      - none
-     - b2c030b
    * - re_rise
-     - 1.554
-     - -1.195
-     - 0.802
-     - -0.648
-     - rwl5 1.139, sae 1.438
-     - 59dee1a
+     - 2.231
+     - -2.194
+     - 2.313
+     - -2.291
+     - 1.071
+     - -1.048
+     - rwl5 1.477, sae 1.845
    * - re_fall
-     - 1.057
-     - -0.976
-     - 0.604
-     - -0.567
+     - 2.044
+     - -2.022
+     - 1.933
+     - -1.911
+     - 1.321
+     - -1.299
      - none
-     - 59dee1a
    * - sleep_entry
-     - 1.613
-     - -1.429
-     - 0.685
-     - -0.604
-     - seq_clk 0.313, xseq.awake 0.783, xseq.state_2 0.789, xseq.state_4 0.792
-     - 569d255
+     - 2.847
+     - -2.722
+     - 2.606
+     - -2.496
+     - 1.179
+     - -1.128
+     - seq_clk 0.459, xseq.awake 1.394, xseq.state_2 1.402, xseq.state_4 1.357
    * - sleep_wake
-     - 1.408
-     - -1.342
-     - 0.706
-     - -0.669
-     - seq_clk 0.313, asleep_s 0.776, weak_on_s 0.767, xseq.state_0 0.785, xseq.state_3 0.775
-     - 569d255
+     - 2.287
+     - -2.162
+     - 2.016
+     - -1.920
+     - 1.024
+     - -0.973
+     - seq_clk 0.459, asleep_s 1.339, weak_on_s 1.310, xseq.state_0 1.349, xseq.state_3 1.325
 
-The latest bit of each bus was found from these cases. Address bits 0 and 1 drive the low predecoder (and3_2 gates with the port's enable) and bits 2 and 3 the high predecoder (and2_2 gates), so bits 2 and 3 settle first and need up to 0.044 ns less setup at ss_cold. Bits 0 and 1 reach different inputs of the same and3_2 gates and need the same setup on the search grid, except RADDR at ff_hot, where bit 0 needs one step (0.015 ns) more. Bit 0 is therefore the latest of RADDR, and bits 0 and 1 tie for WADDR, whose figure covers both. Hold is the same for every bit of a port.
+Address bits 0 and 1 drive the low predecoder (and3_2 gates with the port's enable) and bits 2 and 3 the high predecoder (and2_2 gates), which settles first, so bits 0 and 1 were the latest of each bus in earlier runs and only they were run here. They gave the same figures except WADDR bit 1 rising at ss_cold, one search step (15 ps) earlier than bit 0. Every WDATA bit has the same cells and loads in the netlist (its own hold delay, latch, write driver and instance of the extracted column, on write wordlines that are one node across the columns), so bit 0 stands for every bit.
 
-Every WDATA bit has the same cells and loads in the netlist: its own three delay cells, a dlxtn_1 on the common LCLK, its own rf_write_driver and its own instance of the extracted column, on write wordlines that are one node across all 16 columns, because the extraction is capacitance only and the wire loads are lumped. The decks of two bits therefore differ only in their net names, and bits 0, 8 and 15 gave the same figures to 0.1 ps, so no bit is later than another. Once the array is drawn with its wordline resistance, the column farthest from the wordline drivers will be the latest and needs its own case.
+A rising input passes rf_hold_delay more slowly than a falling one at the slow corners, so at ss_cold and sf_cold rising inputs set the setup. At ff_hot the order turns, and falling inputs need 0.25 to 0.27 ns more setup than rising ones. sf_cold is the slowest corner for every input but SLEEP, whose two kit delay cells are slowest at ss_cold. The setup and hold edges of one case lie 8 to 125 ps apart, so each input is sampled within a narrow window that sits about 2 ns before the CLK rise at the slow corners and about 1 ns before it at ff_hot. The AND with READY adds 0.07 to 0.21 ns to the setup of WE and RE over that of the address bits. SLEEP's entry needs 2.847 ns at ss_cold, over the 2 ns that the port table of the plan allows, and this stands in signoff/pending.
 
-SLEEP's hold delay lost its dlygate4sd3_1 between the two netlists. That took 0.278 ns off its setup at ss_cold (1.891 ns with three cells) and 0.279 ns at ff_hot (0.985 ns), and its hold moved from -1.679 to -1.342 ns at ss_cold and from -0.882 to -0.604 ns at ff_hot. Row hold_skew still loses no bit at ff_hot and fs_hot on the new netlist. SLEEP's setup at ss_cold remains above the 1 ns of the plan's port table.
+Reads at the model's checks
+---------------------------
 
-A falling input passes the delay cells faster than a rising one, so rising inputs set the setup and falling inputs set the hold. SLEEP at ff_hot is the exception, where the wake needs 0.021 ns more setup than the entry and the entry sets the hold. The AND with READY delays WE and RE by about 0.1 ns at ss_cold, which adds to their setup and takes from their hold.
+Bench read_setup checks the read port's checks on the whole macro in CI (row setup_reads, at ss_cold and sf_cold). It runs the program of bench read with RADDR and RE changing at the pins by the timed model's T_SETUP_RADDR and T_SETUP_RE before the CLK rise, read from ``model/rf16x16_model.sv``, while every other input keeps its flip-flop on the bench clock. Its fixture, benches/rf_fixture_setup.spice, which ``fixture_text(setup=True)`` in benches/stimulus.py types out, passes RADDR and RE through a second dfxtp_1 each, clocked by a copy of the bench clock that a pulse source delays and a clkbuf_4 drives. The second flip-flop takes its D from the first, because the vectors change D half a cycle before each bench edge, which comes before the late edge.
 
-Read port at sf_cold
---------------------
+The setup is taken at the pins, from the input's crossing of VDD/2 to the crossing of VDD/2 by CLK at the macro, and the smallest over the bits and over the edges where the program changes the input is printed with its edge. The late clocks are set from the model's checks and the delays of the fixture at the corner (LAUNCH_NS in benches/read_setup.py), so that each input changes 0 to 50 ps earlier than its check requires, aiming at the middle. Within one run the pin edges of a bus spread by about 30 ps from edge to edge, and the smallest setup of a run moved by up to 30 ps against the late clock from run to run. A run that lands outside the window moves each late clock by its miss and runs again, at most three times in all, and the bench fails if the third run misses too. Its figures are those of the run that landed.
 
-Bench read_setup, which runs the program of bench read with RADDR and RE changing at their ss_cold setup before the CLK rise, lost 72 bits at sf_cold (Crossing runs, "Reads at the setup limit"). A rising input takes longer through the hold delay at sf_cold than at ss_cold, and its latch missed the rise of LCLK. The read port was therefore timed at sf_cold on the netlist of commit 3c2cb1e, with ``signoff sim benches/input_timing.toml input_timing_raddr --corner sf_cold`` (RADDR bits 0 and 1, 80 runs, 61.7 CPU-minutes) and ``input_timing_re`` (40 runs, 30.3 CPU-minutes). The write port and SLEEP were not timed at sf_cold.
-
-.. list-table:: Read port at sf_cold
+.. list-table:: Bench read_setup on the netlists of commit 303e184
    :header-rows: 1
 
-   * - Case
-     - Setup (ns)
-     - Hold (ns)
-   * - raddr0_rise
-     - 1.756
-     - -1.514
-   * - raddr0_fall
-     - 1.238
-     - -1.113
-   * - raddr1_rise
-     - 1.712
-     - -1.514
-   * - raddr1_fall
-     - 1.223
-     - -1.113
-   * - re_rise
-     - 1.873
-     - -1.602
-   * - re_fall
-     - 1.355
-     - -1.244
+   * - Corner
+     - Model's checks, RADDR and RE (ns)
+     - RADDR setup (ns)
+     - RE setup (ns)
+     - Bits lost of 128
+     - Read access (ns)
+   * - ss_cold
+     - 1.756, 1.873
+     - 1.773 (edge 8)
+     - 1.906 (edge 12)
+     - 120
+     - not timed
+   * - sf_cold
+     - 1.756, 1.873
+     - 1.840 (edge 5)
+     - 1.994 (edge 4)
+     - 72
+     - not timed
+   * - ss_cold
+     - 2.196, 2.313
+     - 2.224 (edge 11)
+     - 2.341 (edge 12)
+     - 0
+     - 3.417
+   * - sf_cold
+     - 2.196, 2.313
+     - 2.204 (edge 8)
+     - 2.324 (edge 4)
+     - 0
+     - 2.882
 
-RADDR needs 1.756 ns and RE 1.873 ns of setup at sf_cold, 0.436 and 0.319 ns more than at ss_cold, and bit 0 is again the latest of RADDR. The datasheet gives these figures in a column of their own, and the timed model checks the worst of the three corners.
-
-Earlier run on commit 7e1f68e
------------------------------
-
-
-This run timed every address bit, on the netlist of commit 7e1f68e, before CLK was gated with ACTIVE at the pin. That gate delays LCLK and WL_EN, so these figures no longer hold for the macro. They showed that the four address bits of a port differ by at most 0.06 ns.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Input
-     - Setup, ss_cold (ns)
-     - Hold, ss_cold (ns)
-     - Setup, ff_hot (ns)
-     - Hold, ff_hot (ns)
-   * - RADDR
-     - 1.449
-     - -0.929
-     - 0.756
-     - -0.565
-   * - WADDR
-     - 1.390
-     - -0.929
-     - 0.727
-     - -0.565
-   * - WDATA
-     - 1.214
-     - -0.929
-     - 0.668
-     - -0.565
-   * - WE
-     - 1.478
-     - -1.091
-     - 0.771
-     - -0.624
-   * - RE
-     - 1.581
-     - -1.091
-     - 0.815
-     - -0.624
-   * - SLEEP
-     - 1.742
-     - -1.530
-     - 0.910
-     - -0.821
-
-The figure of each case, with the clock-to-effect delays of its reference cycle with the new value, is below. Rise and fall name the direction of the input.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 11 8 8 8 8 22 22 13
-
-   * - Case
-     - Setup, ss_cold (ns)
-     - Hold, ss_cold (ns)
-     - Setup, ff_hot (ns)
-     - Hold, ff_hot (ns)
-     - Reference delays, ss_cold (ns)
-     - Reference delays, ff_hot (ns)
-     - Bench
-   * - RADDR0, rise
-     - 1.449
-     - -1.192
-     - 0.756
-     - -0.646
-     - RWL1 1.01, SAE 1.64
-     - RWL1 0.51, SAE 0.94
-     - ``input_timing``
-   * - RADDR0, fall
-     - 1.128
-     - -0.929
-     - 0.675
-     - -0.565
-     - RWL0 1.01, SAE 1.64
-     - RWL0 0.51, SAE 0.94
-     - ``input_timing``
-   * - RADDR1, rise
-     - 1.449
-     - -1.192
-     - 0.756
-     - -0.646
-     - RWL2 1.01, SAE 1.64
-     - RWL2 0.51, SAE 0.94
-     - ``input_timing_odd``
-   * - RADDR1, fall
-     - 1.128
-     - -0.929
-     - 0.661
-     - -0.565
-     - RWL0 1.01, SAE 1.64
-     - RWL0 0.51, SAE 0.94
-     - ``input_timing_odd``
-   * - RADDR2, rise
-     - 1.434
-     - -1.192
-     - 0.741
-     - -0.646
-     - RWL4 1.01, SAE 1.64
-     - RWL4 0.51, SAE 0.94
-     - ``input_timing``
-   * - RADDR2, fall
-     - 1.084
-     - -0.929
-     - 0.646
-     - -0.565
-     - RWL0 1.01, SAE 1.64
-     - RWL0 0.51, SAE 0.94
-     - ``input_timing``
-   * - RADDR3, rise
-     - 1.420
-     - -1.192
-     - 0.741
-     - -0.646
-     - RWL8 1.01, SAE 1.64
-     - RWL8 0.51, SAE 0.94
-     - ``input_timing_odd``
-   * - RADDR3, fall
-     - 1.069
-     - -0.929
-     - 0.646
-     - -0.565
-     - RWL0 1.01, SAE 1.64
-     - RWL0 0.51, SAE 0.94
-     - ``input_timing_odd``
-   * - WADDR0, rise
-     - 1.390
-     - -1.192
-     - 0.727
-     - -0.646
-     - WWL1 1.11
-     - WWL1 0.55
-     - ``input_timing``
-   * - WADDR0, fall
-     - 1.054
-     - -0.929
-     - 0.631
-     - -0.565
-     - WWL0 1.11
-     - WWL0 0.55
-     - ``input_timing``
-   * - WADDR1, rise
-     - 1.390
-     - -1.192
-     - 0.727
-     - -0.646
-     - WWL2 1.11
-     - WWL2 0.55
-     - ``input_timing_odd``
-   * - WADDR1, fall
-     - 1.040
-     - -0.929
-     - 0.631
-     - -0.565
-     - WWL0 1.11
-     - WWL0 0.55
-     - ``input_timing_odd``
-   * - WADDR2, rise
-     - 1.361
-     - -1.192
-     - 0.712
-     - -0.646
-     - WWL4 1.11
-     - WWL4 0.56
-     - ``input_timing``
-   * - WADDR2, fall
-     - 1.025
-     - -0.929
-     - 0.617
-     - -0.565
-     - WWL0 1.11
-     - WWL0 0.56
-     - ``input_timing``
-   * - WADDR3, rise
-     - 1.346
-     - -1.192
-     - 0.712
-     - -0.646
-     - WWL8 1.11
-     - WWL8 0.56
-     - ``input_timing_odd``
-   * - WADDR3, fall
-     - 1.010
-     - -0.929
-     - 0.617
-     - -0.565
-     - WWL0 1.11
-     - WWL0 0.56
-     - ``input_timing_odd``
-   * - WDATA0, rise
-     - 1.214
-     - -1.192
-     - 0.668
-     - -0.646
-     - WWL5 1.11, cell Q 1.37
-     - WWL5 0.55, cell Q 0.67
-     - ``input_timing``
-   * - WDATA0, fall
-     - 0.952
-     - -0.929
-     - 0.573
-     - -0.565
-     - WWL5 1.11, cell Q 1.26
-     - WWL5 0.55, cell Q 0.62
-     - ``input_timing``
-   * - WE, rise
-     - 1.478
-     - -1.309
-     - 0.771
-     - -0.690
-     - WWL5 1.11
-     - WWL5 0.55
-     - ``input_timing``
-   * - WE, fall
-     - 1.113
-     - -1.091
-     - 0.631
-     - -0.624
-     - none
-     - none
-     - ``input_timing``
-   * - RE, rise
-     - 1.581
-     - -1.309
-     - 0.815
-     - -0.690
-     - RWL5 1.01, SAE 1.64
-     - RWL5 0.51, SAE 0.94
-     - ``input_timing``
-   * - RE, fall
-     - 1.142
-     - -1.091
-     - 0.646
-     - -0.624
-     - none
-     - none
-     - ``input_timing``
-   * - SLEEP, entry
-     - 1.742
-     - -1.558
-     - 0.888
-     - -0.821
-     - SEQ_CLK 0.46, awake 0.93, state_2 0.93, state_4 0.93
-     - SEQ_CLK 0.26, awake 0.43, state_2 0.43, state_4 0.46
-     - ``input_timing``
-   * - SLEEP, wake
-     - 1.582
-     - -1.530
-     - 0.910
-     - -0.887
-     - SEQ_CLK 0.45, ASLEEP_S 0.92, WEAK_ON_S 0.91, state_0 0.92, state_3 0.92
-     - SEQ_CLK 0.25, ASLEEP_S 0.44, WEAK_ON_S 0.44, state_0 0.44, state_3 0.44
-     - ``input_timing``
-
-A falling input passes the delay cells faster than a rising one, so it needs 0.26 to 0.44 ns less setup and 0.22 to 0.26 ns more hold at ss_cold, and 0.08 to 0.17 ns less setup and 0.07 to 0.08 ns more hold at ff_hot. The AND with READY delays WE and RE by about 0.1 ns at ss_cold, which adds to their setup and takes from their hold. The setup and hold edges of one case bound an aperture in which neither value gives its reference cycle. It ranges from about 0.02 ns for WDATA to 0.27 ns for a rising RE at ss_cold (0.13 ns at ff_hot), and it is widest where a late new value lets the wordline or SAE of the old value pulse. At ss_cold the delay from an address pin to its latch output through the hold delay and the open latch is 1.99 ns (rising).
+The first two rows are the checks that the model held before the inputs were timed again, the others the present ones. Each row is one ``signoff sim signoff/regfile.toml read_setup --corner CORNER`` in a copy of the working tree of commit 303e184 with this bench and the model's parameters of its row, on 2026-12-28. The run at sf_cold with the present checks landed at its second run, with the delays of an earlier LAUNCH_NS and a window of 20 ps, and the run at ss_cold at its first. At the old checks the macro lost 120 and 72 of the 128 bits that the program reads.
 
 Runs
 ----
 
-The runs on the netlist of commit 569d255 were made on 2026-12-26, one at a time, with the sequencer's cell netlist in build/rtl as ``make all`` leaves it, ngspice 45 and at most three workers. Each bench of ``benches/input_timing.toml`` was run at one corner per command:
+Each corner was run in its own copy of the working tree, the three at the same time with three workers each, with the sequencer's cell netlist in build/rtl as ``make all`` leaves it and ngspice 45:
 
 .. code-block:: sh
 
-   signoff sim benches/input_timing.toml input_timing_sleep --corner ss_cold
-   signoff sim benches/input_timing.toml input_timing_sleep --corner ff_hot
-   signoff sim benches/input_timing.toml input_timing_other_bits --corner ss_cold
-   signoff sim benches/input_timing.toml input_timing_other_bits --corner ff_hot
-   signoff sim benches/input_timing.toml input_timing_data_bits --corner ss_cold
-   signoff sim benches/input_timing.toml input_timing_data_bits --corner ff_hot
-
-The runs on the netlist of commit b2c030b were made on 2026-12-26 with the bench ``input_timing`` (``--bits 0``, every input), both corners at the same time:
-
-.. code-block:: sh
-
-   signoff sim benches/input_timing.toml input_timing --corner ss_cold
-   signoff sim benches/input_timing.toml input_timing --corner ff_hot
+   signoff sim benches/input_timing.toml input_timing_every_input --corner ss_cold
+   signoff sim benches/input_timing.toml input_timing_every_input --corner sf_cold
+   signoff sim benches/input_timing.toml input_timing_every_input --corner ff_hot
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 22 22 22
+   :widths: 40 20 20 20
 
-   * - Run
-     - Netlist
+   * - Corner
      - ngspice runs
      - Wall time (min)
      - Core time (min)
-   * - ``input_timing_sleep``, ss_cold
-     - 569d255
-     - 40
-     - 3.5
-     - 6.0
-   * - ``input_timing_sleep``, ff_hot
-     - 569d255
-     - 40
-     - 3.2
-     - 5.3
-   * - ``input_timing_other_bits``, ss_cold
-     - 569d255
-     - 240
-     - 31.1
-     - 91.9
-   * - ``input_timing_other_bits``, ff_hot
-     - 569d255
-     - 240
-     - 28.4
-     - 79.4
-   * - ``input_timing_data_bits``, ss_cold
-     - 569d255
-     - 120
-     - 12.7
-     - 36.4
-   * - ``input_timing_data_bits``, ff_hot
-     - 569d255
-     - 120
-     - 12.0
-     - 35.7
-   * - ``input_timing``, ss_cold
-     - b2c030b
-     - 240
-     - 28.3
-     - 76.0
-   * - ``input_timing``, ff_hot
-     - b2c030b
-     - 240
-     - 26.7
-     - 69.1
+   * - ss_cold
+     - 320
+     - 75.6
+     - 189.7
+   * - sf_cold
+     - 320
+     - 81.6
+     - 208.4
+   * - ff_hot
+     - 320
+     - 74.6
+     - 187.8
 
-A netlist that changes the clock path to LCLK or WL_EN, or any cell of an input path, needs new runs. A change to the SAE chain needs RE timed again, because RE gates SAE and its criterion includes SAE, which bench ``input_timing_re`` does alone (``--corner ss_cold``, then ``--corner ff_hot``). The RADDR cases check SAE too, although RADDR does not reach it.
-
-The deck of case sleep_entry with the old value kept was also run once outside the bench, with its header set to ss, 1.62 V and -40 C and with the model check of ngspice on, which the bench turns off. With the two cells of commit 569d255 it ran to its end. With the three cells of commit b2c030b it stopped in the model check of the dlygate4sd3_1's pfet_01v8_hvt (Dsub and Pclm out of range).
-
-The earlier run on commit 7e1f68e, on 2026-12-25, timed bits 0 and 2 of both address ports and every other input with ``--bits 0,2``, then bits 1 and 3 with a second bench, then named ``input_timing_odd`` with ``--bits 1,3``, on a copy of that commit's netlist:
-
-.. code-block:: sh
-
-   git show 7e1f68e:netlist/rf16x16.spice > build/input_timing/rf16x16_7e1f68e.spice
-   INPUT_TIMING_MACRO=build/input_timing/rf16x16_7e1f68e.spice \
-       signoff sim benches/input_timing.toml input_timing_odd --corner ss_cold
-
-It took 960 ngspice runs and at most 286 core-minutes over both corners.
+A netlist that changes the clock path to LCLK or WL_EN, or any cell of an input path, needs new runs. A change to the SAE chain needs RE timed again, because RE gates SAE and its criterion includes SAE, which bench ``input_timing_re`` does alone. The other benches of ``benches/input_timing.toml`` time a subset of the cases in the same way.
 
 Not measured
 ------------
 
-- WDATA bits other than 0, 8 and 15, which have the same cells and loads (Results), and address changes of more than one bit at a time.
-- The corners tt and fs_hot, sf_cold for the write port and SLEEP, and mismatch.
-- The loads that the deck leaves out: the other 15 columns' cells on the words that a case cannot select, their precharge devices on PCH_B and their sense latches on SAE (SAE is loaded by column 0 alone, so its delay is short), the periphery's share of the VSS_P current, and in the SLEEP deck the gated domain behind GCLK and LCLK and the loads of the sequencer's output buffers.
+- Address bits 2 and 3, WDATA bits other than 0, and address changes of more than one bit at a time.
+- The corners tt and fs_hot, and mismatch.
+- The loads that the deck leaves out: the other 15 columns' cells on the words that a case cannot select, their precharge devices on PCH_B and their sense latches on SAE (SAE is loaded by column 0 alone, so its delay is short), the periphery's share of the VSS_P current, and in the SLEEP deck the gated domain behind GCLK and LCLK and the loads of the sequencer's output buffers. Bench read_setup checks the read port on the whole macro. The write port and SLEEP have no such check at their setups.
 - A wrong wordline pulse at the falling edge, when a held value reaches the opening latches while WL_EN falls. The window ends at the CLK fall at the pin, so this race is not part of setup or hold.
 - RST_N, which is asynchronous.

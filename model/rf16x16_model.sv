@@ -11,22 +11,20 @@ module rf16x16_model #(
     parameter real T_LATCH = 0.999,
     parameter real T_OUTPUT = 0.171,
 
-    // input setup and hold at the macro pins, ns, the worst of ss_cold, sf_cold (RADDR and RE
-    // only) and ff_hot; a negative hold lets the input change before the rise, and is checked as zero
-    // these were timed on the kit cells' plain netlists with kit delay cells and latches at the
-    // inputs, and have not been timed on the present input stage or the cells' extracted layout
-    parameter real T_SETUP_RADDR = 1.756,
-    parameter real T_HOLD_RADDR = -0.508,
-    parameter real T_SETUP_WADDR = 1.276,
-    parameter real T_HOLD_WADDR = -0.508,
-    parameter real T_SETUP_WDATA = 1.100,
-    parameter real T_HOLD_WDATA = -0.508,
-    parameter real T_SETUP_WE = 1.364,
-    parameter real T_HOLD_WE = -0.567,
-    parameter real T_SETUP_RE = 1.873,
-    parameter real T_HOLD_RE = -0.567,
-    parameter real T_SETUP_SLEEP = 1.613,
-    parameter real T_HOLD_SLEEP = -0.604,
+    // input setup and hold at the macro pins, ns, the worst of ss_cold, sf_cold and ff_hot; a
+    // negative hold lets the input change before the rise, and is checked as zero
+    parameter real T_SETUP_RADDR = 2.196,
+    parameter real T_HOLD_RADDR = -0.975,
+    parameter real T_SETUP_WADDR = 2.196,
+    parameter real T_HOLD_WADDR = -0.975,
+    parameter real T_SETUP_WDATA = 2.181,
+    parameter real T_HOLD_WDATA = -0.975,
+    parameter real T_SETUP_WE = 2.313,
+    parameter real T_HOLD_WE = -1.048,
+    parameter real T_SETUP_RE = 2.313,
+    parameter real T_HOLD_RE = -1.048,
+    parameter real T_SETUP_SLEEP = 2.847,
+    parameter real T_HOLD_SLEEP = -0.973,
 
     parameter int N_WEAK = 1
 ) (

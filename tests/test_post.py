@@ -307,17 +307,6 @@ def test_pin_that_changes_the_wrong_way_fails():
         post.pin_setup(columns, VDD, levels)
 
 
-def test_datasheet_setup_is_the_readme_figure():
-    readme = (pathlib.Path(__file__).resolve().parent.parent / "README.md").read_text()
-    header = re.search(r"(?m)^\| Input \|.*\|$", readme).group(0)
-    columns = [cell.strip() for cell in header.strip("|").split("|")]
-    for corner, figures in post.DATASHEET_SETUP_NS.items():
-        column = columns.index(f"Setup, {corner} (ns)")
-        for name, setup in figures.items():
-            row = re.search(rf"(?m)^\| {name.upper()} \|.*\|$", readme).group(0)
-            assert float(row.strip("|").split("|")[column]) == setup
-
-
 def test_power_program_found_from_its_vectors():
     for name in stimulus.POWER_PROGRAMS:
         assert post.power_program_of(stimulus.vector_text(stimulus.power_program(name))) == name

@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI runs of commits 98e3f35 and c68c7fb, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes and 3169 s and 203.1 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
+All figures in this table but those of row setup_reads were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI runs of commits 98e3f35 and c68c7fb, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes and 3169 s and 203.1 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
@@ -45,13 +45,14 @@ All figures in this table were made by one CI run, `bash .ci/run` on a clean clo
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
 | wake_abort (own row) | ss_cold | at most 40 ns | 22.846 ns (22.846 ns for SLEEP high one edge, 22.834 ns for two) | extracted column | met |
 | duty_cycle (own row) | ss_cold | 0 bits lost | 0 with CLK high for 55 % of the period | extracted column | met |
+| setup_reads (own row) | ss_cold, sf_cold | 0 bits lost | 0 at both, with RADDR and RE 2.224 and 2.341 ns before the rise at ss_cold and 2.204 and 2.324 ns at sf_cold, from runs of `signoff sim` outside CI (Input setup and hold) | extracted column | met |
 | hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.786 and 0.873 ns behind the flip-flops | extracted column | met |
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 1451.6 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
 
 Active power is taken on the spread program: words 0, 15, 8, 3 and 14 are written in turn, each with the complement of the word written before it, and each is read in the cycle after its write, so that both addresses change in three or four bits, every write flips its word and every RDATA bit toggles in every cycle. Of the programs that bench power offers it is the heaviest (Design failures, "Active power over its limit with the cells' layout"). The column configuration simulates the bench's kit cells from their SPICE, because a cell listed there is judged as a drawn layout of the project. At tt ngspice reaches the sleep point of bench sleep only by its transient fallback, which signoff notes in its log, so the bench holds the macro in sleep for 5 ms, by which VSS_P has settled to within a millivolt a millisecond, and takes the current over the last 100 us (Design failures, "Sleep current taken before VSS_P had settled").
 
-The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, the wake peak at ff, -40 C, which is not measured, and the CI time. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the write-pulse chain by read_access (4.862 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the write-pulse chain by read_access (4.547 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the active power by block, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
+The verdicts of that run were SIGNOFF PASS for the column and for the macro. signoff/pending, which CI prints, holds the kick of the sense pair on a floating RBL, which three attempts did not bring to its aim, the wake peak at ff, -40 C, which is not measured, and the CI time. SLEEP's setup at ss_cold, measured later outside CI over the plan's 2 ns, has joined them. The four planted faults were caught: the layout fault (a via left out between the read stacks and RBL) by LVS, the circuit fault that takes the read wordline enables from the write-pulse chain by read_access (4.862 ns), which also moves the model's clock terms, the circuit fault that enables the replica row from the write-pulse chain by read_access (4.547 ns), and the logic fault that closes the main switch a cycle late by the sequencer testbench (45 failed checks). The datasheet (doc/datasheet.rst) gives the model's terms at every corner, the active power by block, the setup and hold of each input and the plots. Runs outside CI at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sleep current by block
 
@@ -101,24 +102,22 @@ The datasheet's plots are drawn by `python3 doc/plots.py build/signoff/regfile` 
 | WE, WADDR[3:0], WDATA[15:0] | input | gated | Write port, sampled at the CLK rise |
 | RE, RADDR[3:0] | input | gated | Read port, sampled at the CLK rise |
 | RDATA[15:0] | output | always on | Valid t_access after the CLK rise of an accepted read and held until the next read. Low from the falling edge after s+1 of a sleep entry, and after a wake or an entry turned back at s+2 until the sense instant of the first read, whose data it then takes like any read. |
-| SLEEP | input | always on | Sleep request, synchronous to CLK, with at most 2 ns of setup at ss_cold (1.613 ns measured) and the same hold allowance as the other inputs |
+| SLEEP | input | always on | Sleep request, synchronous to CLK, with the setup and hold below. Its entry needs 2.847 ns of setup at ss_cold, over the 2 ns of the plan's port table (signoff/pending). |
 | RST_N | input | always on | Sequencer reset, asserted asynchronously, for power-up or while asleep only; the reset state is asleep |
 | READY | output | always on | High at every CLK rise where an access is accepted |
 | VREF | analog input | | Sense reference, 0.8 x VDD through 1 kOhm, decoupled on the macro by a 1.8 pF MIM capacitor. It may be switched off in sleep if it is back on at the SLEEP release; its window at each corner is in the datasheet (Reference) |
 | VDD, VSS | supply | | 1.62 to 1.98 V, -40 to 100 C |
 
-Every latched input passes an own delay cell, rf_hold_delay, of two long-channel inverters ahead of its own latch, rf_latch, and SLEEP passes two kit delay cells ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). A read and a write of the same word in one cycle return undefined data. The setup and hold below were measured outside CI on decks of each input path, at the latest bit of each bus, on the netlists of commits 569d255, b2c030b and 59dee1a at ss_cold and ff_hot, and on that of commit 3c2cb1e for RADDR and RE at sf_cold (Input setup and hold, "Results" and "Read port at sf_cold"). The write port and SLEEP were not timed at sf_cold. A negative hold means that the input may change before the rise.
+Every latched input passes an own delay cell, rf_hold_delay, of two long-channel inverters ahead of its own latch, rf_latch, and SLEEP passes two kit delay cells ahead of the sequencer, so the macro's CLK may lag the core's flip-flops by 0.5 ns and more (row hold_skew). A read and a write of the same word in one cycle return undefined data. The setup and hold below were measured outside CI on decks of each input path, with every kit cell from its extracted layout, at the latest bit of each bus, on the netlist of commit 303e184 (Input setup and hold, "Results"). They are the timed model's checks, which take the worst of the three corners. A negative hold means that the input may change before the rise. Row setup_reads runs the whole macro's reads with RADDR and RE at their checks.
 
 | Input | Setup, ss_cold (ns) | Hold, ss_cold (ns) | Setup, sf_cold (ns) | Hold, sf_cold (ns) | Setup, ff_hot (ns) | Hold, ff_hot (ns) |
 |---|---|---|---|---|---|---|
-| RADDR | 1.320 | -0.829 | 1.756 | -1.113 | 0.685 | -0.508 |
-| WADDR | 1.276 | -0.829 | not measured | not measured | 0.670 | -0.508 |
-| WDATA | 1.100 | -0.829 | not measured | not measured | 0.597 | -0.508 |
-| WE | 1.364 | -0.976 | not measured | not measured | 0.699 | -0.567 |
-| RE | 1.554 | -0.976 | 1.873 | -1.244 | 0.802 | -0.567 |
-| SLEEP | 1.613 | -1.342 | not measured | not measured | 0.706 | -0.604 |
-
-Those netlists had three kit delay cells and a dlxtn_1 latch at each input, and their standard cells were simulated from the kit's SPICE without junctions or wiring. The inputs have not been timed on the present input stage or with the cells' extracted layout, so the table is not a guarantee, and a core must launch every input from a flip-flop on the CLK edge before the one that samples it until they are.
+| RADDR | 2.070 | -1.817 | 2.196 | -1.706 | 1.234 | -0.975 |
+| WADDR | 2.070 | -1.817 | 2.196 | -1.706 | 1.234 | -0.975 |
+| WDATA | 2.056 | -1.817 | 2.181 | -1.720 | 1.234 | -0.975 |
+| WE | 2.217 | -2.022 | 2.313 | -1.911 | 1.322 | -1.048 |
+| RE | 2.231 | -2.022 | 2.313 | -1.911 | 1.322 | -1.048 |
+| SLEEP | 2.847 | -2.162 | 2.606 | -1.920 | 1.179 | -0.973 |
 
 ## Sleep sequence
 
@@ -143,7 +142,7 @@ An entry turns back when SLEEP is sampled low before it completes. Sampled low a
 | model/ | rf16x16_model.sv, the timed SystemVerilog model of the macro with the sequencer inside |
 | flow/ | The ORFS configuration, constraints and script for the sequencer on sky130hd |
 | char/ | The region characterization behind `make char`, and the read-stack and sense-pair studies of doc/sizing.rst |
-| benches/ | Plain decks, the macro and model command benches and their Python measurement code, the sequencer's testbench and reset test (tb_sequencer.sv, tb_sequencer_reset.sv, run by sequencer.py) and the model's access testbench; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml, input_timing.*, sleep_split.* and power_split.* serve the runs outside CI |
+| benches/ | Plain decks, the macro, model and read_setup command benches and their Python measurement code, the sequencer's testbench and reset test (tb_sequencer.sv, tb_sequencer_reset.sv, run by sequencer.py) and the model's access testbench; rf_fixture.spice, rf_fixture_lag.spice and rf_column_loads.spice are typed out by stimulus.py; crossings_*.toml, input_timing.*, sleep_split.* and power_split.* serve the runs outside CI |
 | signoff/ | regfile and column configurations, copies of their locked limits, and the pending list |
 | tests/ | pytest tests and the sequencer's Icarus testbench, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | The datasheet and its plots (drawn by plots.py), design review, design failures, sizing, input setup and hold, crossing runs and the column layout picture |
