@@ -354,7 +354,7 @@ Every input is sampled in a window of at most 125 ps that lies 1.7 to 2.9 ns bef
 Reads at the model's setup checks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Row setup_reads runs the reads of bench read at ss_cold and sf_cold with RADDR and RE changing 0 to 50 ps earlier than the model's checks require, every other input from a flip-flop on the edge before, and counts the bits of RDATA that are wrong 0.3 ns before the next edge. The run of the CI that gave the figures of this datasheet did not have this row. In runs of ``signoff sim`` on 2026-12-28 on the netlists of commit 303e184 the macro read every bit right at ss_cold (RADDR 2.224 ns and RE 2.341 ns before the rise) and at sf_cold (2.204 and 2.324 ns), and at the checks that the model held before it lost 120 and 72 of the 128 bits (Input setup and hold, "Reads at the model's checks").
+Row setup_reads runs the reads of bench read at ss_cold and sf_cold with RADDR and RE changing 0 to 50 ps earlier than the model's checks require, every other input from a flip-flop on the edge before, and counts the bits of RDATA that are wrong 0.3 ns before the next edge. The CI run that gave the other figures of this datasheet did not have this row. In the CI run of commit 516425f the macro read every bit right at ss_cold (RADDR 2.224 ns and RE 2.341 ns before the rise) and at sf_cold (2.204 and 2.347 ns), and in runs of ``signoff sim`` at the checks that the model held before, it lost 120 and 72 of the 128 bits (Input setup and hold, "Reads at the model's checks").
 
 Electrical characteristics
 --------------------------

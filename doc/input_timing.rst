@@ -272,7 +272,7 @@ Bench read_setup checks the read port's checks on the whole macro in CI (row set
 
 The setup is taken at the pins, from the input's crossing of VDD/2 to the crossing of VDD/2 by CLK at the macro, and the smallest over the bits and over the edges where the program changes the input is printed with its edge. The late clocks are set from the model's checks and the delays of the fixture at the corner (LAUNCH_NS in benches/read_setup.py), so that each input changes 0 to 50 ps earlier than its check requires, aiming at the middle. Within one run the pin edges of a bus spread by about 30 ps from edge to edge, and the smallest setup of a run moved by up to 30 ps against the late clock from run to run. A run that lands outside the window moves each late clock by its miss and runs again, at most three times in all, and the bench fails if the third run misses too. Its figures are those of the run that landed.
 
-.. list-table:: Bench read_setup on the netlists of commit 303e184
+.. list-table:: Bench read_setup on the netlists of commit 303e184, whose circuits commit 516425f keeps
    :header-rows: 1
 
    * - Corner
@@ -301,12 +301,12 @@ The setup is taken at the pins, from the input's crossing of VDD/2 to the crossi
      - 3.417
    * - sf_cold
      - 2.196, 2.313
-     - 2.204 (edge 8)
-     - 2.324 (edge 4)
+     - 2.204 (edge 11)
+     - 2.347 (edge 4)
      - 0
-     - 2.882
+     - 2.883
 
-The first two rows are the checks that the model held before the inputs were timed again, the others the present ones. Each row is one ``signoff sim signoff/regfile.toml read_setup --corner CORNER`` in a copy of the working tree of commit 303e184 with this bench and the model's parameters of its row, on 2026-12-28. The run at sf_cold with the present checks landed at its second run, with the delays of an earlier LAUNCH_NS and a window of 20 ps, and the run at ss_cold at its first. At the old checks the macro lost 120 and 72 of the 128 bits that the program reads.
+The first two rows are the checks that the model held before the inputs were timed again, the others the present ones. The rows at the old checks are each one ``signoff sim signoff/regfile.toml read_setup --corner CORNER`` in a copy of the working tree of commit 303e184 with this bench and the old model's parameters, on 2026-12-28. The runs at the present checks are those of the CI run of commit 516425f, where each landed at its first run. The run at ss_cold gave the same figures by ``signoff sim`` before it. At the old checks the macro lost 120 and 72 of the 128 bits that the program reads.
 
 Runs
 ----

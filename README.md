@@ -24,7 +24,7 @@ rf16x16 is a 16-word by 16-bit register file macro on SKY130 for the scratch reg
 
 ## Results
 
-All figures in this table but those of row setup_reads were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI runs of commits 98e3f35 and c68c7fb, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes and 3169 s and 203.1 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
+All figures in this table but those of row setup_reads were made by one CI run, `bash .ci/run` on a clean clone of commit 08fee15 in a folder made by `mktemp -d`, with an empty HOME, on 2026-12-28. That run took 2872 s of wall time and 180.2 CPU-minutes (176.4 min user, 3.7 min system), with signoff on five cores, within the project's budget of 200. The CI runs of commits 98e3f35 and c68c7fb, on the same circuits and benches, took 3365 s and 217.6 CPU-minutes and 3169 s and 203.1 CPU-minutes, over it, so the budget stands in signoff/pending (ci_budget). The CI run of commit 516425f, which added bench read_setup at two corners, took 4399 s and 290.0 CPU-minutes (285.3 min user, 4.7 min system), with every bench slower than in the run of 08fee15, bench macro by about a third. Every figure comes from ngspice on transistors, except the model's own figure and the sequencer's, which come from Icarus and from the OpenROAD flow. The read column is its layout's extraction (capacitance only, marked extracted), every kit standard cell is its layout extracted with capacitance, and every other block is its schematic with junction areas and estimated wire loads. The benches that simulate the whole macro or its read path, except the sleep benches, let ngspice bypass the devices that hold still once the operating point is found.
 
 | Row | Corner | Limit | Figure | View | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ All figures in this table but those of row setup_reads were made by one CI run, 
 | rdata_hold (own row) | all five | 0 bits lost | 0 at each corner | extracted column | met |
 | wake_abort (own row) | ss_cold | at most 40 ns | 22.846 ns (22.846 ns for SLEEP high one edge, 22.834 ns for two) | extracted column | met |
 | duty_cycle (own row) | ss_cold | 0 bits lost | 0 with CLK high for 55 % of the period | extracted column | met |
-| setup_reads (own row) | ss_cold, sf_cold | 0 bits lost | 0 at both, with RADDR and RE 2.224 and 2.341 ns before the rise at ss_cold and 2.204 and 2.324 ns at sf_cold, from runs of `signoff sim` outside CI (Input setup and hold) | extracted column | met |
+| setup_reads (own row) | ss_cold, sf_cold | 0 bits lost | 0 at both, with RADDR and RE 2.224 and 2.341 ns before the rise at ss_cold and 2.204 and 2.347 ns at sf_cold (CI run of 516425f) | extracted column | met |
 | hold_skew (own row) | ff_hot, fs_hot | 0 bits lost | 0 at both, with the macro clock 0.786 and 0.873 ns behind the flip-flops | extracted column | met |
 | sleep_clocked (own stretch row) | tt | at most 2000 nA | 1451.6 nA with CLK running at 100 MHz in sleep, from the macro's supply (the core's clock driver charges about 5.6 fF at the pin besides) | extracted column | met |
 | column_function (column configuration) | tt, ss_cold, ff_hot | 0 bits lost | 0 at each corner, DRC clean, LVS matched (156 devices, 42 ports) | extracted column | met |
